@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile    benches, trim, operating points, tests and sign-off
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/tumref.toml
+BENCHES := iref trim drift line supply startup compliance
+CORNERS := tt_27C_1v80 ss_0C_1v60 ff_70C_2v00
+CORNER  ?= tt
+SAMPLES ?= 30
+
+corner_name = $(filter $(1)_%,$(CORNERS))
+
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: typical corners trim op test check
+
+# Benches at tt, 1.8 V and 27 C
+typical:
+	signoff sim $(CONFIG) $(BENCHES) --corner tt_27C_1v80 --samples 0
+
+# Every corner, then the fixed-seed mismatch run of the trim bench
+corners:
+	@set -e; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $(BENCHES) --corner $$corner --samples 0; done
+	@set -e; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples $(SAMPLES) --at temp=27 --at vdd=1.8; done
+
+# Production trim procedure on one corner's transistor netlist
+trim:
+	@test -n "$(call corner_name,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
+	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER)) --samples 0 --at temp=27 --at vdd=1.8
+
+# Operating-point table of every device
+op:
+	python3 -m tumref.oppoint doc/operating_point.rst
+
+test:
+	python3 -m pytest -q tests
+
+check: test
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config; done
+	@echo "--- signoff/pending"; cat signoff/pending

@@ -1,0 +1,22 @@
+tumref compliance bench: output node swept from 0.4 V to 1.4 V at the mid code
+* ----------------------------------------------------------------------------
+* compliance.spice    output node sweep at the mid code
+* ----------------------------------------------------------------------------
+.include macro/tumref_core.spice
+.include macro/tumref.spice
+.include bench/harness.spice
+.param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
+.include bench/dut.spice
+
+* The sweep source takes the place of the next stage's diode
+VOUT     IOUT 0 DC 1.0
+
+.control
+save i(vout) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+dc vout 0.4 1.4 0.02
+let iref = -i(vout)
+let iptc = @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id]
+let intc = @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+wrdata compliance.dat iref iptc intc
+.endc
+.end

@@ -1,0 +1,28 @@
+tumref iref bench: power-up and settled I_REF at the mid code
+* ----------------------------------------------------------------------------
+* iref.spice    settled output current after power-up
+* ----------------------------------------------------------------------------
+.include macro/tumref_core.spice
+.include macro/tumref.spice
+.include bench/harness.spice
+.param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
+.include bench/dut.spice
+
+VMETER   LOAD IOUT 0
+XLOAD    SUP LOAD bench_load
+
+.control
+save i(vmeter) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+tran 0.1u 400u 0 1u
+let iref = i(vmeter)
+let iptc = @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id]
+let intc = @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+meas tran iref_avg avg iref from=350u to=400u
+meas tran iptc_end find iptc at=400u
+meas tran intc_end find intc at=400u
+let iref_na = iref_avg*1e9
+let iptc_na = iptc_end*1e9
+let intc_na = intc_end*1e9
+print iref_na iptc_na intc_na
+.endc
+.end

@@ -1,0 +1,29 @@
+tumref supply bench: settled supply current after power-up at the mid code
+* ----------------------------------------------------------------------------
+* supply.spice    settled supply current after power-up
+* ----------------------------------------------------------------------------
+* VQ meters the macro's own supply. I_REF is drawn from the load's supply,
+* so the meter reads the supply current less the delivered I_REF.
+.include macro/tumref_core.spice
+.include macro/tumref.spice
+.include bench/harness.spice
+.param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
+.include bench/dut.spice
+
+VMETER   LOAD IOUT 0
+XLOAD    SUP LOAD bench_load
+
+.control
+save i(vq) i(vmeter) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+tran 0.1u 400u 0 1u
+meas tran iq_avg avg i(vq) from=350u to=400u
+meas tran iref_avg avg i(vmeter) from=350u to=400u
+meas tran iptc_end find @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] at=400u
+meas tran intc_end find @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id] at=400u
+let iq_ua = iq_avg*1e6
+let iref_na = iref_avg*1e9
+let iptc_na = iptc_end*1e9
+let intc_na = intc_end*1e9
+print iq_ua iref_na iptc_na intc_na
+.endc
+.end

@@ -1,0 +1,161 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    faults found in the plan and their cover
+.. ----------------------------------------------------------------------------
+
+==================
+tumref design review
+==================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification and its locked limits before
+any design work, by reading and hand calculation. Every finding below was
+checked against the plan and the kit's model files, and the plan was fixed
+without easing a limit. The table gives each finding with the case that fails,
+the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - The model's output equation left out the output gain of 3, so every
+       model sample read the sum current (33 nA) and none could be trimmed.
+     - I_REF = (32 + code)/16 (1 + e_code)(a I_PTC + b I_NTC)(1 + lambda (V - 1.8)).
+     - Comes with the model: a known-answer test at the mid code, rows
+       trim_yield and model_drift_agreement (pending).
+   * - DR2
+     - serious
+     - The start-up sensed the node that its own injector pulled, so it
+       released after about 0.5 us at a supply too low for a loop, and a loop
+       left near zero regrew in over 1 ms.
+     - Two series PMOS copies, one from each loop, charge the sense node
+       against a pull-down that copies the injection, so release needs loop
+       current beyond the injection. Injection and its copy stop together.
+     - Rows startup_time and startup_loops at every corner at 0 C and 70 C.
+       The planted fault (a detector that compares against nothing) is not
+       built yet.
+   * - DR3
+     - serious
+     - A DC bench could settle in a zero-current or one-loop state, or take
+       ngspice's silent transient fallback as its operating point, and still
+       print a figure.
+     - Every bench prints both loop currents. The DC benches print no figure
+       unless both exceed 5 nA at every point and the log shows no transient
+       fallback.
+     - The guard's tests (loop below the floor in either position, fallback
+       in the log, missing log); row iref_corners at every corner.
+   * - DR4
+     - serious
+     - Trim runs as transients would take about 41 minutes on 8 cores, past
+       CI's budget.
+     - Trim, drift, line and compliance are DC; transients only in iref,
+       supply and startup.
+     - CI wall time, printed by the CI script and recorded in the README.
+   * - DR5
+     - serious
+     - Uncascoded ISUM copies move 1.3% to 8% over the supply range.
+     - Every PMOS copy that enters I_REF linearly is cascoded from its loop's
+       cascode bias.
+     - Row line at 0 C and 27 C at every corner.
+   * - DR6
+     - minor
+     - The MOS resistor's voltage was taken with the slope factor and the
+       loop gain as 0.32; with M3's bulk on VSS it is V_T ln 8 and the loop
+       gain is nearer 0.5 to 0.7.
+     - V_DS(MR) = V_T ln 8 (54 mV at 27 C), ratio units of 150 um2, loop
+       gain measured, settling budget with the slow mode.
+     - Operating-point table and the loop gain stated with it; row
+       startup_time.
+   * - DR7
+     - minor
+     - A 0.42 um MOS resistor or bias diode changes its beta by 12% at the
+       process corners, so the mid-code current could leave the trim range.
+     - MR and MB devices at least 2 um wide; corner budget of 8%.
+     - Rows iref_trimmed (30 samples at each corner) and iref_corners.
+   * - DR8
+     - minor
+     - The trim yield had no conditions, so at ss it would include drift and
+       line.
+     - Trim yield and model agreement at 27 C and 1.8 V.
+     - Row trim_yield (pending with the model).
+   * - DR9
+     - minor
+     - A reading given in amperes (1e-7) was taken as nA, gave code 31 and
+       was only flagged.
+     - A reading outside 30 nA to 300 nA stops the procedure with an error;
+       a part is flagged by its best predicted error above 3%.
+     - Procedure tests: known answer, ties in both orders, missing, garbled
+       and unit-slipped readings.
+   * - DR10
+     - minor
+     - Line and compliance had no definition; an endpoint difference passes
+       by its sign and misses a bump mid-sweep.
+     - Largest minus smallest current over the whole sweep, over the
+       reference point's current.
+     - Tests of the spread with unequal values in both orders and a bump
+       between equal ends; rows line and compliance.
+   * - DR11
+     - minor
+     - The loop's diode side had less headroom at ss, 0 C, 1.6 V than
+       planned, and a cascode bias diode in the narrowest pfet bin would push
+       P1 out of saturation at ff, 70 C.
+     - VSG of 1.08 V in the budget; bias diodes in the mirrors' width bin.
+     - Operating-point table at ss, 0 C, 1.6 V; row line. The crossing run
+       at ff, 70 C, 1.6 V is not made yet.
+   * - DR12
+     - minor
+     - Large matched gates and a loop gain near 0.66 could take settling at
+       70 C past 200 us.
+     - tau(VGP) + tau(VGN) of at most 7 us at 70 C.
+     - Row startup_time at 70 C at every corner.
+   * - DR13
+     - minor
+     - After a supply dip the sense node stayed high through a junction, so
+       the start-up never re-armed.
+     - The sense node discharges by leakage through an off NMOS; the dip is
+       run and recorded.
+     - The dip run is not made yet.
+   * - DR14
+     - note
+     - Trim and drift rows bind on extracted transistors, and the core is
+       drawn only in the second release.
+     - Both rows are judged on the schematic until then, and the figures
+       say so.
+     - Pending key core_layout.
+
+2. Second review
+================
+
+A second reading of the plan found the case below, which held for the plan as
+written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR1
+     - serious
+     - Injection into VGN cannot start a loop from zero current, because the
+       MOS resistor's gate sits on a bias diode that carries nothing, so the
+       resistor is off and VGP stays near VDD. The PMOS cascode gate had no
+       port, so the start-up could not reach it.
+     - The start-up draws its injection out of VGP and out of the PMOS
+       cascode gate VCP of each loop, so the mirrors feed M1, the bias diode
+       and the NMOS cascode bias. VCP is a port of each loop and of the core.
+       The sense copies carry the loop current plus the injection, so the
+       pull-down copies half the reference to demand loop current above the
+       injection.
+     - Row startup_loops and startup_time at every corner at 0 C and 70 C.

@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    tests of the bench figures
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import shutil
+
+import pytest
+
+from tumref import measure
+from tumref.measure import MeasurementError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ----------------------------------------------------------------------------
+# Spread over a sweep
+# ----------------------------------------------------------------------------
+
+def test_spread_known_answer():
+    assert measure.spread_pct([99e-9, 101e-9, 100e-9], 100e-9) == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [[99.0, 100.0, 101.5], [101.5, 100.0, 99.0]])
+def test_spread_either_direction(values):
+    # A sink that sags and one that rises read the same positive figure
+    assert measure.spread_pct(values, 100.0) == pytest.approx(2.5, abs=1e-12)
+
+
+def test_spread_sees_a_bump_between_equal_ends():
+    assert measure.spread_pct([100.0, 103.0, 100.0], 100.0) == pytest.approx(3.0)
+
+
+def test_spread_divides_by_the_reference_not_the_mean():
+    assert measure.spread_pct([50.0, 100.0], 50.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("values, reference", [
+    ([], 100.0),
+    ([100.0, math.nan], 100.0),
+    ([100.0, math.inf], 100.0),
+    ([100.0, 101.0], 0.0),
+    ([100.0, 101.0], math.nan),
+])
+def test_spread_rejects_bad_input(values, reference):
+    with pytest.raises(MeasurementError):
+        measure.spread_pct(values, reference)
+
+
+# ----------------------------------------------------------------------------
+# Reading ngspice output
+# ----------------------------------------------------------------------------
+
+def test_parse_columns_known_answer():
+    assert measure.parse_columns(" 1 2\n\n3 4e-9\n") == [[1.0, 2.0], [3.0, 4e-9]]
+
+
+@pytest.mark.parametrize("text", ["", "1 2\n3 x\n", "1 2\n3\n", "1 2\n3 nan-ish\n"])
+def test_parse_columns_rejects_garbled(text):
+    with pytest.raises(MeasurementError):
+        measure.parse_columns(text)
+
+
+def test_read_vectors_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_vectors(str(tmp_path / "none.dat"), ("iref",))
+
+
+def test_read_vectors_wrong_width(tmp_path):
+    path = tmp_path / "line.dat"
+    path.write_text("1.6 1e-7 1.6 4e-8\n")
+    with pytest.raises(MeasurementError):
+        measure.read_vectors(str(path), ("iref", "iptc", "intc"))
+
+
+def test_read_vectors_rejects_nan(tmp_path):
+    path = tmp_path / "line.dat"
+    path.write_text("1.6 nan\n1.7 1e-7\n")
+    with pytest.raises(MeasurementError):
+        measure.read_vectors(str(path), ("iref",))
+
+
+def test_check_log_transient_fallback():
+    with pytest.raises(MeasurementError):
+        measure.check_log("Doing analysis\nNote: Transient op started\n")
+    measure.check_log("Doing analysis at TEMP = 27.0\nNo. of Data Rows : 21\n")
+
+
+def test_check_log_error_line():
+    with pytest.raises(MeasurementError):
+        measure.check_log("Error: no such vector iptc\n")
+
+
+@pytest.mark.parametrize("ptc, ntc", [
+    ([40e-9, 4e-9], [30e-9, 30e-9]),
+    ([4e-9, 40e-9], [30e-9, 30e-9]),
+    ([40e-9, 40e-9], [30e-9, 0.0]),
+    ([40e-9, 40e-9], [0.0, 30e-9]),
+    ([], []),
+])
+def test_check_loops_fails_on_a_weak_loop(ptc, ntc):
+    with pytest.raises(MeasurementError):
+        measure.check_loops(ptc, ntc)
+
+
+def test_check_loops_passes_when_both_conduct():
+    measure.check_loops([6e-9, 40e-9], [40e-9, 6e-9])
+
+
+def test_value_at():
+    assert measure.value_at([1.6, 1.8, 2.0], [1.0, 2.0, 3.0], 1.8) == 2.0
+    with pytest.raises(MeasurementError):
+        measure.value_at([1.6, 2.0], [1.0, 3.0], 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_settle_time_known_answer():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    values = [0.0, 50.0, 98.0, 99.5, 100.2, 100.0, 100.0]
+    assert measure.settle_time(time, values, 100.0) == 3.0
+
+
+@pytest.mark.parametrize("late", [102.0, 98.0])
+def test_settle_time_late_excursion_either_sign(late):
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 100.0, 100.0, late, 100.0, 100.0]
+    assert measure.settle_time(time, values, 100.0) == 4.0
+
+
+def test_settle_time_never_settles():
+    with pytest.raises(MeasurementError):
+        measure.settle_time([0.0, 1.0], [0.0, 50.0], 100.0)
+
+
+def test_final_value_rejects_a_moving_end():
+    time = [k * 1e-6 for k in range(100)]
+    values = [1e-7 * (1 + 0.001 * k) for k in range(100)]
+    with pytest.raises(MeasurementError):
+        measure.final_value(time, values)
+
+
+def test_interpolate():
+    assert measure.interpolate([0.0, 2.0], [0.0, 4.0], 0.5) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        measure.interpolate([0.0, 2.0], [0.0, 4.0], 3.0)
+
+
+# ----------------------------------------------------------------------------
+# Whole benches from written cases
+# ----------------------------------------------------------------------------
+
+def test_line_case_with_a_bump():
+    figures = measure.sweep_figure(os.path.join(CASES, "line_bump"), "line.dat", 1.8)
+    assert figures["spread_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["iref_na"] == pytest.approx(100.0)
+    assert figures["iptc_na"] == pytest.approx(40.0)
+    assert figures["intc_na"] == pytest.approx(38.0)
+
+
+def test_startup_case():
+    figures = measure.startup_figures(os.path.join(CASES, "startup_step"))
+    # 1 - exp(-t / 20 us) leaves the 1% band last at 92 us
+    assert figures["settle_us"] == pytest.approx(93.0, abs=1e-6)
+    assert figures["weaker_loop_na"] == pytest.approx(30.0, rel=1e-3)
+
+
+def test_missing_log_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "line_bump", "line.dat"), tmp_path)
+    with pytest.raises(MeasurementError):
+        measure.sweep_figure(str(tmp_path), "line.dat", 1.8)
+
+
+def test_command_line_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
+    shutil.copy(os.path.join(CASES, "line_bump", "line.dat"), tmp_path)
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "line"]) == 1
+    assert "line_pct" not in capsys.readouterr().out
+
+
+def test_command_line_prints_the_figure(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", os.path.join(CASES, "line_bump"))
+    assert measure.main(["measure", "line"]) == 0
+    assert "line_pct = 2\n" in capsys.readouterr().out

@@ -1,0 +1,213 @@
+# ----------------------------------------------------------------------------
+# measure.py    figures of the DC and start-up benches
+# ----------------------------------------------------------------------------
+"""Figures that the benches print, computed from what ngspice wrote.
+
+A DC figure is printed only when both loop currents exceed LOOP_FLOOR at
+every point and the log shows no transient fallback of the operating point,
+so that a zero-current or one-loop state fails instead of passing.
+"""
+
+import math
+import os
+import re
+import sys
+
+LOOP_FLOOR = 5e-9          # A, least current of either loop
+SETTLE_BAND = 0.01         # share of the final value
+FINAL_WINDOW = 50e-6       # s, averaged for the final value
+FINAL_DRIFT = 0.002        # share, largest move allowed inside that window
+LOOP_CHECK_TIME = 200e-6   # s, weaker loop read here
+
+
+class MeasurementError(ValueError):
+    """A bench output that cannot give a trustworthy figure."""
+
+
+# ----------------------------------------------------------------------------
+# Reading ngspice output
+# ----------------------------------------------------------------------------
+
+def parse_columns(text):
+    """Rows of floats from wrdata text; every row must have the same width."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"line {number} is not numeric: {line.strip()!r}")
+        if rows and len(row) != len(rows[0]):
+            raise MeasurementError(f"line {number} has {len(row)} columns, not {len(rows[0])}")
+        rows.append(row)
+    if not rows:
+        raise MeasurementError("no data")
+    return rows
+
+
+def read_vectors(path, names):
+    """Scale and named vectors from a wrdata file holding (scale, value) pairs."""
+    if not os.path.exists(path):
+        raise MeasurementError(f"{path} is missing")
+    with open(path) as handle:
+        rows = parse_columns(handle.read())
+    if len(rows[0]) != 2 * len(names):
+        raise MeasurementError(f"{path} has {len(rows[0])} columns for {len(names)} vectors")
+    scale = [row[0] for row in rows]
+    vectors = {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(names)}
+    for name, values in vectors.items():
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{name} holds a value that is not finite")
+    return scale, vectors
+
+
+def check_log(text):
+    """Fail on a transient fallback of the operating point or an ngspice error."""
+    if re.search(r"transient op", text, re.IGNORECASE):
+        raise MeasurementError("the operating point fell back to a transient")
+    for line in text.splitlines():
+        if re.match(r"\s*error", line, re.IGNORECASE):
+            raise MeasurementError(f"ngspice reported: {line.strip()}")
+
+
+def check_loops(ptc, ntc, floor=LOOP_FLOOR):
+    """Both loop currents above the floor at every point."""
+    if not ptc or len(ptc) != len(ntc):
+        raise MeasurementError("loop currents are missing")
+    for name, values in (("PTC", ptc), ("NTC", ntc)):
+        weakest = min(values)
+        if not math.isfinite(weakest) or weakest < floor:
+            raise MeasurementError(f"{name} loop current {weakest:.3g} A is below {floor:.3g} A")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def spread_pct(values, reference):
+    """Largest minus smallest value over the sweep, as a share of the reference."""
+    if not values:
+        raise MeasurementError("no values")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError("a value is not finite")
+    if not math.isfinite(reference) or reference <= 0:
+        raise MeasurementError(f"reference {reference!r} is not a positive current")
+    return 100.0 * (max(values) - min(values)) / reference
+
+
+def value_at(scale, values, point, tolerance=1e-6):
+    """The value at a sweep point that the sweep holds exactly."""
+    for x, value in zip(scale, values):
+        if abs(x - point) <= tolerance:
+            return value
+    raise MeasurementError(f"the sweep has no point at {point}")
+
+
+def interpolate(time, values, at):
+    """Linear interpolation inside the time axis."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasurementError(f"{at} lies outside the run")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            span = time[index] - time[index - 1]
+            if span <= 0:
+                return values[index]
+            share = (at - time[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def final_value(time, values, window=FINAL_WINDOW, drift=FINAL_DRIFT):
+    """Mean over the last window; fails if the signal still moves there."""
+    start = time[-1] - window
+    tail = [value for t, value in zip(time, values) if t >= start]
+    if len(tail) < 2 or time[0] > start:
+        raise MeasurementError("the run is too short for a final value")
+    mean = sum(tail) / len(tail)
+    if mean <= 0:
+        raise MeasurementError("the final current is not positive")
+    if (max(tail) - min(tail)) > drift * mean:
+        raise MeasurementError("the current still moves at the end of the run")
+    return mean
+
+
+def settle_time(time, values, final, band=SETTLE_BAND):
+    """First time after which every sample stays within the band of final."""
+    if len(time) != len(values) or not time:
+        raise MeasurementError("time and current differ in length")
+    settled = time[0]
+    for index, value in enumerate(values):
+        if abs(value - final) > band * final:
+            settled = time[index + 1] if index + 1 < len(time) else math.inf
+    if math.isinf(settled):
+        raise MeasurementError("the current never settles")
+    return settled
+
+
+# ----------------------------------------------------------------------------
+# Bench post-processing
+# ----------------------------------------------------------------------------
+
+def _log_text(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.exists(path):
+        raise MeasurementError(f"{path} is missing")
+    with open(path) as handle:
+        return handle.read()
+
+
+def sweep_figure(folder, data, reference_point):
+    """Spread and reference current of a DC sweep with the loop guard."""
+    check_log(_log_text(folder))
+    scale, vectors = read_vectors(os.path.join(folder, data), ("iref", "iptc", "intc"))
+    check_loops(vectors["iptc"], vectors["intc"])
+    reference = value_at(scale, vectors["iref"], reference_point)
+    figures = {
+        "spread_pct": spread_pct(vectors["iref"], reference),
+        "iref_na": reference * 1e9,
+        "iptc_na": value_at(scale, vectors["iptc"], reference_point) * 1e9,
+        "intc_na": value_at(scale, vectors["intc"], reference_point) * 1e9,
+    }
+    return figures
+
+
+def startup_figures(folder, data="startup.dat"):
+    """Settling time from the start of the ramp and the weaker loop at 200 us."""
+    check_log(_log_text(folder))
+    time, vectors = read_vectors(os.path.join(folder, data), ("iref", "iptc", "intc"))
+    final = final_value(time, vectors["iref"])
+    ptc = interpolate(time, vectors["iptc"], LOOP_CHECK_TIME)
+    ntc = interpolate(time, vectors["intc"], LOOP_CHECK_TIME)
+    return {
+        "settle_us": settle_time(time, vectors["iref"], final) * 1e6,
+        "weaker_loop_na": min(ptc, ntc) * 1e9,
+        "iref_na": final * 1e9,
+        "iptc_na": ptc * 1e9,
+        "intc_na": ntc * 1e9,
+    }
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("line", "compliance", "startup"):
+        print("usage: python3 -m tumref.measure line|compliance|startup", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if argv[1] == "startup":
+            figures = startup_figures(folder)
+        else:
+            point = 1.8 if argv[1] == "line" else 1.0
+            figures = sweep_figure(folder, argv[1] + ".dat", point)
+            figures[argv[1] + "_pct"] = figures.pop("spread_pct")
+    except MeasurementError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
