@@ -5,9 +5,9 @@
 .subckt tumref VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT
 
 XCORE    VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+        VGP_PTC VGN_PTC VCP_PTC VGP_NTC VGN_NTC VCP_NTC NCAS tumref_core
++        VGP_PTC VGN_PTC VCP_PTC VGP_NTC VGN_NTC VCP_NTC NCAS VCASN tumref_core
 XSTARTUP VDD VSS VGP_PTC VCP_PTC VGP_NTC VCP_NTC tumref_startup
-XSINK    VDD VSS VGP_PTC NCAS IOUT tumref_sink
+XSINK    VDD VSS VGP_PTC NCAS IOUT VCASN tumref_sink
 
 * Wire loads between the blocks
 Cw_vgpp  VGP_PTC VSS 20f
@@ -17,6 +17,7 @@ Cw_vcpn  VCP_NTC VSS 15f
 Cw_vgnp  VGN_PTC VSS 2f
 Cw_vgnn  VGN_NTC VSS 2f
 Cw_ncas  NCAS    VSS 10f
+Cw_vcasn VCASN   VSS 10f
 Cw_iout  IOUT    VSS 20f
 Cw_trim4 TRIM4   VSS 10f
 Cw_trim3 TRIM3   VSS 10f

@@ -1,0 +1,198 @@
+# ----------------------------------------------------------------------------
+# oppoint.py    operating-point table of every device
+# ----------------------------------------------------------------------------
+"""Writes the operating point of every transistor of the macro at the mid code.
+
+The hierarchy is read from the macro's own netlists, each device's id, vgs,
+vth, vds and vdsat are printed by ngspice, and the table is written as
+reStructuredText.
+"""
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MACRO = os.path.join(ROOT, "macro")
+TOP = "tumref"
+TOP_PATH = "xdut"
+CONDITIONS = (
+    ("tt", 27, 1.8),
+    ("ss", 0, 1.6),
+)
+PARAMETERS = ("id", "vgs", "vth", "vds", "vdsat")
+KIT_PREFIX = "sky130_fd_pr__"
+VALUE = re.compile(r"^(\S+) = (\S+)$")
+
+
+# ----------------------------------------------------------------------------
+# Hierarchy
+# ----------------------------------------------------------------------------
+
+def read_subcircuits(folder=MACRO):
+    """{name: [(instance, master, sizes)]} from every .spice file in folder."""
+    subcircuits = {}
+    for file_name in sorted(os.listdir(folder)):
+        if not file_name.endswith(".spice"):
+            continue
+        current = None
+        with open(os.path.join(folder, file_name)) as handle:
+            lines = handle.read().replace("\n+", " ").splitlines()
+        for line in lines:
+            fields = line.split(" $")[0].split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                current = fields[1]
+                subcircuits[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("x"):
+                positional = [field for field in fields[1:] if "=" not in field]
+                sizes = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+                subcircuits[current].append((fields[0].lower(), positional[-1], sizes))
+    return subcircuits
+
+
+def devices(subcircuits, name=TOP, path=TOP_PATH, block=TOP):
+    """(block, path, model, sizes) for every kit transistor below name."""
+    found = []
+    for instance, master, sizes in subcircuits[name]:
+        if master.startswith(KIT_PREFIX):
+            found.append((block, f"{path}.{instance}", master, sizes))
+        elif master in subcircuits:
+            found += devices(subcircuits, master, f"{path}.{instance}", master)
+    return found
+
+
+def probe(path, model, parameter):
+    return f"@m.{path}.m{model}[{parameter}]"
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def deck(corner, temp, vdd, device_list):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
+                       "combined", "sky130.lib.spice")
+    lines = [
+        "tumref operating point",
+        f".lib {kit} {corner}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    lines += [f".include {os.path.join(MACRO, name)}" for name in sorted(os.listdir(MACRO))
+              if name.endswith(".spice")]
+    lines += [
+        f".include {ROOT}/bench/harness.spice",
+        ".param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u",
+        f".include {ROOT}/bench/dut.spice",
+        "VMETER LOAD IOUT 0",
+        "XLOAD SUP LOAD bench_load",
+        ".control",
+        "op",
+        'echo "iref = $&i(vmeter)"',
+    ]
+    for index, (_, path, model, _) in enumerate(device_list):
+        for parameter in PARAMETERS:
+            lines.append(f"let d{index}_{parameter} = {probe(path, model, parameter)}")
+            lines.append(f'echo "d{index}_{parameter} = $&d{index}_{parameter}"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, temp, vdd, device_list):
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "op.sp")
+        with open(path, "w") as handle:
+            handle.write(deck(corner, temp, vdd, device_list))
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
+                                text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"transient op", output, re.IGNORECASE):
+        raise RuntimeError(f"operating point at {corner} failed:\n{output[-2000:]}")
+    values = {}
+    for line in output.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def region(model, vgs, vth, vds, vdsat):
+    sign = -1.0 if "pfet" in model else 1.0
+    overdrive = sign * (vgs - vth)
+    inversion = "weak" if overdrive < 0 else ("moderate" if overdrive < 0.1 else "strong")
+    saturation = "sat" if sign * vds > sign * vdsat else "triode"
+    return overdrive, sign * (vds - vdsat), f"{inversion}, {saturation}"
+
+
+def table(number, corner, temp, vdd, device_list, values):
+    title = f"{number}. {corner}, {temp} C, {vdd} V"
+    rows = [("Block", "Device", "W/L (um)", "I (nA)", "VGS-VTH (mV)", "VDS-VDSAT (mV)",
+             "Region")]
+    for index, (block, path, model, sizes) in enumerate(device_list):
+        get = lambda parameter: values[f"d{index}_{parameter}"]
+        overdrive, margin, where = region(model, get("vgs"), get("vth"), get("vds"),
+                                          get("vdsat"))
+        rows.append((block, path.split(".")[-1].upper(), f"{sizes.get('w')}/{sizes.get('l')}",
+                     f"{abs(get('id')) * 1e9:.2f}", f"{overdrive * 1e3:.0f}",
+                     f"{margin * 1e3:.0f}", where))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [title, "-" * len(title), "",
+            f"I_REF is {values['iref'] * 1e9:.2f} nA at the mid code.", "", rule]
+    for number, row in enumerate(rows):
+        text.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+        if number == 0:
+            text.append(rule)
+    text += [rule, ""]
+    return "\n".join(text)
+
+
+HEADER = """\
+.. ----------------------------------------------------------------------------
+.. operating_point.rst    generated by tumref/oppoint.py (make op), do not edit
+.. ----------------------------------------------------------------------------
+
+==========================
+tumref operating points
+==========================
+
+The tables list every transistor of the macro at the mid code, from the
+schematic netlists with their junction areas and wire loads, simulated with
+the kit's corner models through the benches' supply, trim drivers and output
+load. VDS-VDSAT is given as a magnitude, so a negative figure marks a device
+out of saturation (intended only for the MOS resistors, the trim switches and
+the start-up's switch and leaker). A device is in weak inversion where its
+VGS lies below the model's threshold.
+
+"""
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m tumref.oppoint OUTPUT.rst", file=sys.stderr)
+        return 2
+    device_list = devices(read_subcircuits())
+    sections = [HEADER]
+    for number, (corner, temp, vdd) in enumerate(CONDITIONS, 1):
+        values = simulate(corner, temp, vdd, device_list)
+        sections.append(table(number, corner, temp, vdd, device_list, values))
+    with open(argv[1], "w") as handle:
+        handle.write("\n".join(sections))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
