@@ -54,6 +54,11 @@ XPS2    SENSE VGP_NTC SMID VDD sky130_fd_pr__pfet_01v8    w=8    l=8    ad=2.32 
 * Pull-down: one unit, a quarter of the reference
 XNPD1   SENSE VINJ  VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
+* SENSE would follow the supply ramp through the junctions and gates that
+* tie it to VDD and latch the start-up off, so it is held down by a MOS
+* capacitor about ten times larger.
+XCSENSE VSS   SENSE VSS   VSS sky130_fd_pr__nfet_01v8     w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
+
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
