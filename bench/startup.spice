@@ -13,7 +13,7 @@ XLOAD    SUP LOAD bench_load
 
 .control
 save i(vmeter) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
-tran 0.1u 500u 0 0.5u uic
+tran 0.1u 600u 0 0.5u uic
 let iref = i(vmeter)
 let iptc = @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id]
 let intc = @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]

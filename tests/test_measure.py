@@ -162,7 +162,8 @@ def test_line_case_with_a_bump():
 
 
 def test_startup_case():
-    figures = measure.startup_figures(os.path.join(CASES, "startup_step"))
+    figures, failure = measure.startup_figures(os.path.join(CASES, "startup_step"))
+    assert failure is None
     # 1 - exp(-t / 20 us) leaves the 1% band last at 92 us
     assert figures["settle_us"] == pytest.approx(93.0, abs=1e-6)
     assert figures["weaker_loop_na"] == pytest.approx(30.0, rel=1e-3)
@@ -186,3 +187,15 @@ def test_command_line_prints_the_figure(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", os.path.join(CASES, "line_bump"))
     assert measure.main(["measure", "line"]) == 0
     assert "line_pct = 2\n" in capsys.readouterr().out
+
+
+def test_startup_keeps_the_loop_figure_when_unsettled(tmp_path, monkeypatch, capsys):
+    rows = [f"{k * 1e-6:e} {k * 1e-9:e} {k * 1e-6:e} 4e-08 {k * 1e-6:e} 3e-08" for k in range(301)]
+    (tmp_path / "startup.dat").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "startup"]) == 0
+    captured = capsys.readouterr()
+    assert "weaker_loop_na = 30\n" in captured.out
+    assert "settle_us" not in captured.out
+    assert "still moves" in captured.err

@@ -174,19 +174,24 @@ def sweep_figure(folder, data, reference_point):
 
 
 def startup_figures(folder, data="startup.dat"):
-    """Settling time from the start of the ramp and the weaker loop at 200 us."""
+    """Weaker loop at 200 us, and the settling time from the start of the ramp.
+
+    The loop figure stands on its own, so it is returned even when the
+    current has not settled; the settling failure is returned beside it.
+    """
     check_log(_log_text(folder))
     time, vectors = read_vectors(os.path.join(folder, data), ("iref", "iptc", "intc"))
-    final = final_value(time, vectors["iref"])
     ptc = interpolate(time, vectors["iptc"], LOOP_CHECK_TIME)
     ntc = interpolate(time, vectors["intc"], LOOP_CHECK_TIME)
-    return {
-        "settle_us": settle_time(time, vectors["iref"], final) * 1e6,
-        "weaker_loop_na": min(ptc, ntc) * 1e9,
-        "iref_na": final * 1e9,
-        "iptc_na": ptc * 1e9,
-        "intc_na": ntc * 1e9,
-    }
+    figures = {"weaker_loop_na": min(ptc, ntc) * 1e9, "iptc_na": ptc * 1e9,
+               "intc_na": ntc * 1e9}
+    try:
+        final = final_value(time, vectors["iref"])
+        figures["settle_us"] = settle_time(time, vectors["iref"], final) * 1e6
+        figures["iref_na"] = final * 1e9
+    except MeasurementError as error:
+        return figures, error
+    return figures, None
 
 
 def main(argv):
@@ -194,9 +199,10 @@ def main(argv):
         print("usage: python3 -m tumref.measure line|compliance|startup", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    failure = None
     try:
         if argv[1] == "startup":
-            figures = startup_figures(folder)
+            figures, failure = startup_figures(folder)
         else:
             point = 1.8 if argv[1] == "line" else 1.0
             figures = sweep_figure(folder, argv[1] + ".dat", point)
@@ -206,6 +212,9 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failure:
+        # The missing figure fails its row; the others stand.
+        print(f"{argv[1]}: {failure}", file=sys.stderr)
     return 0
 
 

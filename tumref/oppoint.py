@@ -23,6 +23,8 @@ CONDITIONS = (
     ("ss", 0, 1.6),
 )
 PARAMETERS = ("id", "vgs", "vth", "vds", "vdsat")
+LOOPS = ("ptc", "ntc")
+KICK = 1e-9                # A, into VGN for the loop gain
 KIT_PREFIX = "sky130_fd_pr__"
 VALUE = re.compile(r"^(\S+) = (\S+)$")
 
@@ -93,6 +95,9 @@ def deck(corner, temp, vdd, device_list):
         f".include {ROOT}/bench/dut.spice",
         "VMETER LOAD IOUT 0",
         "XLOAD SUP LOAD bench_load",
+    ]
+    lines += [f"Ikick_{loop} 0 xdut.vgn_{loop} DC 0" for loop in LOOPS]
+    lines += [
         ".control",
         "op",
         'echo "iref = $&i(vmeter)"',
@@ -101,8 +106,19 @@ def deck(corner, temp, vdd, device_list):
         for parameter in PARAMETERS:
             lines.append(f"let d{index}_{parameter} = {probe(path, model, parameter)}")
             lines.append(f'echo "d{index}_{parameter} = $&d{index}_{parameter}"')
+
+    # Loop gain: a current into VGN raises M1's current by 1/(1 - T)
+    for loop in LOOPS:
+        drain = probe(f"{TOP_PATH}.xcore.x{loop}.xm1", "sky130_fd_pr__nfet_01v8", "id")
+        lines += [f'echo "{loop}_m1_0 = $&{drain}"', f"alter ikick_{loop} dc={KICK}", "op",
+                  f'echo "{loop}_m1_1 = $&{drain}"', f"alter ikick_{loop} dc=0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def loop_gain(values, loop):
+    step = values[f"{loop}_m1_1"] - values[f"{loop}_m1_0"]
+    return 1.0 - KICK / step
 
 
 def simulate(corner, temp, vdd, device_list):
@@ -150,8 +166,10 @@ def table(number, corner, temp, vdd, device_list, values):
                      f"{margin * 1e3:.0f}", where))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)
+    gains = ", ".join(f"{loop.upper()} {loop_gain(values, loop):.2f}" for loop in LOOPS)
     text = [title, "-" * len(title), "",
-            f"I_REF is {values['iref'] * 1e9:.2f} nA at the mid code.", "", rule]
+            f"I_REF is {values['iref'] * 1e9:.2f} nA at the mid code. The loop gains are {gains}.",
+            "", rule]
     for number, row in enumerate(rows):
         text.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
         if number == 0:
@@ -175,7 +193,9 @@ the kit's corner models through the benches' supply, trim drivers and output
 load. VDS-VDSAT is given as a magnitude, so a negative figure marks a device
 out of saturation (intended only for the MOS resistors, the trim switches and
 the start-up's switch and leaker). A device is in weak inversion where its
-VGS lies below the model's threshold.
+VGS lies below the model's threshold. The loop gain T of each loop is
+measured by driving 1 nA into its VGN node, which raises M1's current by
+1 nA / (1 - T).
 
 """
 
