@@ -11,6 +11,10 @@ tumref startup bench: 10 us supply ramp through the source impedance
 VMETER   LOAD IOUT 0
 XLOAD    SUP LOAD bench_load
 
+* Gear integration: the trapezoidal rule rings on the meter current by
+* 0.2% from one time step to the next.
+.option method=gear
+
 .control
 save i(vmeter) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 0.1u 600u 0 0.5u uic

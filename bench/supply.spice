@@ -13,6 +13,10 @@ tumref supply bench: settled supply current after power-up at the mid code
 VMETER   LOAD IOUT 0
 XLOAD    SUP LOAD bench_load
 
+* Gear integration: the trapezoidal rule rings on the meter current by
+* 0.2% from one time step to the next.
+.option method=gear
+
 .control
 save i(vq) i(vmeter) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 0.1u 400u 0 1u

@@ -2,9 +2,9 @@
 .. design_review.rst    faults found in the plan and their cover
 .. ----------------------------------------------------------------------------
 
-==================
+====================
 tumref design review
-==================
+====================
 
 1. Findings
 ===========
@@ -36,9 +36,11 @@ the fix and what covers it now.
      - The start-up sensed the node that its own injector pulled, so it
        released after about 0.5 us at a supply too low for a loop, and a loop
        left near zero regrew in over 1 ms.
-     - Two series PMOS copies, one from each loop, charge the sense node
-       against a pull-down that copies the injection, so release needs loop
-       current beyond the injection. Injection and its copy stop together.
+     - The plan put two series PMOS copies on one sense node. The design
+       gives each loop its own detector: a copy of one loop unit charges the
+       node against a pull-down of 1.25 times a dead loop's copy, taken from
+       the injection reference, so release needs loop current of its own.
+       Each loop's injection and pull-down stop together at its release.
      - Rows startup_time and startup_loops at every corner at 0 C and 70 C.
        The planted fault (a detector that compares against nothing) is not
        built yet.
@@ -70,8 +72,9 @@ the fix and what covers it now.
      - The MOS resistor's voltage was taken with the slope factor and the
        loop gain as 0.32; with M3's bulk on VSS it is V_T ln 8 and the loop
        gain is nearer 0.5 to 0.7.
-     - V_DS(MR) = V_T ln 8 (54 mV at 27 C), ratio units of 150 um2, loop
-       gain measured, settling budget with the slow mode.
+     - V_DS(MR) = V_T ln 8 (54 mV at 27 C), loop gain measured, settling
+       budget with the slow mode. The design uses ratio units of 64 um2,
+       which keep M1 in weak inversion at the faster loop currents.
      - Operating-point table and the loop gain stated with it; row
        startup_time.
    * - DR7
@@ -155,7 +158,7 @@ written.
      - The start-up draws its injection out of VGP and out of the PMOS
        cascode gate VCP of each loop, so the mirrors feed M1, the bias diode
        and the NMOS cascode bias. VCP is a port of each loop and of the core.
-       The sense copies carry the loop current plus the injection, so the
-       pull-down copies half the reference to demand loop current above the
-       injection.
+       The sense copies carry the loop current plus the injection, so each
+       pull-down takes 1.25 times a dead loop's copy and a loop is released
+       only once it carries a quarter of the reference of its own.
      - Row startup_loops and startup_time at every corner at 0 C and 70 C.

@@ -5,8 +5,8 @@
 .subckt tumref VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT
 
 XCORE    VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+        VGP_PTC VGN_PTC VCP_PTC VGP_NTC VGN_NTC VCP_NTC NCAS VCASN tumref_core
-XSTARTUP VDD VSS VGP_PTC VCP_PTC VGP_NTC VCP_NTC tumref_startup
++        VGP_PTC VGN_PTC VCP_PTC VGP_NTC VGN_NTC VCP_NTC NCAS VCASN ISUM tumref_core
+XSTARTUP VDD VSS VGP_PTC VCP_PTC VGP_NTC VCP_NTC ISUM tumref_startup
 XSINK    VDD VSS VGP_PTC NCAS IOUT VCASN tumref_sink
 
 * Wire loads between the blocks
@@ -18,6 +18,7 @@ Cw_vgnp  VGN_PTC VSS 2f
 Cw_vgnn  VGN_NTC VSS 2f
 Cw_ncas  NCAS    VSS 10f
 Cw_vcasn VCASN   VSS 10f
+Cw_isum  ISUM    VSS 10f
 Cw_iout  IOUT    VSS 20f
 Cw_trim4 TRIM4   VSS 10f
 Cw_trim3 TRIM3   VSS 10f

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt tumref_core VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ VGP_PTC VGN_PTC VCP_PTC VGP_NTC VGN_NTC VCP_NTC NCAS VCASN
++ VGP_PTC VGN_PTC VCP_PTC VGP_NTC VGN_NTC VCP_NTC NCAS VCASN ISUM
 
 * Loops
 XPTC  VDD VSS VGP_PTC VGN_PTC VCP_PTC ISUM tumref_ptc

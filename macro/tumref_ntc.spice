@@ -9,18 +9,18 @@
 * ----------------------------------------------------------------------------
 
 * diode side, wide-swing
-XM1      D1     VGN    VSS    VSS    sky130_fd_pr__nfet_01v8      w=15    l=10    ad=4.35  as=4.35  pd=30.58  ps=30.58   $ 150 um2 ratio unit
+XM1      D1     VGN    VSS    VSS    sky130_fd_pr__nfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ weak inversion, V_T ln 8
 XM1C     VGN    VCN    D1     VSS    sky130_fd_pr__nfet_01v8      w=20    l=2     ad=5.8   as=5.8   pd=40.58  ps=40.58   $ wide and short, low VGS
 
 * ratio side, K = 8
-XM3_1    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=15    l=10    ad=4.35  as=4.35  pd=30.58  ps=30.58   $ M1 unit
-XM3_2    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=15    l=10    ad=4.35  as=4.35  pd=30.58  ps=30.58   $ M1 unit
-XM3_3    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=15    l=10    ad=4.35  as=4.35  pd=30.58  ps=30.58   $ M1 unit
-XM3_4    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=15    l=10    ad=4.35  as=4.35  pd=30.58  ps=30.58   $ M1 unit
-XM3_5    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=15    l=10    ad=4.35  as=4.35  pd=30.58  ps=30.58   $ M1 unit
-XM3_6    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=15    l=10    ad=4.35  as=4.35  pd=30.58  ps=30.58   $ M1 unit
-XM3_7    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=15    l=10    ad=4.35  as=4.35  pd=30.58  ps=30.58   $ M1 unit
-XM3_8    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=15    l=10    ad=4.35  as=4.35  pd=30.58  ps=30.58   $ M1 unit
+XM3_1    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ M1 unit
+XM3_2    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ M1 unit
+XM3_3    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ M1 unit
+XM3_4    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ M1 unit
+XM3_5    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ M1 unit
+XM3_6    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ M1 unit
+XM3_7    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ M1 unit
+XM3_8    D3     VGN    S3     VSS    sky130_fd_pr__nfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ M1 unit
 
 * M3's source sits about 65 mV above M1's. M3C is eight M1C units, so its VGS
 * drops by about n V_T ln 8 and M3 keeps the drain headroom of M1.
@@ -38,10 +38,11 @@ XM3C_8   VGP    VCN    D3     VSS    sky130_fd_pr__nfet_01v8      w=20    l=2   
 * ----------------------------------------------------------------------------
 
 * MR2 is lvt like MB2 and MB3, so the three thresholds share one corner and
-* MR2 keeps about 0.6 V of overdrive. An nfet_01v8 MR2 gives -4900 ppm/K in
-* place of -4300 ppm/K and twice the spread over corners.
-* Its 7 pF of gate loads VB2 and sets the slow settling mode of the loop.
-XMR2_1   S3     VB2    R2_1   VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 23 x 20 um sets 43 nA
+* MR2 keeps about 0.6 V of overdrive. An nfet_01v8 MR2 would sit on a
+* threshold corner of its own and about double the spread over corners.
+* Its 5.4 pF of gate loads VB2 and sets the slew of VB2 at start-up, so the
+* loop runs at 72 nA and its bias copy carries twice that.
+XMR2_1   S3     VB2    R2_1   VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 16 x 20 um sets 72 nA
 XMR2_2   R2_1   VB2    R2_2   VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMR2_3   R2_2   VB2    R2_3   VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMR2_4   R2_3   VB2    R2_4   VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -56,31 +57,24 @@ XMR2_12  R2_11  VB2    R2_12  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20  
 XMR2_13  R2_12  VB2    R2_13  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMR2_14  R2_13  VB2    R2_14  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMR2_15  R2_14  VB2    R2_15  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMR2_16  R2_15  VB2    R2_16  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMR2_17  R2_16  VB2    R2_17  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMR2_18  R2_17  VB2    R2_18  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMR2_19  R2_18  VB2    R2_19  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMR2_20  R2_19  VB2    R2_20  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMR2_21  R2_20  VB2    R2_21  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMR2_22  R2_21  VB2    R2_22  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMR2_23  R2_22  VB2    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMR2_16  R2_15  VB2    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=2     l=20    ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ----------------------------------------------------------------------------
 * PMOS mirror
 * ----------------------------------------------------------------------------
 
 * diode side, wide-swing
-XP1_1    P1D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XP1_2    P1D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XP1_3    P1D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XP1_4    P1D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XP1_1    P1D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XP1_2    P1D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XP1_3    P1D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XP1_4    P1D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
 XP1C     VGP    VCP    P1D    VDD    sky130_fd_pr__pfet_01v8      w=32    l=2     ad=9.28  as=9.28  pd=64.58  ps=64.58   $ short, VSG under VCP
 
 * feed of M1
-XP2_1    P2D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XP2_2    P2D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XP2_3    P2D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XP2_4    P2D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XP2_1    P2D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XP2_2    P2D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XP2_3    P2D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XP2_4    P2D    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
 XP2C     VGN    VCP    P2D    VDD    sky130_fd_pr__pfet_01v8      w=32    l=2     ad=9.28  as=9.28  pd=64.58  ps=64.58   $ short, VSG under VCP
 
 * ----------------------------------------------------------------------------
@@ -88,15 +82,15 @@ XP2C     VGN    VCP    P2D    VDD    sky130_fd_pr__pfet_01v8      w=32    l=2   
 * ----------------------------------------------------------------------------
 
 * The copy carries twice the loop current, so VB2 charges twice as fast at
-* start-up and the slow settling mode of the loop is about 30% shorter.
-XPB_1    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XPB_2    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XPB_3    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XPB_4    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XPB_5    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XPB_6    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XPB_7    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
-XPB_8    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+* start-up.
+XPB_1    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XPB_2    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XPB_3    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XPB_4    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XPB_5    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XPB_6    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XPB_7    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XPB_8    PBD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
 XPBC     VB2    VCP    PBD    VDD    sky130_fd_pr__pfet_01v8      w=64    l=2     ad=18.56 as=18.56 pd=128.58 ps=128.58  $ short, VSG under VCP
 
 * MB2, strong inversion
@@ -113,13 +107,13 @@ XMB3     VB3    VB3    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=10    l=10  
 * ----------------------------------------------------------------------------
 
 * VCN, fed straight from VGP
-XPN      VCN    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
+XPN      VCN    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ PMOS unit
 XMN_1    VCN    VCN    CN_1   VSS    sky130_fd_pr__nfet_01v8      w=1     l=20    ad=0.29  as=0.29  pd=2.58   ps=2.58    $ 1 x 60 um sets M1 VDS
 XMN_2    CN_1   VCN    CN_2   VSS    sky130_fd_pr__nfet_01v8      w=1     l=20    ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMN_3    CN_2   VCN    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1     l=20    ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * VCP, sink copied from VGN
-XNP      VCP    VGN    VSS    VSS    sky130_fd_pr__nfet_01v8      w=4     l=10    ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 4/15 of M1, 11 nA
+XNP      VCP    VGN    VSS    VSS    sky130_fd_pr__nfet_01v8      w=2     l=8     ad=0.58  as=0.58  pd=4.58   ps=4.58    $ quarter of M1, 18 nA
 XPD_1    CP_1   VCP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=20    ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 8 x 80 um sets unit VSD
 XPD_2    CP_2   VCP    CP_1   VDD    sky130_fd_pr__pfet_01v8      w=8     l=20    ad=2.32  as=2.32  pd=16.58  ps=16.58
 XPD_3    CP_3   VCP    CP_2   VDD    sky130_fd_pr__pfet_01v8      w=8     l=20    ad=2.32  as=2.32  pd=16.58  ps=16.58
@@ -129,7 +123,10 @@ XPD_4    VCP    VCP    CP_3   VDD    sky130_fd_pr__pfet_01v8      w=8     l=20  
 * ISUM copy
 * ----------------------------------------------------------------------------
 
-XPS      PSD    VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=8     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ one unit, b = 1
+XPS_1    PSD    VGP    PS_1   VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ four units in series, b = 1/4
+XPS_2    PS_1   VGP    PS_2   VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58
+XPS_3    PS_2   VGP    PS_3   VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58
+XPS_4    PS_3   VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58
 XPSC     ISUM   VCP    PSD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ short, VSG under VCP
 
 * ----------------------------------------------------------------------------
@@ -153,6 +150,9 @@ Cw_P1D   P1D    VSS    2f
 Cw_P2D   P2D    VSS    2f
 Cw_PBD   PBD    VSS    2f
 Cw_PSD   PSD    VSS    2f
+Cw_PS_1  PS_1   VSS    2f
+Cw_PS_2  PS_2   VSS    2f
+Cw_PS_3  PS_3   VSS    2f
 Cw_VB3   VB3    VSS    2f
 Cw_B2_1  B2_1   VSS    2f
 Cw_B2_2  B2_2   VSS    2f
@@ -177,12 +177,5 @@ Cw_R2_12 R2_12  VSS    2f
 Cw_R2_13 R2_13  VSS    2f
 Cw_R2_14 R2_14  VSS    2f
 Cw_R2_15 R2_15  VSS    2f
-Cw_R2_16 R2_16  VSS    2f
-Cw_R2_17 R2_17  VSS    2f
-Cw_R2_18 R2_18  VSS    2f
-Cw_R2_19 R2_19  VSS    2f
-Cw_R2_20 R2_20  VSS    2f
-Cw_R2_21 R2_21  VSS    2f
-Cw_R2_22 R2_22  VSS    2f
 
 .ends tumref_ntc

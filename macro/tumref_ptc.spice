@@ -8,18 +8,18 @@
 * NMOS pair, K = 8
 * ----------------------------------------------------------------------------
 
-* unit of 150 um2 for matching
-XM1       m1_drain    VGN   VSS         VSS  sky130_fd_pr__nfet_01v8  w=10    l=15    ad=2.9    as=2.9    pd=20.58  ps=20.58
+* unit 8/8, deep in weak inversion at 76 nA so that V_DS(MR1) stays n V_T ln 8
+XM1       m1_drain    VGN   VSS         VSS  sky130_fd_pr__nfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * eight units
-XM3_1     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=10    l=15    ad=2.9    as=2.9    pd=20.58  ps=20.58
-XM3_2     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=10    l=15    ad=2.9    as=2.9    pd=20.58  ps=20.58
-XM3_3     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=10    l=15    ad=2.9    as=2.9    pd=20.58  ps=20.58
-XM3_4     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=10    l=15    ad=2.9    as=2.9    pd=20.58  ps=20.58
-XM3_5     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=10    l=15    ad=2.9    as=2.9    pd=20.58  ps=20.58
-XM3_6     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=10    l=15    ad=2.9    as=2.9    pd=20.58  ps=20.58
-XM3_7     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=10    l=15    ad=2.9    as=2.9    pd=20.58  ps=20.58
-XM3_8     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=10    l=15    ad=2.9    as=2.9    pd=20.58  ps=20.58
+XM3_1     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM3_2     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM3_3     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM3_4     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM3_5     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM3_6     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM3_7     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM3_8     m3_drain    VGN   m3_source   VSS  sky130_fd_pr__nfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * M1C, holds M1's drain near 0.15 V
 XM1C      VGN         VCN   m1_drain    VSS  sky130_fd_pr__nfet_01v8  w=5     l=2     ad=1.45   as=1.45   pd=10.58  ps=10.58
@@ -39,62 +39,65 @@ XM3C_8    VGP         VCN   m3_drain    VSS  sky130_fd_pr__nfet_01v8  w=5     l=
 * MOS resistor MR1 and bias diode MB1
 * ----------------------------------------------------------------------------
 
-* MR1 and MB1 are built from one 2/15.5 segment so that their thresholds
-* track. The count ratio 11/7 sets MB1's overdrive near 0.19 V and the
-* segment length sets the loop current.
+* MR1 and MB1 are built from one 2/10.4 segment so that their thresholds
+* track. The count ratio 8/7 and the 1.5x feed set MB1's overdrive near
+* 0.19 V, and the segment length sets the loop current. VGP and the bias
+* node, whose triode gate MR1 loads, set the slow mode of the loop, so the
+* loop runs at 76 nA and MB1 is fed 1.5x to settle the start-up in time.
 
-* MR1, triode, 2/108.5
-XMR1_1    m3_source   bias  mr1_1       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMR1_2    mr1_1       bias  mr1_2       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMR1_3    mr1_2       bias  mr1_3       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMR1_4    mr1_3       bias  mr1_4       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMR1_5    mr1_4       bias  mr1_5       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMR1_6    mr1_5       bias  mr1_6       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMR1_7    mr1_6       bias  VSS         VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* MR1, triode, 2/72.8
+XMR1_1    m3_source   bias  mr1_1       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMR1_2    mr1_1       bias  mr1_2       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMR1_3    mr1_2       bias  mr1_3       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMR1_4    mr1_3       bias  mr1_4       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMR1_5    mr1_4       bias  mr1_5       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMR1_6    mr1_5       bias  mr1_6       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMR1_7    mr1_6       bias  VSS         VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* MB1, 2/170.5
-XMB1_1    bias        bias  mb1_1       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB1_2    mb1_1       bias  mb1_2       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB1_3    mb1_2       bias  mb1_3       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB1_4    mb1_3       bias  mb1_4       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB1_5    mb1_4       bias  mb1_5       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB1_6    mb1_5       bias  mb1_6       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB1_7    mb1_6       bias  mb1_7       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB1_8    mb1_7       bias  mb1_8       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB1_9    mb1_8       bias  mb1_9       VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB1_10   mb1_9       bias  mb1_10      VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB1_11   mb1_10      bias  VSS         VSS  sky130_fd_pr__nfet_01v8  w=2     l=15.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* MB1, 2/83.2
+XMB1_1    bias        bias  mb1_1       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMB1_2    mb1_1       bias  mb1_2       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMB1_3    mb1_2       bias  mb1_3       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMB1_4    mb1_3       bias  mb1_4       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMB1_5    mb1_4       bias  mb1_5       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMB1_6    mb1_5       bias  mb1_6       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMB1_7    mb1_6       bias  mb1_7       VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMB1_8    mb1_7       bias  VSS         VSS  sky130_fd_pr__nfet_01v8  w=2     l=10.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ----------------------------------------------------------------------------
-* PMOS mirror and copies, 10 nA units
+* PMOS mirror and copies, 19 nA units
 * ----------------------------------------------------------------------------
 
 * P1, four units, diode through P1C
-XP1_1     p1_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XP1_2     p1_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XP1_3     p1_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XP1_4     p1_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XP1_1     p1_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XP1_2     p1_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XP1_3     p1_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XP1_4     p1_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * P2, four units
-XP2_1     p2_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XP2_2     p2_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XP2_3     p2_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XP2_4     p2_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XP2_1     p2_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XP2_2     p2_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XP2_3     p2_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XP2_4     p2_drain    VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
-* MB1 feed, four units
-XPB_1     feed_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XPB_2     feed_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XPB_3     feed_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XPB_4     feed_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+* MB1 feed, six units
+XPB_1     feed_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPB_2     feed_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPB_3     feed_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPB_4     feed_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPB_5     feed_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPB_6     feed_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
-* ISUM copy, two units
-XPI_1     copy_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XPI_2     copy_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+* ISUM copy, one unit beside three in series, a = 4/3
+XPI_1     copy_drain  VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPI_2     copy_drain  VGP   pi_1        VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPI_3     pi_1        VGP   pi_2        VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPI_4     pi_2        VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * cascodes at one current density, equal V_SD on every unit
 XP1C      VGP         VCP   p1_drain    VDD  sky130_fd_pr__pfet_01v8  w=16    l=2     ad=4.64   as=4.64   pd=32.58  ps=32.58
 XP2C      VGN         VCP   p2_drain    VDD  sky130_fd_pr__pfet_01v8  w=16    l=2     ad=4.64   as=4.64   pd=32.58  ps=32.58
-XPBC      bias        VCP   feed_drain  VDD  sky130_fd_pr__pfet_01v8  w=16    l=2     ad=4.64   as=4.64   pd=32.58  ps=32.58
+XPBC      bias        VCP   feed_drain  VDD  sky130_fd_pr__pfet_01v8  w=24    l=2     ad=6.96   as=6.96   pd=48.58  ps=48.58
 XPIC      ISUM        VCP   copy_drain  VDD  sky130_fd_pr__pfet_01v8  w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
@@ -110,11 +113,11 @@ XPD_5     vcp_5       VCP   vcp_4       VDD  sky130_fd_pr__pfet_01v8  w=8     l=
 XPD_6     VCP         VCP   vcp_5       VDD  sky130_fd_pr__pfet_01v8  w=8     l=20    ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * VCP sink, quarter of the M1 unit
-XMS       VCP         VGN   VSS         VSS  sky130_fd_pr__nfet_01v8  w=2.5   l=15    ad=0.725  as=0.725  pd=5.58   ps=5.58
+XMS       VCP         VGN   VSS         VSS  sky130_fd_pr__nfet_01v8  w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * The VCN feed is left uncascoded so that a pull on VGP alone can bring
 * up VCN at start-up.
-XPN       VCN         VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=8     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPN       VCN         VGP   VDD         VDD  sky130_fd_pr__pfet_01v8  w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * VCN diode, 1/100
 XMN_1     VCN         VCN   vcn_1       VSS  sky130_fd_pr__nfet_01v8  w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -144,6 +147,8 @@ Cw_p1_drain     p1_drain    VSS  2f
 Cw_p2_drain     p2_drain    VSS  2f
 Cw_feed_drain   feed_drain  VSS  2f
 Cw_copy_drain   copy_drain  VSS  2f
+Cw_pi_1         pi_1        VSS  2f
+Cw_pi_2         pi_2        VSS  2f
 Cw_mr1_1        mr1_1       VSS  2f
 Cw_mr1_2        mr1_2       VSS  2f
 Cw_mr1_3        mr1_3       VSS  2f
@@ -157,9 +162,6 @@ Cw_mb1_4        mb1_4       VSS  2f
 Cw_mb1_5        mb1_5       VSS  2f
 Cw_mb1_6        mb1_6       VSS  2f
 Cw_mb1_7        mb1_7       VSS  2f
-Cw_mb1_8        mb1_8       VSS  2f
-Cw_mb1_9        mb1_9       VSS  2f
-Cw_mb1_10       mb1_10      VSS  2f
 Cw_vcp_1        vcp_1       VSS  2f
 Cw_vcp_2        vcp_2       VSS  2f
 Cw_vcp_3        vcp_3       VSS  2f

@@ -1,94 +1,151 @@
 * ----------------------------------------------------------------------------
 * tumref_startup.spice    ratioed start-up of both loops
 * ----------------------------------------------------------------------------
-* The injection is drawn out of VGP and VCP of each loop, because pulling
-* VGN alone cannot start a loop whose MOS resistor is off at zero current.
-* Each loop has its own detector node, which rises only when that loop's
-* copy carries more than a pull-down copied from the reference. A loop that
-* carries nothing but its injection stays below that pull-down, so the
-* injection alone can never release the block.
+* Each loop has its own injection, detector and release. The injection is
+* drawn out of VGP and VCP, because pulling VGN alone cannot start a loop
+* whose MOS resistor is off at zero current. A detector node rises only when
+* its loop's copy carries more than a pull-down copied from the injection
+* reference. A loop that carries nothing but its injection stays below that
+* pull-down, so the injection alone can never release it.
 
-.subckt tumref_startup VDD VSS VGP_PTC VCP_PTC VGP_NTC VCP_NTC
-
-* ----------------------------------------------------------------------------
-* Injection reference
-* ----------------------------------------------------------------------------
-* on while either detector is low
-XPSWP    NK1      SENSE_P  VDD      VDD sky130_fd_pr__pfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPSWN    NK1      SENSE_N  VDD      VDD sky130_fd_pr__pfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-* leaker, gate on VSS: 57 nA at ss 0 C 1.6 V to 173 nA at ff 70 C 2.0 V
-XPL1     NK2      VSS      NK1      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL2     NK3      VSS      NK2      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL3     NK4      VSS      NK3      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL4     NK5      VSS      NK4      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL5     VINJ     VSS      NK5      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-
-* reference diode, eight units
-XNK1     VINJ     VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK2     VINJ     VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK3     VINJ     VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK4     VINJ     VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK5     VINJ     VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK6     VINJ     VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK7     VINJ     VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK8     VINJ     VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-
-* collapse VINJ once both detectors are high
-XNKILLP  VINJ     SENSE_P  NKILL    VSS sky130_fd_pr__nfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XNKILLN  NKILL    SENSE_N  VSS      VSS sky130_fd_pr__nfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+.subckt tumref_startup VDD VSS VGP_PTC VCP_PTC VGP_NTC VCP_NTC ISUM
 
 * ----------------------------------------------------------------------------
-* Injectors
+* PTC injection reference
 * ----------------------------------------------------------------------------
-* VGP: four units each, half the reference
-XNGP1    VGP_PTC  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNGP2    VGP_PTC  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNGP3    VGP_PTC  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNGP4    VGP_PTC  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNGN1    VGP_NTC  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNGN2    VGP_NTC  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNGN3    VGP_NTC  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNGN4    VGP_NTC  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
 
-* VCP: twice the reference turns the cascodes fully on. Not matched,
-* because this pull does not enter the release ratio.
-XNCP     VCP_PTC  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=48    l=4    ad=13.92  as=13.92  pd=96.58  ps=96.58
-XNCN     VCP_NTC  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=48    l=4    ad=13.92  as=13.92  pd=96.58  ps=96.58
+* on until the PTC detector is high
+XPSW_P   NK1_P    SENSE_P  VDD      VDD sky130_fd_pr__pfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* leaker, gate on VSS: I_K of 57 nA at ss 0 C 1.6 V to 173 nA at ff 70 C 2.0 V
+XPL1_P   NK2_P    VSS      NK1_P    VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPL2_P   NK3_P    VSS      NK2_P    VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPL3_P   NK4_P    VSS      NK3_P    VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPL4_P   NK5_P    VSS      NK4_P    VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPL5_P   VINJ_P   VSS      NK5_P    VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* reference diode, eight units of I_K/8
+XNK1_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK2_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK3_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK4_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK5_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK6_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK7_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK8_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+
+* collapses VINJ_P once the detector is high, which also turns off the
+* pull-down and so latches the release
+XNKILL_P VINJ_P   SENSE_P  VSS      VSS sky130_fd_pr__nfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
-* Detectors
+* PTC injectors and detector
 * ----------------------------------------------------------------------------
-* A copy of one loop unit carries a quarter of P1's current, that is the
-* loop's own current plus its injection. The pull-down of 1.5 units takes
-* 3/16 of the reference, 1.5 times a dead loop's copy, so a loop releases
-* once it carries a quarter of the reference of its own.
-* PTC
-XPSP     SENSE_P  VGP_PTC  VDD      VDD sky130_fd_pr__pfet_01v8  w=8     l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58
-XNPDP    SENSE_P  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=4.5   l=4    ad=1.305  as=1.305  pd=9.58   ps=9.58
-XCSP     VSS      SENSE_P  VSS      VSS sky130_fd_pr__nfet_01v8  w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* NTC
-XPSN     SENSE_N  VGP_NTC  VDD      VDD sky130_fd_pr__pfet_01v8  w=8     l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58
-XNPDN    SENSE_N  VINJ     VSS      VSS sky130_fd_pr__nfet_01v8  w=4.5   l=4    ad=1.305  as=1.305  pd=9.58   ps=9.58
-XCSN     VSS      SENSE_N  VSS      VSS sky130_fd_pr__nfet_01v8  w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
+* VGP, eight units, I_K
+XNG1_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG2_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG3_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG4_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG5_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG6_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG7_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG8_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
 
-* The MOS capacitors hold each detector node down while the supply ramps;
-* without them the nodes follow VDD through junctions and gates and latch
-* the start-up off.
+* VCP, 2 I_K, turns the cascodes fully on. Not matched, because this pull
+* does not enter the release ratio.
+XNC_P    VCP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=48    l=4    ad=13.92  as=13.92  pd=96.58  ps=96.58
+
+* The copy of one loop unit carries a quarter of P1, the loop's own current
+* plus the injection. The pull-down of 2.5 units takes 5/16 I_K, 1.25 times
+* a dead loop's copy, so the loop releases once it carries I_K/4 of its own.
+XPS_P    SENSE_P  VGP_PTC  VDD      VDD sky130_fd_pr__pfet_01v8  w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XNPD_P   SENSE_P  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=7.5   l=4    ad=2.175  as=2.175  pd=15.58  ps=15.58
+
+* MOS capacitor. It holds the detector down while the supply ramps; without
+* it the node follows VDD through junctions and gates and latches the
+* start-up off.
+XCS_P    VSS      SENSE_P  VSS      VSS sky130_fd_pr__nfet_01v8  w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* ----------------------------------------------------------------------------
+* ISUM pre-charge
+* ----------------------------------------------------------------------------
+
+* A second leaker lifts the sum diode's 2000 um2 of gate until the PTC loop
+* is released. Left to the loop copies alone, ISUM took 60 us to reach its
+* threshold at ss 0 C, and I_REF stayed at zero meanwhile.
+XPSW_I   NI1      SENSE_P  VDD      VDD sky130_fd_pr__pfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPLI1    NI2      VSS      NI1      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPLI2    NI3      VSS      NI2      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPLI3    NI4      VSS      NI3      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPLI4    NI5      VSS      NI4      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPLI5    ISUM     VSS      NI5      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* ----------------------------------------------------------------------------
+* NTC injection reference
+* ----------------------------------------------------------------------------
+
+XPSW_N   NK1_N    SENSE_N  VDD      VDD sky130_fd_pr__pfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+XPL1_N   NK2_N    VSS      NK1_N    VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPL2_N   NK3_N    VSS      NK2_N    VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPL3_N   NK4_N    VSS      NK3_N    VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPL4_N   NK5_N    VSS      NK4_N    VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPL5_N   VINJ_N   VSS      NK5_N    VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+XNK1_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK2_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK3_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK4_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK5_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK6_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK7_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK8_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+
+XNKILL_N VINJ_N   SENSE_N  VSS      VSS sky130_fd_pr__nfet_01v8  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------------
+* NTC injectors and detector
+* ----------------------------------------------------------------------------
+
+XNG1_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG2_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG3_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG4_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG5_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG6_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG7_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG8_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+
+XNC_N    VCP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=48    l=4    ad=13.92  as=13.92  pd=96.58  ps=96.58
+
+XPS_N    SENSE_N  VGP_NTC  VDD      VDD sky130_fd_pr__pfet_01v8  w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XNPD_N   SENSE_N  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=7.5   l=4    ad=2.175  as=2.175  pd=15.58  ps=15.58
+XCS_N    VSS      SENSE_N  VSS      VSS sky130_fd_pr__nfet_01v8  w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
+
 * local nets
-Cw_nk1      NK1      VSS 1f
-Cw_nk2      NK2      VSS 1f
-Cw_nk3      NK3      VSS 1f
-Cw_nk4      NK4      VSS 1f
-Cw_nk5      NK5      VSS 1f
-Cw_nkill    NKILL    VSS 1f
-Cw_vinj     VINJ     VSS 5f
+Cw_nk1_p    NK1_P    VSS 1f
+Cw_nk2_p    NK2_P    VSS 1f
+Cw_nk3_p    NK3_P    VSS 1f
+Cw_nk4_p    NK4_P    VSS 1f
+Cw_nk5_p    NK5_P    VSS 1f
+Cw_vinj_p   VINJ_P   VSS 5f
 Cw_sense_p  SENSE_P  VSS 5f
+Cw_ni1      NI1      VSS 1f
+Cw_ni2      NI2      VSS 1f
+Cw_ni3      NI3      VSS 1f
+Cw_ni4      NI4      VSS 1f
+Cw_ni5      NI5      VSS 1f
+Cw_nk1_n    NK1_N    VSS 1f
+Cw_nk2_n    NK2_N    VSS 1f
+Cw_nk3_n    NK3_N    VSS 1f
+Cw_nk4_n    NK4_N    VSS 1f
+Cw_nk5_n    NK5_N    VSS 1f
+Cw_vinj_n   VINJ_N   VSS 5f
 Cw_sense_n  SENSE_N  VSS 5f
 
 * ports
@@ -96,5 +153,6 @@ Cw_vgp_ptc  VGP_PTC  VSS 5f
 Cw_vcp_ptc  VCP_PTC  VSS 5f
 Cw_vgp_ntc  VGP_NTC  VSS 5f
 Cw_vcp_ntc  VCP_NTC  VSS 5f
+Cw_isum     ISUM     VSS 5f
 
 .ends tumref_startup

@@ -1,0 +1,99 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst    design failures met and their fixes
+.. ----------------------------------------------------------------------------
+
+=======================
+tumref design failures
+=======================
+
+1. Failures
+===========
+
+Each failure below was met in simulation while the first cut was built. The
+table gives the cause found and the fix that was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A loop does not start from an injection into VGN (tt, 27 C, 200 nA
+       for 30 us: ISUM 5 pA after 300 us).
+     - MR's gate sits on a bias diode fed from VGP, so it stays off while
+       VGP is near VDD. M1 takes the injection and VGN rises to 1.6 V, but
+       M3 carries nothing.
+     - The start-up draws its injection out of VGP and out of the PMOS
+       cascode gate VCP. The same pulse then gives ISUM 20.5 nA.
+   * - The start-up latched itself off at power-up.
+     - The detector node followed the supply ramp through the junctions and
+       gates that tie it to VDD, turned the kill device on and starved the
+       injection reference.
+     - A MOS capacitor about ten times the coupling holds each detector node
+       down while the supply ramps.
+   * - A dead PTC loop looked alive to the detector.
+     - The VCP pull was too weak to turn the PMOS cascodes on, so VGP was
+       left floating at the level the injection had set, and its sense copy
+       conducted after release.
+     - VCP is pulled with twice the reference, which turns the cascodes
+       fully on while the injection lasts.
+   * - Release came late, with both loops driven to several times their
+       current.
+     - Two sense copies in series carry about half of one copy, so the
+       series detector needed the loops far above the pull-down.
+     - One detector a loop.
+   * - The PTC loop was driven to four times its current and I_REF to 3.4
+       times, and start-up took 200 us to 280 us over the corners.
+     - The injection of both loops stopped together, when the NTC loop,
+       whose VB2 slews slowly onto MR2's gate, was released. Until then the
+       PTC loop kept its injection.
+     - Each loop has its own injection reference, which its detector
+       collapses. The collapse also turns off that loop's pull-down, so the
+       release latches.
+   * - The trim mirror delivered 2.4% less than its unit ratio, changing by
+       1.9% from 0 C to 70 C.
+     - The sum diode's drains sat at 0.40 V and the output units' drains at
+       NCAS, 0.18 V, and the units' Early effect set the ratio.
+     - A cascode under the sum diode, gated from the sink's cascode gate at
+       the output cascode's current density, holds the diode's drains at
+       NCAS. The ratio error fell to 0.07%.
+   * - The sink's level-shift stack did not converge at ss.
+     - The ss models of nfet_01v8 in the 0.42 um bin fail once V_DS turns
+       negative.
+     - The stack devices are 1 um wide.
+   * - The first cut of each loop settled too slowly for the start-up row.
+       The PTC loop's response to a 1 nA step into VGN took 39 us to reach
+       63% (block simulation, tt, 27 C), and I_REF stayed 1% away from its
+       final value until 416 us at 70 C.
+     - The bias node of the PTC loop carries 3.8 pF, mostly the triode gate
+       of MR1, charged by 40 nA inside a positive-feedback loop of gain 0.6,
+       and VGP and VGN carried 960 um2 and 1390 um2 of gate. In the NTC loop
+       the 7.8 pF gate of MR2 slewed VB2 on 86 nA.
+     - NMOS ratio units of 8/8, PMOS units of 8/4, the PTC loop at 76 nA with
+       MB1 fed 1.5 times the loop current, and the NTC loop at 72 nA with
+       MR2 shortened to 16 segments. The same step takes 9 us, and start-up
+       settles by 131 us to 139 us at tt.
+   * - The PTC loop's TC fell from +1300 ppm/K to +600 ppm/K when its ratio
+       units were made 5/10.
+     - At 90 nA the units ran near moderate inversion, where the gate
+       voltage difference of M1 and M3 falls below V_T ln 8 and loses part
+       of its proportionality to temperature.
+     - Ratio units of 8/8, which stay in weak inversion.
+   * - I_REF stayed at zero for 20 us to 60 us after both loops had
+       started.
+     - The output cascode's gate bias was fed by one 10 nA copy into about
+       1 pF, and the 2000 um2 of the sum diode and trim units on ISUM
+       charged from the loop copies alone.
+     - The cascode bias takes two PTC units with a shorter level-shift
+       stack, and the start-up pre-charges ISUM from a leaker until the PTC
+       loop is released.
+   * - The start-up bench reported that I_REF still moved at the end of the
+       run.
+     - The trapezoidal rule rang on the meter current by 0.2% from one time
+       step to the next.
+     - The transient benches integrate with Gear's method.
+   * - The loop current collapsed to a few nA when MB1 was only 1.3 times
+       as long as MR1.
+     - The strong-inversion solution of the PTC loop disappears there.
+     - MB1 to MR1 length ratio kept at 1.5 or more.
