@@ -97,3 +97,8 @@ table gives the cause found and the fix that was made.
        as long as MR1.
      - The strong-inversion solution of the PTC loop disappears there.
      - MB1 to MR1 length ratio kept at 1.5 or more.
+   * - The operating-point table listed every pfet as out of saturation.
+     - The kit's models report a pfet's vgs, vth, vds and vdsat as positive
+       magnitudes, and the table's generator negated them.
+     - The generator reads every device in its own sense, and its tests
+       hold a pfet case taken from the model.

@@ -117,7 +117,13 @@ def deck(corner, temp, vdd, device_list):
 
 
 def loop_gain(values, loop):
-    step = values[f"{loop}_m1_1"] - values[f"{loop}_m1_0"]
+    """T from M1's current before and after the kick into VGN."""
+    try:
+        step = values[f"{loop}_m1_1"] - values[f"{loop}_m1_0"]
+    except KeyError as error:
+        raise RuntimeError(f"no M1 current of the {loop} loop: {error}") from None
+    if not step > 0:
+        raise RuntimeError(f"the kick into VGN of the {loop} loop moved M1 by {step:g} A")
     return 1.0 - KICK / step
 
 
@@ -145,12 +151,18 @@ def simulate(corner, temp, vdd, device_list):
 # Table
 # ----------------------------------------------------------------------------
 
-def region(model, vgs, vth, vds, vdsat):
-    sign = -1.0 if "pfet" in model else 1.0
-    overdrive = sign * (vgs - vth)
+def region(vgs, vth, vds, vdsat):
+    """Overdrive, VDS - VDSAT and region of one device.
+
+    The kit's BSIM4 instances report vgs, vth, vds and vdsat in the device's
+    own sense, positive for a conducting pfet as for an nfet, so one rule
+    serves both.
+    """
+    overdrive = vgs - vth
+    margin = vds - vdsat
     inversion = "weak" if overdrive < 0 else ("moderate" if overdrive < 0.1 else "strong")
-    saturation = "sat" if sign * vds > sign * vdsat else "triode"
-    return overdrive, sign * (vds - vdsat), f"{inversion}, {saturation}"
+    saturation = "sat" if margin > 0 else "triode"
+    return overdrive, margin, f"{inversion}, {saturation}"
 
 
 def table(number, corner, temp, vdd, device_list, values):
@@ -159,8 +171,7 @@ def table(number, corner, temp, vdd, device_list, values):
              "Region")]
     for index, (block, path, model, sizes) in enumerate(device_list):
         get = lambda parameter: values[f"d{index}_{parameter}"]
-        overdrive, margin, where = region(model, get("vgs"), get("vth"), get("vds"),
-                                          get("vdsat"))
+        overdrive, margin, where = region(get("vgs"), get("vth"), get("vds"), get("vdsat"))
         rows.append((block, path.split(".")[-1].upper(), f"{sizes.get('w')}/{sizes.get('l')}",
                      f"{abs(get('id')) * 1e9:.2f}", f"{overdrive * 1e3:.0f}",
                      f"{margin * 1e3:.0f}", where))
@@ -190,12 +201,13 @@ tumref operating points
 The tables list every transistor of the macro at the mid code, from the
 schematic netlists with their junction areas and wire loads, simulated with
 the kit's corner models through the benches' supply, trim drivers and output
-load. VDS-VDSAT is given as a magnitude, so a negative figure marks a device
-out of saturation (intended only for the MOS resistors, the trim switches and
-the start-up's switch and leaker). A device is in weak inversion where its
-VGS lies below the model's threshold. The loop gain T of each loop is
-measured by driving 1 nA into its VGN node, which raises M1's current by
-1 nA / (1 - T).
+load. Voltages are given in each device's own sense, positive for a
+conducting pfet, so a negative VDS-VDSAT marks a device out of saturation.
+That is intended for the MOS resistors, every device of a series stack but
+its top one, the trim switches, the start-up's switches and leakers, the MOS
+capacitors and every device that is off (0 nA). A device is in weak inversion where its VGS lies below the model's threshold.
+The loop gain T of each loop is measured by driving 1 nA into its VGN node,
+which raises M1's current by 1 nA / (1 - T).
 
 """
 
