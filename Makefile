@@ -18,10 +18,13 @@ export PYTHONPATH := $(CURDIR)
 typical:
 	signoff sim $(CONFIG) $(BENCHES) --corner tt_27C_1v80 --samples 0
 
-# Every corner, then the fixed-seed mismatch run of the trim bench
+# Every corner with the supply dips, the crossings that the ranges allow
+# (ss at 2.0 V, ff at 1.6 V), then the fixed-seed mismatch run of the trim bench
 corners:
 	@set -e; for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) $(BENCHES) --corner $$corner --samples 0; done
+	  signoff sim $(CONFIG) $(BENCHES) dip --corner $$corner --samples 0; done
+	signoff sim $(CONFIG) $(BENCHES) --corner ss_0C_1v60 --samples 0 --at vdd=2.0
+	signoff sim $(CONFIG) $(BENCHES) --corner ff_70C_2v00 --samples 0 --at vdd=1.6
 	@set -e; for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) trim --corner $$corner --samples $(SAMPLES) --at temp=27 --at vdd=1.8; done
 

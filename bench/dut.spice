@@ -1,11 +1,10 @@
 * ----------------------------------------------------------------------------
 * dut.spice    macro with its supply and trim drivers
 * ----------------------------------------------------------------------------
-* Needs .param vdd, tramp and the code bits b4 to b0 from the deck. SUP
-* feeds the trim drivers and the output load; VQ meters the macro's own
-* supply current.
+* Needs .param vdd, tramp and the code bits b4 to b0, and the supply source
+* Vsupply into SRC, from the deck. SUP feeds the trim drivers and the output
+* load; VQ meters the macro's own supply current.
 
-Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd})
 XSUPPLY  SRC SUP 0 bench_supply
 VQ       SUP VDD 0
 

@@ -111,8 +111,8 @@ the fix and what covers it now.
        planned, and a cascode bias diode in the narrowest pfet bin would push
        P1 out of saturation at ff, 70 C.
      - VSG of 1.08 V in the budget; bias diodes in the mirrors' width bin.
-     - Operating-point table at ss, 0 C, 1.6 V; row line. The crossing run
-       at ff, 70 C, 1.6 V is not made yet.
+     - Operating-point table at ss, 0 C, 1.6 V; row line; the crossing runs
+       of make corners (ss at 2.0 V, ff at 1.6 V), recorded, not locked.
    * - DR12
      - minor
      - Large matched gates and a loop gain near 0.66 could take settling at
@@ -123,9 +123,12 @@ the fix and what covers it now.
      - minor
      - After a supply dip the sense node stayed high through a junction, so
        the start-up never re-armed.
-     - The sense node discharges by leakage through an off NMOS; the dip is
-       run and recorded.
-     - The dip run is not made yet.
+     - The plan left the re-arm to leakage through an off NMOS. The design
+       keeps a pull-down of about I_K/32 on each detector after release, so
+       the detector of a loop that has stopped falls and the injection
+       starts again.
+     - The dip bench (1 ms at 0.9 V and at 0.5 V), run by make corners and
+       recorded, not locked.
    * - DR14
      - note
      - Trim and drift rows bind on extracted transistors, and the core is

@@ -102,3 +102,14 @@ table gives the cause found and the fix that was made.
        magnitudes, and the table's generator negated them.
      - The generator reads every device in its own sense, and its tests
        hold a pfet case taken from the model.
+   * - After a supply dip to 0.5 V for 1 ms at ss, 0 C, both loops stayed
+       off and I_REF fell to 0.2 nA, after a swing to 157 nA driven by the
+       ISUM pre-charge.
+     - The loops stopped during the dip, but the detector nodes, held by
+       their MOS capacitors and the sense copies' junctions, stayed high
+       enough to keep the injection collapsed. Only junction leakage could
+       re-arm them.
+     - A keep-alive pull-down of about I_K/32 stays on each detector after
+       release. A live loop's copy holds the node high against it, and a
+       dead loop's node falls, so the injection starts again. The same dip
+       now recovers in 115 us.

@@ -6,7 +6,9 @@
 * whose MOS resistor is off at zero current. A detector node rises only when
 * its loop's copy carries more than a pull-down copied from the injection
 * reference. A loop that carries nothing but its injection stays below that
-* pull-down, so the injection alone can never release it.
+* pull-down, so the injection alone can never release it. A keep-alive
+* pull-down stays on after release, so a loop that dies later, for example in
+* a supply dip, pulls its detector low and is started again.
 
 .subckt tumref_startup VDD VSS VGP_PTC VCP_PTC VGP_NTC VCP_NTC ISUM
 
@@ -57,10 +59,12 @@ XNG8_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    
 XNC_P    VCP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=48    l=4    ad=13.92  as=13.92  pd=96.58  ps=96.58
 
 * The copy of one loop unit carries a quarter of P1, the loop's own current
-* plus the injection. The pull-down of 2.5 units takes 5/16 I_K, 1.25 times
-* a dead loop's copy, so the loop releases once it carries I_K/4 of its own.
+* plus the injection. The pull-down of 2.25 units and the keep-alive take
+* 5/16 I_K, 1.25 times a dead loop's copy, so the loop releases once it
+* carries I_K/4 of its own.
 XPS_P    SENSE_P  VGP_PTC  VDD      VDD sky130_fd_pr__pfet_01v8  w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
-XNPD_P   SENSE_P  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=7.5   l=4    ad=2.175  as=2.175  pd=15.58  ps=15.58
+XNPD_P   SENSE_P  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8  w=6.75  l=4    ad=1.9575 as=1.9575 pd=14.08  ps=14.08
+XNKA_P   SENSE_P  VKA      VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * MOS capacitor. It holds the detector down while the supply ramps; without
 * it the node follows VDD through junctions and gates and latches the
@@ -120,9 +124,64 @@ XNG8_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    
 XNC_N    VCP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=48    l=4    ad=13.92  as=13.92  pd=96.58  ps=96.58
 
 XPS_N    SENSE_N  VGP_NTC  VDD      VDD sky130_fd_pr__pfet_01v8  w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
-XNPD_N   SENSE_N  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=7.5   l=4    ad=2.175  as=2.175  pd=15.58  ps=15.58
+XNPD_N   SENSE_N  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8  w=6.75  l=4    ad=1.9575 as=1.9575 pd=14.08  ps=14.08
+XNKA_N   SENSE_N  VKA      VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
 XCS_N    VSS      SENSE_N  VSS      VSS sky130_fd_pr__nfet_01v8  w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
+* ----------------------------------------------------------------------------
+* Keep-alive reference
+* ----------------------------------------------------------------------------
+
+* A leaker eight times as long as the injection's gives about I_K/8 into
+* four units, so each keep-alive takes about I_K/32 (2 nA at ss, 0 C, 1.6 V
+* and 4 nA at tt). A live loop's copy of 15 nA to 21 nA holds its detector
+* high against it. The reference and both keep-alives stay on, 21 nA at tt.
+
+XPKA1    KA1      VSS      VDD      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 40 x 20 um
+XPKA2    KA2      VSS      KA1      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA3    KA3      VSS      KA2      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA4    KA4      VSS      KA3      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA5    KA5      VSS      KA4      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA6    KA6      VSS      KA5      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA7    KA7      VSS      KA6      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA8    KA8      VSS      KA7      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA9    KA9      VSS      KA8      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA10   KA10     VSS      KA9      VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA11   KA11     VSS      KA10     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA12   KA12     VSS      KA11     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA13   KA13     VSS      KA12     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA14   KA14     VSS      KA13     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA15   KA15     VSS      KA14     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA16   KA16     VSS      KA15     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA17   KA17     VSS      KA16     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA18   KA18     VSS      KA17     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA19   KA19     VSS      KA18     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA20   KA20     VSS      KA19     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA21   KA21     VSS      KA20     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA22   KA22     VSS      KA21     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA23   KA23     VSS      KA22     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA24   KA24     VSS      KA23     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA25   KA25     VSS      KA24     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA26   KA26     VSS      KA25     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA27   KA27     VSS      KA26     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA28   KA28     VSS      KA27     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA29   KA29     VSS      KA28     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA30   KA30     VSS      KA29     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA31   KA31     VSS      KA30     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA32   KA32     VSS      KA31     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA33   KA33     VSS      KA32     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA34   KA34     VSS      KA33     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA35   KA35     VSS      KA34     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA36   KA36     VSS      KA35     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA37   KA37     VSS      KA36     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA38   KA38     VSS      KA37     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA39   KA39     VSS      KA38     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPKA40   VKA      VSS      KA39     VDD sky130_fd_pr__pfet_01v8  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+XNKAD1   VKA      VKA      VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNKAD2   VKA      VKA      VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNKAD3   VKA      VKA      VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNKAD4   VKA      VKA      VSS      VSS sky130_fd_pr__nfet_01v8  w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
@@ -147,6 +206,46 @@ Cw_nk4_n    NK4_N    VSS 1f
 Cw_nk5_n    NK5_N    VSS 1f
 Cw_vinj_n   VINJ_N   VSS 5f
 Cw_sense_n  SENSE_N  VSS 5f
+Cw_vka      VKA      VSS 5f
+Cw_ka1       KA1      VSS 1f
+Cw_ka2       KA2      VSS 1f
+Cw_ka3       KA3      VSS 1f
+Cw_ka4       KA4      VSS 1f
+Cw_ka5       KA5      VSS 1f
+Cw_ka6       KA6      VSS 1f
+Cw_ka7       KA7      VSS 1f
+Cw_ka8       KA8      VSS 1f
+Cw_ka9       KA9      VSS 1f
+Cw_ka10      KA10     VSS 1f
+Cw_ka11      KA11     VSS 1f
+Cw_ka12      KA12     VSS 1f
+Cw_ka13      KA13     VSS 1f
+Cw_ka14      KA14     VSS 1f
+Cw_ka15      KA15     VSS 1f
+Cw_ka16      KA16     VSS 1f
+Cw_ka17      KA17     VSS 1f
+Cw_ka18      KA18     VSS 1f
+Cw_ka19      KA19     VSS 1f
+Cw_ka20      KA20     VSS 1f
+Cw_ka21      KA21     VSS 1f
+Cw_ka22      KA22     VSS 1f
+Cw_ka23      KA23     VSS 1f
+Cw_ka24      KA24     VSS 1f
+Cw_ka25      KA25     VSS 1f
+Cw_ka26      KA26     VSS 1f
+Cw_ka27      KA27     VSS 1f
+Cw_ka28      KA28     VSS 1f
+Cw_ka29      KA29     VSS 1f
+Cw_ka30      KA30     VSS 1f
+Cw_ka31      KA31     VSS 1f
+Cw_ka32      KA32     VSS 1f
+Cw_ka33      KA33     VSS 1f
+Cw_ka34      KA34     VSS 1f
+Cw_ka35      KA35     VSS 1f
+Cw_ka36      KA36     VSS 1f
+Cw_ka37      KA37     VSS 1f
+Cw_ka38      KA38     VSS 1f
+Cw_ka39      KA39     VSS 1f
 
 * ports
 Cw_vgp_ptc  VGP_PTC  VSS 5f

@@ -199,3 +199,56 @@ def test_startup_keeps_the_loop_figure_when_unsettled(tmp_path, monkeypatch, cap
     assert "weaker_loop_na = 30\n" in captured.out
     assert "settle_us" not in captured.out
     assert "still moves" in captured.err
+
+
+# ----------------------------------------------------------------------------
+# Supply dips
+# ----------------------------------------------------------------------------
+
+def _dip_rows(recover_us, dips=measure.DIPS, final=100e-9):
+    # 100 nA, 40 nA while the supply is down, back within 1% recover_us later
+    rows = []
+    for k in range(0, 3701):
+        t = k * 1e-6
+        value = final
+        for _, down, back, _ in dips:
+            if down < t <= back + recover_us * 1e-6:
+                value = 40e-9
+        rows.append(f"{t:e} {value:e} {t:e} 7e-08 {t:e} 6e-08")
+    return "\n".join(rows) + "\n"
+
+
+def test_recovery_known_answer():
+    time = [k * 1e-6 for k in range(101)]
+    values = [50.0 if k < 30 else 100.4 for k in range(101)]
+    assert measure.recovery_time(time, values, 100.0, 10e-6, 100e-6) == pytest.approx(20e-6)
+
+
+def test_recovery_never_fails():
+    time = [k * 1e-6 for k in range(101)]
+    with pytest.raises(MeasurementError, match="not recovered"):
+        measure.recovery_time(time, [50.0] * 101, 100.0, 10e-6, 100e-6)
+
+
+def test_dip_case(tmp_path):
+    (tmp_path / "dip.dat").write_text(_dip_rows(25))
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    figures = measure.dip_figures(str(tmp_path))
+    assert figures["dip09_recover_us"] == pytest.approx(26.0, abs=1e-6)
+    assert figures["dip05_recover_us"] == pytest.approx(26.0, abs=1e-6)
+    assert figures["iref_na"] == pytest.approx(100.0)
+
+
+def test_dip_short_run_fails(tmp_path):
+    rows = _dip_rows(25).splitlines()[:2500]
+    (tmp_path / "dip.dat").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    with pytest.raises(MeasurementError):
+        measure.dip_figures(str(tmp_path))
+
+
+def test_dip_garbled_data_fails(tmp_path):
+    (tmp_path / "dip.dat").write_text("0 1e-7 0 7e-8 0 six\n")
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    with pytest.raises(MeasurementError, match="not numeric"):
+        measure.dip_figures(str(tmp_path))

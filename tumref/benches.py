@@ -50,6 +50,7 @@ def deck_head(title):
         f".include {ROOT}/macro/tumref.spice",
         f".include {ROOT}/bench/harness.spice",
         ".param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u",
+        "Vsupply SRC 0 DC {vdd} PWL(0 0 {tramp} {vdd})",
         f".include {ROOT}/bench/dut.spice",
         "VMETER LOAD IOUT 0",
         "XLOAD SUP LOAD bench_load",

@@ -18,6 +18,11 @@ SETTLE_BAND = 0.01         # share of the final value
 FINAL_WINDOW = 50e-6       # s, averaged for the final value
 FINAL_DRIFT = 0.002        # share, largest move allowed inside that window
 LOOP_CHECK_TIME = 200e-6   # s, weaker loop read here
+DIPS = (                   # s, supply down, supply back, next event (bench/dip.spice)
+    ("dip09", 300e-6, 1320e-6, 2000e-6),
+    ("dip05", 2000e-6, 3020e-6, 3700e-6),
+)
+PRE_WINDOW = 50e-6         # s, averaged before a dip
 
 
 class MeasurementError(ValueError):
@@ -194,15 +199,51 @@ def startup_figures(folder, data="startup.dat"):
     return figures, None
 
 
+def recovery_time(time, values, reference, start, end, band=SETTLE_BAND):
+    """Time after start until the values stay within the band of reference up to end."""
+    window = [(t, value) for t, value in zip(time, values) if start <= t <= end]
+    if len(window) < 2:
+        raise MeasurementError(f"the run holds no samples from {start} s to {end} s")
+    recovered = window[0][0]
+    for index, (t, value) in enumerate(window):
+        if abs(value - reference) > band * reference:
+            if index + 1 == len(window):
+                raise MeasurementError(f"the current has not recovered by {end} s")
+            recovered = window[index + 1][0]
+    return recovered - start
+
+
+def dip_figures(folder, data="dip.dat", dips=DIPS):
+    """Recovery after each supply dip, against the current before it."""
+    check_log(_log_text(folder))
+    time, vectors = read_vectors(os.path.join(folder, data), ("iref", "iptc", "intc"))
+    figures = {}
+    for name, down, back, until in dips:
+        before = [value for t, value in zip(time, vectors["iref"]) if down - PRE_WINDOW <= t <= down]
+        if len(before) < 2:
+            raise MeasurementError(f"the run holds no samples before the dip at {down} s")
+        reference = sum(before) / len(before)
+        if reference <= 0:
+            raise MeasurementError(f"the current before the dip at {down} s is not positive")
+        figures[f"{name}_recover_us"] = recovery_time(
+            time, vectors["iref"], reference, back, until) * 1e6
+    figures["iref_na"] = vectors["iref"][-1] * 1e9
+    figures["iptc_na"] = vectors["iptc"][-1] * 1e9
+    figures["intc_na"] = vectors["intc"][-1] * 1e9
+    return figures
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("line", "compliance", "startup"):
-        print("usage: python3 -m tumref.measure line|compliance|startup", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("line", "compliance", "startup", "dip"):
+        print("usage: python3 -m tumref.measure line|compliance|startup|dip", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     failure = None
     try:
         if argv[1] == "startup":
             figures, failure = startup_figures(folder)
+        elif argv[1] == "dip":
+            figures = dip_figures(folder)
         else:
             point = 1.8 if argv[1] == "line" else 1.0
             figures = sweep_figure(folder, argv[1] + ".dat", point)

@@ -1,0 +1,31 @@
+tumref dip bench: two supply dips of 1 ms, to 0.9 V and to 0.5 V
+* ----------------------------------------------------------------------------
+* dip.spice    recovery of I_REF after supply dips at the mid code
+* ----------------------------------------------------------------------------
+.include macro/tumref_core.spice
+.include macro/tumref.spice
+.include bench/harness.spice
+.param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
+
+* The dip times are those of tumref/measure.py (DIPS).
+Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd}
++                 300u {vdd} 310u 0.9 1310u 0.9 1320u {vdd}
++                 2000u {vdd} 2010u 0.5 3010u 0.5 3020u {vdd})
+.include bench/dut.spice
+
+VMETER   LOAD IOUT 0
+XLOAD    SUP LOAD bench_load
+
+* Gear integration: the trapezoidal rule rings on the meter current by
+* 0.2% from one time step to the next.
+.option method=gear
+
+.control
+save i(vmeter) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+tran 0.2u 3700u 0 1u uic
+let iref = i(vmeter)
+let iptc = @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id]
+let intc = @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+wrdata dip.dat iref iptc intc
+.endc
+.end
