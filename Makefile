@@ -12,7 +12,7 @@ corner_name = $(filter $(1)_%,$(CORNERS))
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: typical corners trim op test check
+.PHONY: typical corners trim op plots test check
 
 # Benches at tt, 1.8 V and 27 C
 typical:
@@ -36,6 +36,10 @@ trim:
 # Operating-point table of every device
 op:
 	python3 -m tumref.oppoint doc/operating_point.rst
+
+# Datasheet curves (needs matplotlib)
+plots:
+	python3 -m tumref.plots doc
 
 test:
 	python3 -m pytest -q tests

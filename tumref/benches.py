@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 """Trim and drift benches, run by signoff once for each corner and sample.
 
-Each bench writes one ngspice deck around the netlist that signoff hands it
-and runs every code in that single ngspice run, so that one mismatch sample
-serves every code. The trim procedure sees only the mid-code reading at the
-test condition.
+The trim bench writes one ngspice deck around the netlist that signoff hands
+it and runs every code in that single ngspice run, so that one mismatch sample
+serves every code. The drift bench reads the mid code in one run and sweeps
+the chosen code over temperature in a second. The trim procedure sees only
+the mid-code reading at the test condition.
 """
 
 import os
@@ -163,24 +164,38 @@ def trim_bench():
 # Drift bench
 # ----------------------------------------------------------------------------
 
-def drift_bench():
-    """Procedure's code from the test reading, then 0 C to 70 C at 1.8 V."""
-    lines = deck_head("tumref drift bench: mid-code reading, then every code over temperature")
+def drift_curve():
+    """Procedure's choice and its currents over DRIFT_TEMPS at 1.8 V.
+
+    The reading and the sweep are two ngspice runs, so the sweep holds only
+    the chosen code. The drift rows are judged at the corners, which carry
+    no mismatch sample.
+    """
+    lines = deck_head("tumref drift bench: mid-code reading")
     lines.append(".control")
     lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(MID_CODE, TEST_VDD)
     lines += ["op"] + print_point("test", MID_CODE)
-    for code in CODES:
-        lines += set_code(code, TEST_VDD)
-        for temp in DRIFT_TEMPS:
-            lines += [f"option temp={temp:g}", "op"] + print_point(f"c{code}", temp)
     lines += [".endc", ".end"]
-    points = read_points(run_ngspice(lines, "drift"), 1 + len(CODES) * len(DRIFT_TEMPS))
-
+    points = read_points(run_ngspice(lines, "reading"), 1)
     reading_na = points[("test", str(MID_CODE))][0] * 1e9
     choice = trim.choose_code(reading_na)
-    currents = [points[(f"c{choice.code}", str(temp))][0] for temp in DRIFT_TEMPS]
+
+    lines = deck_head("tumref drift bench: the procedure's code over temperature")
+    lines.append(".control")
+    lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(choice.code, TEST_VDD)
+    for temp in DRIFT_TEMPS:
+        lines += [f"option temp={temp:g}", "op"] + print_point("sweep", temp)
+    lines += [".endc", ".end"]
+    points = read_points(run_ngspice(lines, "drift"), len(DRIFT_TEMPS))
+    loops = [points[("sweep", str(temp))] for temp in DRIFT_TEMPS]
+    return reading_na, choice, loops
+
+
+def drift_bench():
+    """Procedure's code from the test reading, then 0 C to 70 C at 1.8 V."""
+    reading_na, choice, loops = drift_curve()
+    currents = [loop[0] for loop in loops]
     mean = sum(currents) / len(currents)
-    loops = [points[(f"c{choice.code}", str(temp))] for temp in DRIFT_TEMPS]
     return {
         "drift_pct": measure.spread_pct(currents, mean),
         "code": choice.code,

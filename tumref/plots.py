@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# plots.py    datasheet curves from the schematic netlists
+# ----------------------------------------------------------------------------
+"""Writes doc/drift.png and doc/startup.png (make plots).
+
+Both curves are simulated here with the kit's corner models and the macro's
+schematic netlists: I_REF after the procedure's code from 0 C to 70 C at
+each corner, and the power-up at tt at both ends of the temperature range.
+"""
+
+import concurrent.futures
+import os
+import subprocess
+import sys
+import tempfile
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from tumref import benches, measure  # noqa: E402
+
+ROOT = benches.ROOT
+MACRO = os.path.join(ROOT, "macro")
+LEAVES = ("tumref_ptc", "tumref_ntc", "tumref_trim", "tumref_startup", "tumref_sink")
+CORNERS = (("tt", 27, 1.8), ("ss", 0, 1.6), ("ff", 70, 2.0))
+STARTUP_TEMPS = (0, 70)
+FIGURE = dict(figsize=(6.4, 3.6), dpi=100)
+
+
+def kit_library():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
+                        "combined", "sky130.lib.spice")
+
+
+def write_inputs(folder, corner, temp, vdd):
+    """Header and netlist files in the form that the command benches read."""
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(f".lib {kit_library()} {corner}\n.temp {temp}\n.param vdd={vdd}\n")
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        handle.write("".join(f".include {os.path.join(MACRO, leaf)}.spice\n" for leaf in LEAVES))
+    return header, netlist
+
+
+# ----------------------------------------------------------------------------
+# Simulations
+# ----------------------------------------------------------------------------
+
+def drift_run(corner):
+    with tempfile.TemporaryDirectory() as folder:
+        header, netlist = write_inputs(folder, corner, 27, 1.8)
+        os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
+        _, choice, loops = benches.drift_curve()
+    return choice.code, [loop[0] * 1e9 for loop in loops]
+
+
+def startup_run(temp):
+    with tempfile.TemporaryDirectory() as folder:
+        header, netlist = write_inputs(folder, "tt", temp, 1.8)
+        lines = ["tumref power-up", f".include {header}", f".include {netlist}"]
+        lines += [f".include {ROOT}/macro/tumref_core.spice", f".include {ROOT}/macro/tumref.spice",
+                  f".include {ROOT}/bench/harness.spice",
+                  ".param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u",
+                  "Vsupply SRC 0 DC {vdd} PWL(0 0 {tramp} {vdd})",
+                  f".include {ROOT}/bench/dut.spice",
+                  "VMETER LOAD IOUT 0", "XLOAD SUP LOAD bench_load",
+                  ".option method=gear", ".control",
+                  f"save i(vmeter) {benches.PTC_PROBE} {benches.NTC_PROBE}",
+                  "tran 0.1u 300u 0 0.5u uic",
+                  "let iref = i(vmeter)", f"let iptc = {benches.PTC_PROBE}",
+                  f"let intc = {benches.NTC_PROBE}",
+                  "wrdata startup.dat iref iptc intc", ".endc", ".end"]
+        deck = os.path.join(folder, "startup.sp")
+        with open(deck, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(benches.SPICEINIT)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                                text=True)
+        if result.returncode != 0:
+            raise RuntimeError(f"power-up at {temp} C failed:\n{result.stdout[-2000:]}")
+        time, vectors = measure.read_vectors(os.path.join(folder, "startup.dat"),
+                                             ("iref", "iptc", "intc"))
+    return time, vectors
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def plot_drift(curves, path):
+    figure, axes = plt.subplots(**FIGURE)
+    for (corner, _, _), (code, currents) in curves.items():
+        axes.plot(benches.DRIFT_TEMPS, currents, marker="o", label=f"{corner}, code {code}")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("I_REF (nA)")
+    axes.set_title("I_REF after trim at 1.8 V, schematic")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_startup(runs, path):
+    figure, axes = plt.subplots(**FIGURE)
+    for temp, (time, vectors) in runs.items():
+        microseconds = [t * 1e6 for t in time]
+        axes.plot(microseconds, [value * 1e9 for value in vectors["iref"]], label=f"I_REF, {temp} C")
+        axes.plot(microseconds, [value * 1e9 for value in vectors["iptc"]], linestyle="--",
+                  label=f"PTC loop, {temp} C")
+        axes.plot(microseconds, [value * 1e9 for value in vectors["intc"]], linestyle=":",
+                  label=f"NTC loop, {temp} C")
+    axes.set_xlabel("Time from the start of the 10 us supply ramp (us)")
+    axes.set_ylabel("Current (nA)")
+    axes.set_title("Power-up at tt, 1.8 V, mid code, schematic")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.path.join(ROOT, "doc")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=5) as pool:
+        drift_jobs = {corner: pool.submit(drift_run, corner[0]) for corner in CORNERS}
+        startup_jobs = {temp: pool.submit(startup_run, temp) for temp in STARTUP_TEMPS}
+        curves = {corner: job.result() for corner, job in drift_jobs.items()}
+        runs = {temp: job.result() for temp, job in startup_jobs.items()}
+    plot_drift(curves, os.path.join(folder, "drift.png"))
+    plot_startup(runs, os.path.join(folder, "startup.png"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
