@@ -40,10 +40,11 @@ the fix and what covers it now.
        gives each loop its own detector: a copy of one loop unit charges the
        node against a pull-down of 1.25 times a dead loop's copy, taken from
        the injection reference, so release needs loop current of its own.
-       Each loop's injection and pull-down stop together at its release.
-     - Rows startup_time and startup_loops at every corner at 0 C and 70 C.
-       The planted fault (a detector that compares against nothing) is not
-       built yet.
+       Each loop's injection and pull-down stop together at its release,
+       and a keep-alive of about I_K/32 stays on the node.
+     - Rows startup_time and startup_loops at every corner at 0 C and 70 C,
+       and the planted fault detector_without_reference, whose detectors
+       compare against nothing and which must fail startup_loops.
    * - DR3
      - serious
      - A DC bench could settle in a zero-current or one-loop state, or take

@@ -37,18 +37,9 @@ class BenchError(RuntimeError):
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck_head(title):
-    """Header, netlist, upper levels and harness at the mid code."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    lines = [
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/macro/tumref_core.spice",
-        f".include {ROOT}/macro/tumref.spice",
+def harness():
+    """Bench supply, trim drivers at the mid code and the output load."""
+    return [
         f".include {ROOT}/bench/harness.spice",
         ".param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u",
         "Vsupply SRC 0 DC {vdd} PWL(0 0 {tramp} {vdd})",
@@ -56,7 +47,21 @@ def deck_head(title):
         "VMETER LOAD IOUT 0",
         "XLOAD SUP LOAD bench_load",
     ]
-    return lines
+
+
+def deck_head(title):
+    """Header, netlist, upper levels and harness at the mid code."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/macro/tumref_core.spice",
+        f".include {ROOT}/macro/tumref.spice",
+    ] + harness()
 
 
 def set_condition(temp, vdd):

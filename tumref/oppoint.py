@@ -14,6 +14,8 @@ import subprocess
 import sys
 import tempfile
 
+from tumref import benches
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MACRO = os.path.join(ROOT, "macro")
 TOP = "tumref"
@@ -89,14 +91,7 @@ def deck(corner, temp, vdd, device_list):
     ]
     lines += [f".include {os.path.join(MACRO, name)}" for name in sorted(os.listdir(MACRO))
               if name.endswith(".spice")]
-    lines += [
-        f".include {ROOT}/bench/harness.spice",
-        ".param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u",
-        "Vsupply SRC 0 DC {vdd} PWL(0 0 {tramp} {vdd})",
-        f".include {ROOT}/bench/dut.spice",
-        "VMETER LOAD IOUT 0",
-        "XLOAD SUP LOAD bench_load",
-    ]
+    lines += benches.harness()
     lines += [f"Ikick_{loop} 0 xdut.vgn_{loop} DC 0" for loop in LOOPS]
     lines += [
         ".control",

@@ -61,13 +61,9 @@ def startup_run(temp):
     with tempfile.TemporaryDirectory() as folder:
         header, netlist = write_inputs(folder, "tt", temp, 1.8)
         lines = ["tumref power-up", f".include {header}", f".include {netlist}"]
-        lines += [f".include {ROOT}/macro/tumref_core.spice", f".include {ROOT}/macro/tumref.spice",
-                  f".include {ROOT}/bench/harness.spice",
-                  ".param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u",
-                  "Vsupply SRC 0 DC {vdd} PWL(0 0 {tramp} {vdd})",
-                  f".include {ROOT}/bench/dut.spice",
-                  "VMETER LOAD IOUT 0", "XLOAD SUP LOAD bench_load",
-                  ".option method=gear", ".control",
+        lines += [f".include {ROOT}/macro/tumref_core.spice", f".include {ROOT}/macro/tumref.spice"]
+        lines += benches.harness()
+        lines += [".option method=gear", ".control",
                   f"save i(vmeter) {benches.PTC_PROBE} {benches.NTC_PROBE}",
                   "tran 0.1u 300u 0 0.5u uic",
                   "let iref = i(vmeter)", f"let iptc = {benches.PTC_PROBE}",
