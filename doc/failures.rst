@@ -64,8 +64,8 @@ table gives the cause found and the fix that was made.
      - The stack devices are 1 um wide.
    * - The first cut of each loop settled too slowly for the start-up row.
        The PTC loop's response to a 1 nA step into VGN took 39 us to reach
-       63% (block simulation, tt, 27 C), and I_REF stayed 1% away from its
-       final value until 416 us at 70 C.
+       63% (the loop alone on its schematic, tt, 27 C), and I_REF stayed
+       1% away from its final value until 416 us at 70 C.
      - The bias node of the PTC loop carries 3.8 pF, mostly the triode gate
        of MR1, charged by 40 nA inside a positive-feedback loop of gain 0.6,
        and VGP and VGN carried 960 um2 and 1390 um2 of gate. In the NTC loop
@@ -73,9 +73,9 @@ table gives the cause found and the fix that was made.
      - NMOS ratio units of 8/8, PMOS units of 8/4, the PTC loop at 76 nA with
        MB1 fed 1.5 times the loop current, and the NTC loop at 72 nA with
        MR2 shortened to 16 segments. The same step takes 9 us, and start-up
-       settles by 131 us to 139 us at tt.
-   * - The PTC loop's TC fell from +1300 ppm/K to +600 ppm/K when its ratio
-       units were made 5/10.
+       settles by 130 us to 137 us at tt (startup bench, schematic).
+   * - The PTC loop's TC fell from +1300 ppm/K to +600 ppm/K (the loop alone
+       on its schematic, tt) when its ratio units were made 5/10.
      - At 90 nA the units ran near moderate inversion, where the gate
        voltage difference of M1 and M3 falls below V_T ln 8 and loses part
        of its proportionality to temperature.

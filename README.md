@@ -33,10 +33,11 @@ VSS ─┴───────────────────────�
               tumref_core = tumref_ptc + tumref_ntc + tumref_trim
 ```
 
-The loops run at 76 nA (PTC, +1170 ppm/K) and 72 nA (NTC, -3980 ppm/K) a
-branch at tt and 27 C. The copies a = 4/3 and b = 1/4 of a loop unit (a
-quarter of the loop current) make I_SUM of about 33.5 nA, whose temperature
-coefficients cancel.
+The loops run at 76 nA (PTC) and 72 nA (NTC) a branch at tt and 27 C. From
+0 C to 70 C the PTC loop rises from 74 nA to 80 nA and the NTC loop falls
+from 81 nA to 61 nA (startup bench at tt, schematic). The copies a = 4/3 and
+b = 1/4 of a loop unit, which carries a quarter of the loop current, are
+weighted so that the two slopes cancel in I_SUM.
 
 ## 2. Pins
 
@@ -110,7 +111,9 @@ The project needs `signoff`, its sign-off command, on the PATH. Its last line
 is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which
 `make check` prints. CI runs `.ci/run`, which installs what is missing and
-calls `make check`. CI_TIME_LINE
+calls `make check`. A whole CI run on a clean clone took 999 s of wall time
+on the 8-core machine of this workplace, most of it in the 93 runs of the
+trim bench (90 of them mismatch samples).
 
 ## 5. Documents
 
