@@ -138,17 +138,25 @@ def final_value(time, values, window=FINAL_WINDOW, drift=FINAL_DRIFT):
     return mean
 
 
+def recovery_time(time, values, reference, start, end, band=SETTLE_BAND):
+    """Time after start until the values stay within the band of reference up to end."""
+    window = [(t, value) for t, value in zip(time, values) if start <= t <= end]
+    if len(window) < 2:
+        raise MeasurementError(f"the run holds no samples from {start} s to {end} s")
+    recovered = window[0][0]
+    for index, (t, value) in enumerate(window):
+        if abs(value - reference) > band * reference:
+            if index + 1 == len(window):
+                raise MeasurementError(f"the current never settles: not recovered by {end} s")
+            recovered = window[index + 1][0]
+    return recovered - start
+
+
 def settle_time(time, values, final, band=SETTLE_BAND):
     """First time after which every sample stays within the band of final."""
     if len(time) != len(values) or not time:
         raise MeasurementError("time and current differ in length")
-    settled = time[0]
-    for index, value in enumerate(values):
-        if abs(value - final) > band * final:
-            settled = time[index + 1] if index + 1 < len(time) else math.inf
-    if math.isinf(settled):
-        raise MeasurementError("the current never settles")
-    return settled
+    return time[0] + recovery_time(time, values, final, time[0], time[-1], band)
 
 
 # ----------------------------------------------------------------------------
@@ -197,20 +205,6 @@ def startup_figures(folder, data="startup.dat"):
     except MeasurementError as error:
         return figures, error
     return figures, None
-
-
-def recovery_time(time, values, reference, start, end, band=SETTLE_BAND):
-    """Time after start until the values stay within the band of reference up to end."""
-    window = [(t, value) for t, value in zip(time, values) if start <= t <= end]
-    if len(window) < 2:
-        raise MeasurementError(f"the run holds no samples from {start} s to {end} s")
-    recovered = window[0][0]
-    for index, (t, value) in enumerate(window):
-        if abs(value - reference) > band * reference:
-            if index + 1 == len(window):
-                raise MeasurementError(f"the current has not recovered by {end} s")
-            recovered = window[index + 1][0]
-    return recovered - start
 
 
 def dip_figures(folder, data="dip.dat", dips=DIPS):
