@@ -37,6 +37,12 @@ class BenchError(RuntimeError):
 # Deck
 # ----------------------------------------------------------------------------
 
+def kit_library():
+    """The kit's combined model library, for runs outside signoff."""
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
+                        "combined", "sky130.lib.spice")
+
+
 def harness():
     """Bench supply, trim drivers at the mid code and the output load."""
     return [

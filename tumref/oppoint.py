@@ -81,11 +81,9 @@ def probe(path, model, parameter):
 # ----------------------------------------------------------------------------
 
 def deck(corner, temp, vdd, device_list):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
-                       "combined", "sky130.lib.spice")
     lines = [
         "tumref operating point",
-        f".lib {kit} {corner}",
+        f".lib {benches.kit_library()} {corner}",
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
@@ -201,9 +199,10 @@ load. Voltages are given in each device's own sense, positive for a
 conducting pfet, so a negative VDS-VDSAT marks a device out of saturation.
 That is intended for the MOS resistors, every device of a series stack but
 its top one, the trim switches, the start-up's switches and leakers, the MOS
-capacitors and every device that is off (0 nA). A device is in weak inversion where its VGS lies below the model's threshold.
-The loop gain T of each loop is measured by driving 1 nA into its VGN node,
-which raises M1's current by 1 nA / (1 - T).
+capacitors and every device that is off (0 nA). A device is in weak
+inversion where its VGS lies below the model's threshold. The loop gain T of
+each loop is measured by driving 1 nA into its VGN node, which raises M1's
+current by 1 nA / (1 - T).
 
 """
 

@@ -24,21 +24,16 @@ from tumref import benches, measure  # noqa: E402
 ROOT = benches.ROOT
 MACRO = os.path.join(ROOT, "macro")
 LEAVES = ("tumref_ptc", "tumref_ntc", "tumref_trim", "tumref_startup", "tumref_sink")
-CORNERS = (("tt", 27, 1.8), ("ss", 0, 1.6), ("ff", 70, 2.0))
+CORNERS = ("tt", "ss", "ff")
 STARTUP_TEMPS = (0, 70)
 FIGURE = dict(figsize=(6.4, 3.6), dpi=100)
-
-
-def kit_library():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
-                        "combined", "sky130.lib.spice")
 
 
 def write_inputs(folder, corner, temp, vdd):
     """Header and netlist files in the form that the command benches read."""
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
-        handle.write(f".lib {kit_library()} {corner}\n.temp {temp}\n.param vdd={vdd}\n")
+        handle.write(f".lib {benches.kit_library()} {corner}\n.temp {temp}\n.param vdd={vdd}\n")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         handle.write("".join(f".include {os.path.join(MACRO, leaf)}.spice\n" for leaf in LEAVES))
@@ -89,7 +84,7 @@ def startup_run(temp):
 
 def plot_drift(curves, path):
     figure, axes = plt.subplots(**FIGURE)
-    for (corner, _, _), (code, currents) in curves.items():
+    for corner, (code, currents) in curves.items():
         axes.plot(benches.DRIFT_TEMPS, currents, marker="o", label=f"{corner}, code {code}")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("I_REF (nA)")
@@ -123,7 +118,7 @@ def plot_startup(runs, path):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.path.join(ROOT, "doc")
     with concurrent.futures.ProcessPoolExecutor(max_workers=5) as pool:
-        drift_jobs = {corner: pool.submit(drift_run, corner[0]) for corner in CORNERS}
+        drift_jobs = {corner: pool.submit(drift_run, corner) for corner in CORNERS}
         startup_jobs = {temp: pool.submit(startup_run, temp) for temp in STARTUP_TEMPS}
         curves = {corner: job.result() for corner, job in drift_jobs.items()}
         runs = {temp: job.result() for temp, job in startup_jobs.items()}
