@@ -20,8 +20,8 @@ from tumref import measure, trim
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEST_TEMP = 27.0
 TEST_VDD = 1.8
-MID_CODE = 16
-CODES = range(32)
+MID_CODE = trim.MID_CODE
+CODES = trim.CODES
 DRIFT_TEMPS = (0, 10, 20, 30, 40, 50, 60, 70)
 PTC_PROBE = "@m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id]"
 NTC_PROBE = "@m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]"
@@ -80,7 +80,7 @@ def set_code(code, vdd):
 
 
 def print_point(label, x):
-    """One parseable line: label, x, code placeholder filled by caller, currents."""
+    """Control lines that echo one parseable point: label, x and the three currents."""
     return [
         "let iref = i(vmeter)",
         f"let iptc = {PTC_PROBE}",

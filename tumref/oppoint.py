@@ -10,7 +10,6 @@ reStructuredText.
 
 import os
 import re
-import subprocess
 import sys
 import tempfile
 
@@ -123,16 +122,8 @@ def loop_gain(values, loop):
 
 def simulate(corner, temp, vdd, device_list):
     with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "op.sp")
-        with open(path, "w") as handle:
-            handle.write(deck(corner, temp, vdd, device_list))
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                text=True)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"transient op", output, re.IGNORECASE):
-        raise RuntimeError(f"operating point at {corner} failed:\n{output[-2000:]}")
+        os.environ["SIGNOFF_DIR"] = folder
+        output = benches.run_ngspice(deck(corner, temp, vdd, device_list).splitlines(), "op")
     values = {}
     for line in output.splitlines():
         match = VALUE.match(line.strip())

@@ -10,7 +10,6 @@ each corner, and the power-up at tt at both ends of the temperature range.
 
 import concurrent.futures
 import os
-import subprocess
 import sys
 import tempfile
 
@@ -44,35 +43,30 @@ def write_inputs(folder, corner, temp, vdd):
 # Simulations
 # ----------------------------------------------------------------------------
 
+def use_inputs(folder, corner, temp, vdd):
+    """Point the command benches' deck head and runner at this folder."""
+    header, netlist = write_inputs(folder, corner, temp, vdd)
+    os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
+
+
 def drift_run(corner):
     with tempfile.TemporaryDirectory() as folder:
-        header, netlist = write_inputs(folder, corner, 27, 1.8)
-        os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
+        use_inputs(folder, corner, 27, 1.8)
         _, choice, loops = benches.drift_curve()
     return choice.code, [loop[0] * 1e9 for loop in loops]
 
 
 def startup_run(temp):
     with tempfile.TemporaryDirectory() as folder:
-        header, netlist = write_inputs(folder, "tt", temp, 1.8)
-        lines = ["tumref power-up", f".include {header}", f".include {netlist}"]
-        lines += [f".include {ROOT}/macro/tumref_core.spice", f".include {ROOT}/macro/tumref.spice"]
-        lines += benches.harness()
+        use_inputs(folder, "tt", temp, 1.8)
+        lines = benches.deck_head("tumref power-up")
         lines += [".option method=gear", ".control",
                   f"save i(vmeter) {benches.PTC_PROBE} {benches.NTC_PROBE}",
                   "tran 0.1u 300u 0 0.5u uic",
                   "let iref = i(vmeter)", f"let iptc = {benches.PTC_PROBE}",
                   f"let intc = {benches.NTC_PROBE}",
                   "wrdata startup.dat iref iptc intc", ".endc", ".end"]
-        deck = os.path.join(folder, "startup.sp")
-        with open(deck, "w") as handle:
-            handle.write("\n".join(lines) + "\n")
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(benches.SPICEINIT)
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
-                                text=True)
-        if result.returncode != 0:
-            raise RuntimeError(f"power-up at {temp} C failed:\n{result.stdout[-2000:]}")
+        benches.run_ngspice(lines, "startup")
         time, vectors = measure.read_vectors(os.path.join(folder, "startup.dat"),
                                              ("iref", "iptc", "intc"))
     return time, vectors
