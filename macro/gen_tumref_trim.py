@@ -22,12 +22,6 @@ DIODE_UNITS = 16
 FIXED_UNITS = 32
 BIT_UNITS   = {4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
 
-# Wire loads (F)
-WIRE_SPAN  = 10e-15
-WIRE_GROUP = 5e-15
-WIRE_PIN   = 2e-15
-
-
 def number(value):
     return f"{value:.4g}"
 
@@ -42,10 +36,6 @@ def device(name, drain, gate, source, width, length):
 
 def title(text):
     return ["", RULE, f"* {text}", RULE, ""]
-
-
-def capacitor(net, value):
-    return f"{'Cw_' + net:<10} {net:<5} VSS {number(value * 1e15)}f"
 
 
 def netlist():
@@ -84,19 +74,6 @@ def netlist():
     lines.append("* group switches, 0.2 mV drop at 38 nA")
     for bit in BIT_UNITS:
         lines.append(device(f"XSWITCH{bit}", "NCAS", f"TRIM{bit}", f"BIT{bit}", SWITCH_W, SWITCH_L))
-
-    lines += title("Wire loads")
-    lines.append("* spanning the array")
-    lines.append(capacitor("ISUM", WIRE_SPAN))
-    lines.append(capacitor("NCAS", WIRE_SPAN))
-    lines.append(capacitor("DDRAIN", WIRE_SPAN))
-    for bit in BIT_UNITS:
-        lines.append(capacitor(f"BIT{bit}", WIRE_GROUP))
-    lines.append("")
-    lines.append("* local to one switch")
-    for bit in BIT_UNITS:
-        lines.append(capacitor(f"TRIM{bit}", WIRE_PIN))
-    lines.append(capacitor("VCASN", WIRE_PIN))
 
     lines += ["", ".ends tumref_trim", ""]
     return "\n".join(lines)

@@ -129,53 +129,4 @@ XPS_3    PS_2   VGP    PS_3   VDD    sky130_fd_pr__pfet_01v8      w=8     l=4   
 XPS_4    PS_3   VGP    VDD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=4     ad=2.32  as=2.32  pd=16.58  ps=16.58
 XPSC     ISUM   VCP    PSD    VDD    sky130_fd_pr__pfet_01v8      w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ short, VSG under VCP
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-* nets across the block
-Cw_VDD   VDD    VSS    10f
-Cw_VGP   VGP    VSS    10f
-Cw_VGN   VGN    VSS    10f
-Cw_VCP   VCP    VSS    10f
-Cw_VCN   VCN    VSS    5f
-Cw_VB2   VB2    VSS    5f
-Cw_ISUM  ISUM   VSS    5f
-
-* nets inside a device group
-Cw_D1    D1     VSS    2f
-Cw_D3    D3     VSS    2f
-Cw_S3    S3     VSS    2f
-Cw_P1D   P1D    VSS    2f
-Cw_P2D   P2D    VSS    2f
-Cw_PBD   PBD    VSS    2f
-Cw_PSD   PSD    VSS    2f
-Cw_PS_1  PS_1   VSS    2f
-Cw_PS_2  PS_2   VSS    2f
-Cw_PS_3  PS_3   VSS    2f
-Cw_VB3   VB3    VSS    2f
-Cw_B2_1  B2_1   VSS    2f
-Cw_B2_2  B2_2   VSS    2f
-Cw_B2_3  B2_3   VSS    2f
-Cw_CN_1  CN_1   VSS    2f
-Cw_CN_2  CN_2   VSS    2f
-Cw_CP_1  CP_1   VSS    2f
-Cw_CP_2  CP_2   VSS    2f
-Cw_CP_3  CP_3   VSS    2f
-Cw_R2_1  R2_1   VSS    2f
-Cw_R2_2  R2_2   VSS    2f
-Cw_R2_3  R2_3   VSS    2f
-Cw_R2_4  R2_4   VSS    2f
-Cw_R2_5  R2_5   VSS    2f
-Cw_R2_6  R2_6   VSS    2f
-Cw_R2_7  R2_7   VSS    2f
-Cw_R2_8  R2_8   VSS    2f
-Cw_R2_9  R2_9   VSS    2f
-Cw_R2_10 R2_10  VSS    2f
-Cw_R2_11 R2_11  VSS    2f
-Cw_R2_12 R2_12  VSS    2f
-Cw_R2_13 R2_13  VSS    2f
-Cw_R2_14 R2_14  VSS    2f
-Cw_R2_15 R2_15  VSS    2f
-
 .ends tumref_ntc

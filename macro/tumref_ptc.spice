@@ -126,50 +126,4 @@ XMN_3     vcn_2       VCN   vcn_3       VSS  sky130_fd_pr__nfet_01v8  w=1     l=
 XMN_4     vcn_3       VCN   vcn_4       VSS  sky130_fd_pr__nfet_01v8  w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMN_5     vcn_4       VCN   VSS         VSS  sky130_fd_pr__nfet_01v8  w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-* nets across the block
-Cw_VDD          VDD         VSS  10f
-Cw_VGP          VGP         VSS  10f
-Cw_VGN          VGN         VSS  10f
-Cw_VCP          VCP         VSS  10f
-Cw_ISUM         ISUM        VSS  10f
-Cw_VCN          VCN         VSS  10f
-Cw_bias         bias        VSS  10f
-
-* nets inside a device group
-Cw_m1_drain     m1_drain    VSS  2f
-Cw_m3_drain     m3_drain    VSS  2f
-Cw_m3_source    m3_source   VSS  2f
-Cw_p1_drain     p1_drain    VSS  2f
-Cw_p2_drain     p2_drain    VSS  2f
-Cw_feed_drain   feed_drain  VSS  2f
-Cw_copy_drain   copy_drain  VSS  2f
-Cw_pi_1         pi_1        VSS  2f
-Cw_pi_2         pi_2        VSS  2f
-Cw_mr1_1        mr1_1       VSS  2f
-Cw_mr1_2        mr1_2       VSS  2f
-Cw_mr1_3        mr1_3       VSS  2f
-Cw_mr1_4        mr1_4       VSS  2f
-Cw_mr1_5        mr1_5       VSS  2f
-Cw_mr1_6        mr1_6       VSS  2f
-Cw_mb1_1        mb1_1       VSS  2f
-Cw_mb1_2        mb1_2       VSS  2f
-Cw_mb1_3        mb1_3       VSS  2f
-Cw_mb1_4        mb1_4       VSS  2f
-Cw_mb1_5        mb1_5       VSS  2f
-Cw_mb1_6        mb1_6       VSS  2f
-Cw_mb1_7        mb1_7       VSS  2f
-Cw_vcp_1        vcp_1       VSS  2f
-Cw_vcp_2        vcp_2       VSS  2f
-Cw_vcp_3        vcp_3       VSS  2f
-Cw_vcp_4        vcp_4       VSS  2f
-Cw_vcp_5        vcp_5       VSS  2f
-Cw_vcn_1        vcn_1       VSS  2f
-Cw_vcn_2        vcn_2       VSS  2f
-Cw_vcn_3        vcn_3       VSS  2f
-Cw_vcn_4        vcn_4       VSS  2f
-
 .ends tumref_ptc
