@@ -2,8 +2,6 @@ tumref compliance bench: output node swept from 0.4 V to 1.4 V at the mid code
 * ----------------------------------------------------------------------------
 * compliance.spice    output node sweep at the mid code
 * ----------------------------------------------------------------------------
-.include macro/tumref_core.spice
-.include macro/tumref.spice
 .include bench/harness.spice
 .param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
 Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd})
@@ -13,11 +11,11 @@ Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd})
 VOUT     IOUT 0 DC 1.0
 
 .control
-save i(vout) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+save i(vout) $ptc_device $ntc_device
 dc vout 0.4 1.4 0.02
 let iref = -i(vout)
-let iptc = @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id]
-let intc = @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+let iptc = $ptc_sign*$ptc_device
+let intc = $ntc_sign*$ntc_device
 wrdata compliance.dat iref iptc intc
 .endc
 .end

@@ -2,8 +2,6 @@ tumref dip bench: two supply dips of 1 ms, to 0.9 V and to 0.5 V
 * ----------------------------------------------------------------------------
 * dip.spice    recovery of I_REF after supply dips at the mid code
 * ----------------------------------------------------------------------------
-.include macro/tumref_core.spice
-.include macro/tumref.spice
 .include bench/harness.spice
 .param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
 
@@ -21,11 +19,11 @@ XLOAD    SUP LOAD bench_load
 .option method=gear
 
 .control
-save i(vmeter) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+save i(vmeter) $ptc_device $ntc_device
 tran 0.2u 3700u 0 1u uic
 let iref = i(vmeter)
-let iptc = @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id]
-let intc = @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+let iptc = $ptc_sign*$ptc_device
+let intc = $ntc_sign*$ntc_device
 wrdata dip.dat iref iptc intc
 .endc
 .end

@@ -2,8 +2,6 @@ tumref startup bench: 10 us supply ramp through the source impedance
 * ----------------------------------------------------------------------------
 * startup.spice    power-up from zero at the mid code
 * ----------------------------------------------------------------------------
-.include macro/tumref_core.spice
-.include macro/tumref.spice
 .include bench/harness.spice
 .param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
 Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd})
@@ -17,11 +15,11 @@ XLOAD    SUP LOAD bench_load
 .option method=gear
 
 .control
-save i(vmeter) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+save i(vmeter) $ptc_device $ntc_device
 tran 0.1u 600u 0 0.5u uic
 let iref = i(vmeter)
-let iptc = @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id]
-let intc = @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+let iptc = $ptc_sign*$ptc_device
+let intc = $ntc_sign*$ntc_device
 wrdata startup.dat iref iptc intc
 .endc
 .end

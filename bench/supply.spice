@@ -4,8 +4,6 @@ tumref supply bench: settled supply current after power-up at the mid code
 * ----------------------------------------------------------------------------
 * VQ meters the macro's own supply. I_REF is drawn from the load's supply,
 * so the meter reads the supply current less the delivered I_REF.
-.include macro/tumref_core.spice
-.include macro/tumref.spice
 .include bench/harness.spice
 .param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
 Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd})
@@ -19,12 +17,14 @@ XLOAD    SUP LOAD bench_load
 .option method=gear
 
 .control
-save i(vq) i(vmeter) @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]
+save i(vq) i(vmeter) $ptc_device $ntc_device
 tran 0.1u 400u 0 1u
 meas tran iq_avg avg i(vq) from=350u to=400u
 meas tran iref_avg avg i(vmeter) from=350u to=400u
-meas tran iptc_end find @m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id] at=400u
-meas tran intc_end find @m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id] at=400u
+let iptc = $ptc_sign*$ptc_device
+let intc = $ntc_sign*$ntc_device
+meas tran iptc_end find iptc at=400u
+meas tran intc_end find intc at=400u
 let iq_ua = iq_avg*1e6
 let iref_na = iref_avg*1e9
 let iptc_na = iptc_end*1e9

@@ -24,16 +24,18 @@ SPINE_MARGIN = 1000       # last spine to the row's left tap
 RAIL_WIDTH = 1000
 VIA_PAD = 160             # via centre to the metal's edge
 PIN_LENGTH = 1000
+TAP_REACH = 14000         # tap centre to the farthest diffusion it may serve (LU.2, LU.3 15 um)
 
 
 class Row(NamedTuple):
     kind:   str
     strips: list
     name:   str = ""
+    taps:   bool = False  # taps between strips wherever the end taps do not reach
 
     @property
     def lvt(self):
-        flags = {strip.lvt for strip in self.strips}
+        flags = {strip.lvt for strip in self.strips if not strip.tap}
         if len(flags) != 1:
             raise ValueError(f"row {self.name} mixes lvt and standard devices")
         return flags.pop()
@@ -120,21 +122,61 @@ class Block:
         rail = self.rails[row.kind]
         height = max(strip.w for strip in row.strips)
         stubs = []
-        x = devices.draw_tap(canvas, row.kind, 0, bottom, height, rail, stubs) + ITEM_GAP
-        first = x
         for strip in row.strips:
             if strip.kind != row.kind:
                 raise ValueError(f"row {row.name} mixes nfet and pfet strips")
-            x = devices.draw_strip(canvas, strip, x, bottom, stubs) + ITEM_GAP
-        last = x - ITEM_GAP
+        x = devices.draw_tap(canvas, row.kind, 0, bottom, height, rail, stubs) + ITEM_GAP
+        runs = [[x, x]]
+        for item in self._with_taps(row) if row.taps else row.strips:
+            if item is None or item.tap:
+                if item is None:
+                    x = devices.draw_tap(canvas, row.kind, x, bottom, height, rail, stubs)
+                else:
+                    x = devices.draw_strip(canvas, item, x, bottom, stubs)
+                x += ITEM_GAP
+                runs.append([x, x])
+                continue
+            x = devices.draw_strip(canvas, item, x, bottom, stubs)
+            runs[-1][1] = x
+            x += ITEM_GAP
         right = devices.draw_tap(canvas, row.kind, x, bottom, height, rail, stubs)
+
+        # implants per run of strips between taps
         implant = "nsdm" if row.kind == "nfet" else "psdm"
-        canvas.box(implant, first - devices.IMPLANT, bottom - devices.IMPLANT,
-                   last + devices.IMPLANT, bottom + height + devices.IMPLANT)
-        if row.lvt:
-            canvas.box("lvtn", first - devices.LVT_ENCLOSURE, bottom - devices.LVT_ENCLOSURE,
-                       last + devices.LVT_ENCLOSURE, bottom + height + devices.LVT_ENCLOSURE)
+        for first, last in runs:
+            if last == first:
+                continue
+            canvas.box(implant, first - devices.IMPLANT, bottom - devices.IMPLANT,
+                       last + devices.IMPLANT, bottom + height + devices.IMPLANT)
+            if row.lvt:
+                canvas.box("lvtn", first - devices.LVT_ENCLOSURE, bottom - devices.LVT_ENCLOSURE,
+                           last + devices.LVT_ENCLOSURE, bottom + height + devices.LVT_ENCLOSURE)
         return Placed(row.name, row.kind, 0, bottom, bottom + height, right), stubs
+
+    @staticmethod
+    def _with_taps(row):
+        """The row's strips with None wherever a tap goes, so that every diffusion is in a tap's reach."""
+        pitch = devices.TAP_WIDTH + ITEM_GAP
+        half = devices.TAP_WIDTH // 2
+        items = []
+        x = pitch
+        covered = half + TAP_REACH
+        for index, strip in enumerate(row.strips):
+            end = x + strip.width
+            if end > covered and end + ITEM_GAP + half - TAP_REACH > covered:
+                items.append(None)
+                covered = x + half + TAP_REACH
+                x += pitch
+                end = x + strip.width
+            if end > covered and end + ITEM_GAP + half - TAP_REACH > covered:
+                raise ValueError(f"row {row.name}: a strip {strip.width} nm wide is out of any tap's reach")
+            items.append(strip)
+            x = end + ITEM_GAP
+            if end > covered and index < len(row.strips) - 1:
+                items.append(None)
+                covered = x + half + TAP_REACH
+                x += pitch
+        return items
 
     def _spines(self, row_stubs):
         """Spine x for every port, label and net that spans rows."""

@@ -20,6 +20,8 @@ def standalone(name):
     drawn = block.Block(name, subcircuit.ports)
     for row in module.rows(subcircuit.devices):
         drawn.add(row)
+    if hasattr(module, "index_map"):
+        drawn.index_map = module.index_map(subcircuit.devices)
     return drawn
 
 

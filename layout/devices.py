@@ -136,15 +136,20 @@ class Strip(NamedTuple):
     w:       int
     columns: list
     gates:   list         # (net, length) per gate
+    tap:     bool = False # a tap inside the row rather than a diffusion
 
     @property
     def width(self):
+        if self.tap:
+            return TAP_WIDTH
         inner = sum(CONTACT_COLUMN if net else SERIES_GAP for net in self.columns[1:-1])
         return 2 * CONTACT_COLUMN + inner + sum(length for _, length in self.gates)
 
 
 def draw_strip(canvas, strip, x0, y0, stubs):
     """Draws the strip with its lower left diffusion corner at (x0, y0)."""
+    if strip.tap:
+        return draw_tap(canvas, strip.kind, x0, y0, strip.w, strip.columns[0], stubs)
     top = y0 + strip.w
     canvas.box("diff", x0, y0, x0 + strip.width, top)
     x = x0
@@ -225,3 +230,8 @@ def stack(devices, used_elsewhere=()):
 def dummy(kind, w, l, rail, lvt=False):
     """A shorted dummy: gate, drain and source on the rail."""
     return Strip(kind, lvt, nm(w), [rail, rail], [(rail, nm(l))])
+
+
+def tap(kind, w, rail, lvt=False):
+    """A substrate tap or n-well tie w high, for long rows that need one inside."""
+    return Strip(kind, lvt, nm(w), [rail], [], True)

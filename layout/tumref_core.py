@@ -13,6 +13,7 @@ LABELS = {"XPTC": ["bias"], "XNTC": ["VB2", "VB3"]}
 def core():
     top = netlist.read("tumref_core")
     drawn = block.Block("tumref_core", top.ports)
+    drawn.index_map = []
     for instance in sorted(top.instances, key=lambda item: item.name != "XTRIM"):
         child = netlist.read(instance.master)
         mapping = dict(zip(child.ports, instance.nets))
@@ -21,4 +22,6 @@ def core():
         for row in module.rows(block.renamed(child, mapping, prefix)):
             drawn.add(row._replace(name=prefix + row.name))
         drawn.labels += [prefix + net for net in LABELS.get(instance.name, [])]
+        drawn.index_map += [f"{instance.master}:"] + [
+            "    " + line for line in module.index_map(block.renamed(child, mapping, prefix))]
     return drawn

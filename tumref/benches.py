@@ -1,13 +1,16 @@
 # ----------------------------------------------------------------------------
 # benches.py    trim and drift command benches
 # ----------------------------------------------------------------------------
-"""Trim and drift benches, run by signoff once for each corner and sample.
+"""The macro's benches, run by signoff once for each corner and sample.
 
-The trim bench writes one ngspice deck around the netlist that signoff hands
-it and runs every code in that single ngspice run, so that one mismatch sample
-serves every code. The drift bench reads the mid code in one run and sweeps
-the chosen code over temperature in a second. The trim procedure sees only
-the mid-code reading at the test condition.
+Every bench builds its ngspice deck around the netlist that signoff hands it.
+The deck benches under bench/ are plain decks that read each loop's current
+through the variables ptc_device, ntc_device, ptc_sign and ntc_sign; the
+runner sets them to the drain current of each loop's M1, found by its nets,
+because the devices of an extracted core are renumbered. The trim bench runs
+every code in one ngspice run, so that one mismatch sample serves every code.
+The drift bench reads the mid code in one run and sweeps the chosen code over
+temperature in a second. The trim procedure sees only the mid-code reading.
 """
 
 import os
@@ -23,14 +26,116 @@ TEST_VDD = 1.8
 MID_CODE = trim.MID_CODE
 CODES = trim.CODES
 DRIFT_TEMPS = (0, 10, 20, 30, 40, 50, 60, 70)
-PTC_PROBE = "@m.xdut.xcore.xptc.xm1.msky130_fd_pr__nfet_01v8[id]"
-NTC_PROBE = "@m.xdut.xcore.xntc.xm1.msky130_fd_pr__nfet_01v8[id]"
+CORE = "tumref_core"
+CORE_CHILDREN = ("tumref_ptc", "tumref_ntc", "tumref_trim")
+LOOPS = (("ptc", "XPTC", "tumref_ptc", "VGN_PTC"), ("ntc", "XNTC", "tumref_ntc", "VGN_NTC"))
+LOOP_DEVICE = "XM1"
+OTHER_BLOCKS = ("tumref_startup", "tumref_sink")
+DUT_PATH = "xdut.xcore"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
 class BenchError(RuntimeError):
     """A bench run that cannot give a figure."""
+
+
+# ----------------------------------------------------------------------------
+# Netlist and loop probes
+# ----------------------------------------------------------------------------
+
+def subcircuits(text):
+    """{name: [element lines]} of every .subckt in a netlist's text."""
+    found = {}
+    current = None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if len(fields) < 2:
+                raise BenchError(f"garbled subcircuit line: {line.strip()}")
+            current = fields[1]
+            found[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            found[current].append(fields)
+    return found
+
+
+def kit_devices(elements):
+    """(name, drain, gate, source, model, w, l) of the kit transistors among elements."""
+    devices = []
+    for fields in elements:
+        positional = [field for field in fields if "=" not in field]
+        sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+        if len(positional) != 6 or not positional[5].startswith("sky130_fd_pr__"):
+            continue
+        try:
+            w, l = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError):
+            raise BenchError(f"device {positional[0]} has no readable w and l")
+        devices.append((positional[0], positional[1], positional[2], positional[3],
+                        positional[5], w, l))
+    return devices
+
+
+def loop_probes(text, schematic=None):
+    """{loop: (vector, sign)} for the drain current of each loop's M1.
+
+    In a schematic core M1 is named. In a drawn core it is the one device
+    with M1's model and size whose gate is the loop's VGN port and one of
+    whose ends is VSS; the sign follows the side that the extraction calls
+    its drain. A drawn core beside a schematic child fails, because the
+    child's definition would be simulated in place of nothing.
+    """
+    found = subcircuits(text)
+    if CORE not in found:
+        raise BenchError(f"the netlist defines no {CORE}")
+    masters = {fields[-1] for fields in found[CORE] if fields[0][0] in "xX"}
+    drawn = not masters & set(CORE_CHILDREN)
+    schematic = schematic or {}
+    probes = {}
+    for loop, instance, block, vgn in LOOPS:
+        if not drawn:
+            if block not in found:
+                raise BenchError(f"the schematic core needs {block}, which the netlist lacks")
+            devices = {device[0].upper(): device for device in kit_devices(found[block])}
+            if LOOP_DEVICE not in devices:
+                raise BenchError(f"{block} has no {LOOP_DEVICE}")
+            model = devices[LOOP_DEVICE][4]
+            path = f"{DUT_PATH}.{instance}.{LOOP_DEVICE}".lower()
+            probes[loop] = (f"@m.{path}.m{model}[id]", 1)
+            continue
+        beside = [name for name in CORE_CHILDREN if name in found]
+        if beside:
+            raise BenchError(f"the netlist defines {', '.join(beside)} beside the drawn {CORE}")
+        model, w, l = schematic[loop]
+        matches = [device for device in kit_devices(found[CORE])
+                   if device[2] == vgn and "VSS" in (device[1], device[3])
+                   and device[4] == model and abs(device[5] - w) < 1e-6 and abs(device[6] - l) < 1e-6]
+        if len(matches) != 1:
+            raise BenchError(f"{len(matches)} devices of the drawn core look like the {loop} loop's M1")
+        name, drain, _, _, model, _, _ = matches[0]
+        sign = -1 if drain == "VSS" else 1
+        probes[loop] = (f"@m.{DUT_PATH}.{name}.m{model}[id]".lower(), sign)
+    return probes
+
+
+def loop_sizes():
+    """Model, W and L of each loop's M1 from the block's schematic."""
+    sizes = {}
+    for loop, _, block, _ in LOOPS:
+        with open(os.path.join(ROOT, "macro", block + ".spice")) as handle:
+            devices = {device[0].upper(): device for device in
+                       kit_devices(subcircuits(handle.read()).get(block, []))}
+        if LOOP_DEVICE not in devices:
+            raise BenchError(f"macro/{block}.spice has no {LOOP_DEVICE}")
+        sizes[loop] = devices[LOOP_DEVICE][4:7]
+    return sizes
 
 
 # ----------------------------------------------------------------------------
@@ -55,19 +160,33 @@ def harness():
     ]
 
 
-def deck_head(title):
-    """Header, netlist, upper levels and harness at the mid code."""
+def netlist_head(title):
+    """Title, header, netlist, the blocks that it lacks, the top level and the probes."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    return [
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/macro/tumref_core.spice",
-        f".include {ROOT}/macro/tumref.spice",
-    ] + harness()
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}")
+    probes = loop_probes(text, loop_sizes())
+    found = subcircuits(text)
+    lines = [title, f".include {header}", f".include {netlist}"]
+
+    # A configuration of the core alone hands over no start-up or sink
+    lines += [f".include {ROOT}/macro/{name}.spice" for name in OTHER_BLOCKS if name not in found]
+    lines += [f".include {ROOT}/macro/tumref.spice", ".control"]
+    for loop, (vector, sign) in probes.items():
+        lines += [f"set {loop}_device = {vector}", f"set {loop}_sign = {sign}"]
+    lines.append(".endc")
+    return lines
+
+
+def deck_head(title):
+    """Netlist head and harness at the mid code, for the command benches."""
+    return netlist_head(title) + harness()
 
 
 def set_condition(temp, vdd):
@@ -83,8 +202,8 @@ def print_point(label, x):
     """Control lines that echo one parseable point: label, x and the three currents."""
     return [
         "let iref = i(vmeter)",
-        f"let iptc = {PTC_PROBE}",
-        f"let intc = {NTC_PROBE}",
+        "let iptc = $ptc_sign*$ptc_device",
+        "let intc = $ntc_sign*$ntc_device",
         f'echo "point {label} {x} $&iref $&iptc $&intc end"',
     ]
 
@@ -217,18 +336,81 @@ def drift_bench():
     }
 
 
-def main(argv):
-    benches = {"trim": trim_bench, "drift": drift_bench}
-    if len(argv) != 2 or argv[1] not in benches:
-        print("usage: python3 -m tumref.benches trim|drift", file=sys.stderr)
-        return 2
+# ----------------------------------------------------------------------------
+# Deck benches
+# ----------------------------------------------------------------------------
+
+PRINTED = {
+    "iref":   ("iref_na", "iptc_na", "intc_na"),
+    "supply": ("iq_ua", "iref_na", "iptc_na", "intc_na"),
+}
+
+
+def deck_lines(name):
+    """bench/NAME.spice under the netlist head, its includes made absolute."""
+    path = os.path.join(ROOT, "bench", name + ".spice")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    body = []
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            if len(fields) != 2 or fields[1].startswith("macro/"):
+                raise BenchError(f"{path}: the runner supplies the macro, not {line.strip()}")
+            line = f".include {os.path.join(ROOT, fields[1])}"
+        body.append(line)
+    return netlist_head(lines[0]) + body
+
+
+def printed_figures(log, names):
+    """The named figures that a deck printed as 'name = number'."""
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"garbled figure line: {line.strip()}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"the run printed no {', '.join(missing)}")
+    return figures
+
+
+def deck_bench(name):
+    """Runs bench/NAME.spice; returns its figures and a failure that leaves them standing."""
+    log = run_ngspice(deck_lines(name), "run")
+    if name in PRINTED:
+        return printed_figures(log, PRINTED[name]), None
     try:
-        figures = benches[argv[1]]()
+        return measure.post_figures(name, os.environ.get("SIGNOFF_DIR") or ".")
+    except measure.MeasurementError as error:
+        raise BenchError(str(error))
+
+
+def main(argv):
+    commands = {"trim": trim_bench, "drift": drift_bench}
+    names = sorted(commands) + sorted(set(PRINTED) | set(measure.POSTS))
+    if len(argv) != 2 or argv[1] not in names:
+        print(f"usage: python3 -m tumref.benches {'|'.join(names)}", file=sys.stderr)
+        return 2
+    failure = None
+    try:
+        if argv[1] in commands:
+            figures = commands[argv[1]]()
+        else:
+            figures, failure = deck_bench(argv[1])
     except (BenchError, ValueError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if failure:
+        # The missing figure fails its row; the others stand.
+        print(f"{argv[1]}: {failure}", file=sys.stderr)
     return 0
 
 

@@ -227,21 +227,29 @@ def dip_figures(folder, data="dip.dat", dips=DIPS):
     return figures
 
 
+POSTS = ("line", "compliance", "startup", "dip")
+
+
+def post_figures(kind, folder):
+    """Figures of one bench run's folder, and a failure that leaves them standing."""
+    if kind == "startup":
+        return startup_figures(folder)
+    if kind == "dip":
+        return dip_figures(folder), None
+    if kind not in POSTS:
+        raise MeasurementError(f"no figures are known for bench {kind}")
+    point = 1.8 if kind == "line" else 1.0
+    figures = sweep_figure(folder, kind + ".dat", point)
+    figures[kind + "_pct"] = figures.pop("spread_pct")
+    return figures, None
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("line", "compliance", "startup", "dip"):
-        print("usage: python3 -m tumref.measure line|compliance|startup|dip", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: python3 -m tumref.measure {'|'.join(POSTS)}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    failure = None
     try:
-        if argv[1] == "startup":
-            figures, failure = startup_figures(folder)
-        elif argv[1] == "dip":
-            figures = dip_figures(folder)
-        else:
-            point = 1.8 if argv[1] == "line" else 1.0
-            figures = sweep_figure(folder, argv[1] + ".dat", point)
-            figures[argv[1] + "_pct"] = figures.pop("spread_pct")
+        figures, failure = post_figures(argv[1], os.environ.get("SIGNOFF_DIR", "."))
     except MeasurementError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1

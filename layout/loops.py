@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# loops.py    matched arrays shared by both beta-multiplier loops
+# ----------------------------------------------------------------------------
+
+import re
+from typing import NamedTuple
+
+from layout.block import Row
+from layout.devices import dummy, single
+
+# Array sites of the eight ratio units, around the centre of the 5 by 5 grid
+RING = [(1, 1), (1, 2), (1, 3), (2, 3), (3, 3), (3, 2), (3, 1), (2, 1)]
+CENTRE = (2, 2)
+GRID = 5
+
+
+class Arranged(NamedTuple):
+    """A row of strips with one index letter per strip."""
+    name:    str
+    kind:    str
+    letters: str
+    strips:  list
+
+    def row(self):
+        return Row(self.kind, self.strips, self.name, taps=True)
+
+    def index(self):
+        return " ".join(self.letters)
+
+
+def units(devices, prefix):
+    """Devices named PREFIX1, PREFIX2, ... in numeric order."""
+    pattern = re.compile(re.escape(prefix) + r"(\d+)$")
+    found = [(int(match.group(1)), device) for name, device in devices.items()
+             if (match := pattern.match(name))]
+    if not found:
+        raise ValueError(f"no devices {prefix}N")
+    return [device for _, device in sorted(found, key=lambda item: item[0])]
+
+
+def spare(device):
+    """A shorted dummy of the device's size on its bulk."""
+    return dummy(device.kind, device.w, device.l, device.bulk, device.lvt)
+
+
+def plain(name, kind, strips):
+    return Arranged(name, kind, "-" * len(strips), strips)
+
+
+# ----------------------------------------------------------------------------
+# Common-centroid array
+# ----------------------------------------------------------------------------
+
+def array(name, centre, ratio):
+    """5 by 5 rows, bottom first: centre device, eight ratio units, dummy ring."""
+    if len(ratio) != len(RING):
+        raise ValueError(f"{name}: {len(ratio)} ratio units for {len(RING)} sites")
+    sites = {CENTRE: ("1", single(centre))}
+    sites.update({site: ("3", single(unit)) for site, unit in zip(RING, ratio)})
+    placed = []
+    for y in range(GRID):
+        cells = [sites.get((x, y), ("D", spare(centre))) for x in range(GRID)]
+        letters = "".join(letter for letter, _ in cells)
+        placed.append(Arranged(f"{name}_{y}", centre.kind, letters, [strip for _, strip in cells]))
+    return placed
+
+
+# ----------------------------------------------------------------------------
+# Interdigitated mirror
+# ----------------------------------------------------------------------------
+
+def interdigitated(name, first, second):
+    """ABBA pairs of two equal unit groups, with an end dummy on each side."""
+    if len(first) != len(second) or len(first) % 2:
+        raise ValueError(f"{name}: groups of {len(first)} and {len(second)} units")
+    letters = "ABBA" * (len(first) // 2)
+    queues = {"A": list(first), "B": list(second)}
+    strips = [single(queues[letter].pop(0)) for letter in letters]
+    edge = spare(first[0])
+    return Arranged(name, first[0].kind, "D" + letters + "D", [edge] + strips + [edge])
+
+
+# ----------------------------------------------------------------------------
+# Interleaved series chains
+# ----------------------------------------------------------------------------
+
+def chain_strips(chain):
+    """Each segment as its own strip, oriented so the chain runs left to right."""
+    strips = []
+    for index, device in enumerate(chain):
+        if index == 0:
+            later = {chain[1].drain, chain[1].source} if len(chain) > 1 else {device.source}
+            left = device.drain if device.drain not in later else device.source
+        else:
+            before = {chain[index - 1].drain, chain[index - 1].source}
+            left = device.drain if device.drain in before else device.source
+        strips.append(single(device, flip=(left == device.drain)))
+    return strips
+
+
+def interleaved(name, pattern, chains, edge):
+    """One row in the letter order of pattern, each letter drawing its chain's next segment.
+
+    A dummy the size of edge closes each end of the row.
+    """
+    queues = {letter: chain_strips(chain) for letter, chain in chains.items()}
+    strips = [queues[letter].pop(0) for letter in pattern]
+    left_over = [letter for letter, queue in queues.items() if queue]
+    if left_over:
+        raise ValueError(f"{name}: pattern leaves segments of {left_over} unplaced")
+    return Arranged(name, edge.kind, "D" + pattern + "D", [spare(edge)] + strips + [spare(edge)])
+
+
+def spread(count, total):
+    """count sites out of total, even about the centre and evenly apart."""
+    return sorted({round((index + 0.5) * total / count - 0.5) for index in range(count)})

@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# tumref_ntc.py    rows of the negative-TC loop
+# ----------------------------------------------------------------------------
+
+from layout import loops
+from layout.devices import fingers, single, stack
+from layout.loops import plain, units
+
+
+def placed(devices):
+    nmos = devices["XM1"]
+    pmos = devices["XP1_1"]
+
+    # MR2 and MB2 segments spread about MB3, lvt only
+    mr2 = units(devices, "XMR2_")
+    mb2 = units(devices, "XMB2_")
+    sides = len(mr2) + len(mb2)
+    sites = loops.spread(len(mb2), sides)
+    pattern = "".join("M" if site in sites else "R" for site in range(sides))
+    pattern = pattern[:sides // 2] + "X" + pattern[sides // 2:]
+    resistor = loops.interleaved("resistor", pattern,
+                                 {"R": mr2, "M": mb2, "X": [devices["XMB3"]]}, mr2[0])
+
+    # VCP sink and VCN diode, a strip per segment so that taps fit between them
+    bias = plain("bias", nmos.kind, [single(devices["XNP"])] + loops.chain_strips(units(devices, "XMN_")))
+
+    # M1C among the M3C units
+    m3c = [single(device) for device in units(devices, "XM3C_")]
+    half = len(m3c) // 2
+    cascode = plain("cascode", nmos.kind, m3c[:half] + [single(devices["XM1C"])] + m3c[half:])
+
+    mirror = loops.interdigitated("mirror", units(devices, "XP1_"), units(devices, "XP2_"))
+
+    pmos_cascode = plain("pmos_cascode", pmos.kind, [
+        fingers(devices["XP1C"], 4), fingers(devices["XP2C"], 4),
+        fingers(devices["XPBC"], 8), single(devices["XPSC"])])
+
+    # MB2 feed, VCN feed and the ISUM copy
+    copies = plain("copies", pmos.kind, [single(device) for device in units(devices, "XPB_")]
+                   + [single(devices["XPN"]), stack(units(devices, "XPS_"))])
+
+    diode = plain("vcp_diode", pmos.kind, loops.chain_strips(units(devices, "XPD_")))
+
+    return ([bias, resistor] + loops.array("array", nmos, units(devices, "XM3_"))
+            + [cascode, mirror, pmos_cascode, copies, diode])
+
+
+def rows(devices):
+    return [row.row() for row in placed(devices)]
+
+
+def index_map(devices):
+    found = {row.name: row for row in placed(devices)}
+    grid = [found[f"array_{y}"].index() for y in reversed(range(loops.GRID))]
+    return (["array      " + line for line in grid]
+            + ["mirror     " + found["mirror"].index(),
+               "resistor   " + found["resistor"].index(),
+               "D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, R MR2 segment, M MB2 segment, X MB3"])
