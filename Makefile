@@ -12,15 +12,27 @@ corner_name = $(filter $(1)_%,$(CORNERS))
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: typical corners trim op plots test check
+GDS     := build/gds/tumref_core.gds
+
+.PHONY: typical corners trim op plots test check gds layout
+
+# Drawn core from the layout scripts and the block netlists
+gds:
+	python3 -m layout.build tumref_core $(GDS)
+
+# DRC, LVS and extraction of the core, then the locked rows on its extraction
+layout: gds
+	signoff run signoff/core.toml
+	signoff run signoff/tumref.toml --only spec
+	python3 -m layout.picture $(GDS) doc/layout.png
 
 # Benches at tt, 1.8 V and 27 C
-typical:
+typical: gds
 	signoff sim $(CONFIG) $(BENCHES) --corner tt_27C_1v80 --samples 0
 
 # Every corner with the supply dips, the crossings that the ranges allow
 # (ss at 2.0 V, ff at 1.6 V), then the fixed-seed mismatch run of the trim bench
-corners:
+corners: gds
 	@set -e; for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $(BENCHES) dip --corner $$corner --samples 0; done
 	signoff sim $(CONFIG) $(BENCHES) --corner ss_0C_1v60 --samples 0 --at vdd=2.0
@@ -29,7 +41,7 @@ corners:
 	  signoff sim $(CONFIG) trim --corner $$corner --samples $(SAMPLES) --at temp=27 --at vdd=1.8; done
 
 # Production trim procedure on one corner's transistor netlist
-trim:
+trim: gds
 	@test -n "$(call corner_name,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
 	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER)) --samples 0 --at temp=27 --at vdd=1.8
 
@@ -44,7 +56,7 @@ plots:
 test:
 	python3 -m pytest -q tests
 
-check: test
+check: test gds
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config; done
 	@echo "--- signoff/pending"; cat signoff/pending
