@@ -10,6 +10,7 @@ Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd}
 +                 300u {vdd} 310u 0.9 1310u 0.9 1320u {vdd}
 +                 2000u {vdd} 2010u 0.5 3010u 0.5 3020u {vdd})
 .include bench/dut.spice
+.include bench/code.spice
 
 VMETER   LOAD IOUT 0
 XLOAD    SUP LOAD bench_load

@@ -166,3 +166,94 @@ written.
        pull-down takes 1.25 times a dead loop's copy and a loop is released
        only once it carries a quarter of the reference of its own.
      - Row startup_loops and startup_time at every corner at 0 C and 70 C.
+
+3. Review of the first cut
+==========================
+
+The first cut was read as netlists, operating points and waveforms, and was
+run again from a clean clone. The findings below were fixed without easing a
+limit, or are covered as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+RV1_PLACEHOLDER
+   * - RV2
+     - minor
+     - At power-up I_REF peaks near 550 nA, 5.5 times its final value,
+       about 37 us after the ramp at tt, so every consumer sees a short bias
+       spike.
+     - None needed for the rows. The startup bench prints the peak, and
+       the README gives it at each corner.
+     - The startup bench's figure iref_peak_na, recorded in the README.
+   * - RV3
+     - minor
+     - The PMOS mirror units run in weak inversion, where a unit pair
+       mismatches by about 3.4%. Trim removes the spread at 27 C, but the
+       weight of the PTC copy against the NTC copy changes from sample to
+       sample, and drift is judged only at the corners.
+     - None for the rows. The model gives the drift's spread over mismatch
+       beside its trim yield.
+     - Comes with the model (pending): its bench prints the mean and
+       3 sigma of the drift over its samples.
+
+4. Review of the second and third releases
+==========================================
+
+The plan for the drawn core, the start-up repair and the model was read for
+faults at the seams between them. The findings below were fixed as the table
+says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+RV4_RV5_PLACEHOLDER
+   * - RV6
+     - serious
+     - The devices of an extracted core are renumbered, so a probe of each
+       loop's M1 by its schematic name finds nothing, and a bench that
+       includes the schematic core after the netlist would simulate the
+       schematic in place of the drawn core.
+     - Every bench is a command that finds each loop's M1 in the netlist
+       that it runs, as the one device of M1's model and size whose gate is
+       the loop's VGN port and one of whose ends is VSS, and hands it to
+       the deck as a variable. The benches include only tumref.spice above
+       the core, and fail when a drawn core stands beside a schematic
+       tumref_ptc, tumref_ntc or tumref_trim. The PTC bias node and VB2 and
+       VB3 of the NTC loop are labelled on metal in the core's top cell.
+     - Tests of the probe search (both drain orders, two candidates, none,
+       a schematic child beside the drawn core, a garbled netlist); every
+       locked row on the extracted core.
+   * - RV7
+     - serious
+     - The model shares one mobility exponent between MR1 (nfet_01v8) and
+       MR2 (nfet_01v8_lvt), whose exponents differ by about 0.4, so its
+       drift would be about 1.8% off the transistors'. A trim-unit fault that
+       patches only the netlist would leave the drawn core unchanged.
+     - The layout script takes every W and L from the block netlists, so a
+       size changed there reaches the drawn core and its extraction. The
+       model's separate exponents come with the model.
+     - Comes with the model (pending): row model_drift_agreement and the
+       planted circuit fault on trim_yield.
+   * - RV8
+     - serious
+     - Exchanging M1 and an M3 unit in the layout leaves the extracted
+       netlist the same, so a planted fault of that kind is caught by
+       nothing, and a fault aimed at a row that makes the benches crash is
+       no catch either.
+     - The planted layout fault is a slip of connectivity: one bit-2 trim
+       unit wired to the bit-1 node.
+     - The fault bit2_unit_on_bit1 in signoff/core.toml, which must fail
+       LVS.

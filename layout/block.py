@@ -120,7 +120,7 @@ class Block:
 
     def _draw_row(self, canvas, row, bottom):
         rail = self.rails[row.kind]
-        height = max(strip.w for strip in row.strips)
+        height = max(strip.height for strip in row.strips)
         stubs = []
         for strip in row.strips:
             if strip.kind != row.kind:

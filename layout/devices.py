@@ -7,6 +7,11 @@ A strip is one diffusion with its gates side by side: a single device, the
 fingers of a wide one, or the segments of a series stack. Every contacted
 column and every gate brings its net up as a met1 stub, which the block's
 channel above the row picks up.
+
+An upright strip is one device turned a quarter turn, its gate across a
+narrow, tall diffusion, so that a long channel costs height rather than
+row width. Its gate contact sits left of the diffusion and its lower end
+is carried right in li1, so both stubs rise beside the diffusion.
 """
 
 from typing import NamedTuple
@@ -40,6 +45,7 @@ DIFF_ENCLOSURE = 100      # diffusion around licon, along the column
 LI_ENCLOSURE = 80
 STUB = 320                # met1 stub and met2 track width
 MET1_BELOW_MCON = 60
+MET1_SPACE = 140
 ENDCAP = 150              # poly beyond diffusion
 GATE_CONTACT = 300        # diffusion edge to the gate licon
 HEAD = 700                # diffusion top to the top of the gate contacts
@@ -49,6 +55,8 @@ TAP_WIDTH = 500
 TAP_ENCLOSURE = 130
 LVT_ENCLOSURE = 200
 NPC_ENCLOSURE = 100
+SIDE_GATE = 570           # upright diffusion's left edge to the gate contact's npc edge
+SIDE_END = 200            # upright diffusion's right edge to the lower end's stub centre
 
 
 def nm(value_um):
@@ -121,6 +129,22 @@ def gate_contact(canvas, x, diff_top, net, stubs):
     stubs.append(Stub(x, y - MET1_BELOW_MCON, net))
 
 
+def row_contacts(canvas, left, right, bottom, stub_x, net, stubs):
+    """licon row across the diffusion from left to right, li1 out to the stub's one mcon."""
+    span = right - left - 2 * DIFF_ENCLOSURE
+    count = max(1, (span - CONTACT) // LICON_PITCH + 1)
+    first = snap(left + (right - left - (count - 1) * LICON_PITCH - CONTACT) // 2)
+    y = bottom + (CONTACT_COLUMN - CONTACT) // 2
+    for index in range(count):
+        x = first + index * LICON_PITCH
+        canvas.box("licon", x, y, x + CONTACT, y + CONTACT)
+    li_left = min(first, stub_x - CONTACT // 2) - LI_ENCLOSURE
+    li_right = max(first + (count - 1) * LICON_PITCH + CONTACT, stub_x + CONTACT // 2) + LI_ENCLOSURE
+    canvas.box("li1", li_left, y - LI_ENCLOSURE, li_right, y + CONTACT + LI_ENCLOSURE)
+    canvas.box("mcon", stub_x - CONTACT // 2, y, stub_x + CONTACT // 2, y + CONTACT)
+    stubs.append(Stub(stub_x, y - MET1_BELOW_MCON, net))
+
+
 # ----------------------------------------------------------------------------
 # Strips and taps
 # ----------------------------------------------------------------------------
@@ -137,19 +161,30 @@ class Strip(NamedTuple):
     columns: list
     gates:   list         # (net, length) per gate
     tap:     bool = False # a tap inside the row rather than a diffusion
+    upright: bool = False # one gate across a tall diffusion, channel along y
 
     @property
     def width(self):
         if self.tap:
             return TAP_WIDTH
+        if self.upright:
+            return SIDE_GATE + self.w + SIDE_END + CONTACT // 2 + LI_ENCLOSURE
         inner = sum(CONTACT_COLUMN if net else SERIES_GAP for net in self.columns[1:-1])
         return 2 * CONTACT_COLUMN + inner + sum(length for _, length in self.gates)
+
+    @property
+    def height(self):
+        if self.upright:
+            return 2 * CONTACT_COLUMN + self.gates[0][1]
+        return self.w
 
 
 def draw_strip(canvas, strip, x0, y0, stubs):
     """Draws the strip with its lower left diffusion corner at (x0, y0)."""
     if strip.tap:
         return draw_tap(canvas, strip.kind, x0, y0, strip.w, strip.columns[0], stubs)
+    if strip.upright:
+        return draw_upright(canvas, strip, x0, y0, stubs)
     top = y0 + strip.w
     canvas.box("diff", x0, y0, x0 + strip.width, top)
     x = x0
@@ -172,6 +207,43 @@ def draw_strip(canvas, strip, x0, y0, stubs):
     return x0 + strip.width
 
 
+def draw_upright(canvas, strip, x0, y0, stubs):
+    """Draws the upright strip with the left edge of its extent at x0 and its diffusion from y0.
+
+    Stubs from left to right: gate, upper end over the diffusion's centre,
+    lower end right of the diffusion.
+    """
+    (gate_net, length), = strip.gates
+    lower, upper = strip.columns
+    left = x0 + SIDE_GATE
+    right = left + strip.w
+    centre = snap((left + right) / 2)
+    end_x = right + SIDE_END
+    if end_x - centre < STUB + MET1_SPACE:
+        raise ValueError(f"an upright strip {strip.w} nm wide leaves no room for its stubs")
+    top = y0 + strip.height
+    gate_top = y0 + CONTACT_COLUMN + length
+    canvas.box("diff", left, y0, right, top)
+
+    # gate, contacted on field poly left of the diffusion
+    contact_right = left - GATE_CONTACT
+    contact_left = contact_right - CONTACT
+    contact_top = gate_top - LI_ENCLOSURE
+    canvas.box("poly", contact_left - LI_ENCLOSURE, y0 + CONTACT_COLUMN, right + ENDCAP, gate_top)
+    canvas.box("licon", contact_left, contact_top - CONTACT, contact_right, contact_top)
+    canvas.box("li1", contact_left - LI_ENCLOSURE, contact_top - CONTACT - LI_ENCLOSURE,
+               contact_right + LI_ENCLOSURE, gate_top)
+    canvas.box("mcon", contact_left, contact_top - CONTACT, contact_right, contact_top)
+    canvas.box("npc", contact_left - NPC_ENCLOSURE, contact_top - CONTACT - NPC_ENCLOSURE,
+               contact_right + NPC_ENCLOSURE, contact_top + NPC_ENCLOSURE)
+    stubs.append(Stub(contact_left + CONTACT // 2, contact_top - CONTACT - MET1_BELOW_MCON, gate_net))
+
+    # upper and lower ends
+    row_contacts(canvas, left, right, top - CONTACT_COLUMN, centre, upper, stubs)
+    row_contacts(canvas, left, right, y0, end_x, lower, stubs)
+    return x0 + strip.width
+
+
 def draw_tap(canvas, kind, x0, y0, height, net, stubs):
     """Substrate tap (kind nfet) or n-well tie (kind pfet), TAP_WIDTH wide."""
     canvas.box("tap", x0, y0, x0 + TAP_WIDTH, y0 + height)
@@ -186,10 +258,11 @@ def draw_tap(canvas, kind, x0, y0, height, net, stubs):
 # Strips from netlist devices
 # ----------------------------------------------------------------------------
 
-def single(device, flip=False):
-    """One device; flip puts the drain on the left."""
+def single(device, flip=False, upright=False):
+    """One device; flip puts the drain on the left, or at the bottom of an upright strip."""
     ends = [device.drain, device.source] if flip else [device.source, device.drain]
-    return Strip(device.kind, device.lvt, nm(device.w), ends, [(device.gate, nm(device.l))])
+    return Strip(device.kind, device.lvt, nm(device.w), ends, [(device.gate, nm(device.l))],
+                 upright=upright)
 
 
 def fingers(device, count, flip=False):
@@ -227,9 +300,9 @@ def stack(devices, used_elsewhere=()):
                  [(device.gate, nm(device.l)) for device in devices])
 
 
-def dummy(kind, w, l, rail, lvt=False):
+def dummy(kind, w, l, rail, lvt=False, upright=False):
     """A shorted dummy: gate, drain and source on the rail."""
-    return Strip(kind, lvt, nm(w), [rail, rail], [(rail, nm(l))])
+    return Strip(kind, lvt, nm(w), [rail, rail], [(rail, nm(l))], upright=upright)
 
 
 def tap(kind, w, rail, lvt=False):

@@ -38,9 +38,9 @@ def units(devices, prefix):
     return [device for _, device in sorted(found, key=lambda item: item[0])]
 
 
-def spare(device):
+def spare(device, upright=False):
     """A shorted dummy of the device's size on its bulk."""
-    return dummy(device.kind, device.w, device.l, device.bulk, device.lvt)
+    return dummy(device.kind, device.w, device.l, device.bulk, device.lvt, upright)
 
 
 def plain(name, kind, strips):
@@ -84,8 +84,11 @@ def interdigitated(name, first, second):
 # Interleaved series chains
 # ----------------------------------------------------------------------------
 
-def chain_strips(chain):
-    """Each segment as its own strip, oriented so the chain runs left to right."""
+def chain_strips(chain, upright=False):
+    """Each segment as its own strip, oriented so the chain runs left to right.
+
+    Upright segments put the chain's earlier end at the bottom.
+    """
     strips = []
     for index, device in enumerate(chain):
         if index == 0:
@@ -94,21 +97,22 @@ def chain_strips(chain):
         else:
             before = {chain[index - 1].drain, chain[index - 1].source}
             left = device.drain if device.drain in before else device.source
-        strips.append(single(device, flip=(left == device.drain)))
+        strips.append(single(device, flip=(left == device.drain), upright=upright))
     return strips
 
 
-def interleaved(name, pattern, chains, edge):
+def interleaved(name, pattern, chains, edge, upright=False):
     """One row in the letter order of pattern, each letter drawing its chain's next segment.
 
     A dummy the size of edge closes each end of the row.
     """
-    queues = {letter: chain_strips(chain) for letter, chain in chains.items()}
+    queues = {letter: chain_strips(chain, upright) for letter, chain in chains.items()}
     strips = [queues[letter].pop(0) for letter in pattern]
     left_over = [letter for letter, queue in queues.items() if queue]
     if left_over:
         raise ValueError(f"{name}: pattern leaves segments of {left_over} unplaced")
-    return Arranged(name, edge.kind, "D" + pattern + "D", [spare(edge)] + strips + [spare(edge)])
+    return Arranged(name, edge.kind, "D" + pattern + "D",
+                    [spare(edge, upright)] + strips + [spare(edge, upright)])
 
 
 def spread(count, total):

@@ -24,6 +24,7 @@ def main(argv):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.load_layout(argv[1], True)
     properties = layer_properties()
     if not os.path.exists(properties):

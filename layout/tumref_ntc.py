@@ -19,10 +19,12 @@ def placed(devices):
     pattern = "".join("M" if site in sites else "R" for site in range(sides))
     pattern = pattern[:sides // 2] + "X" + pattern[sides // 2:]
     resistor = loops.interleaved("resistor", pattern,
-                                 {"R": mr2, "M": mb2, "X": [devices["XMB3"]]}, mr2[0])
+                                 {"R": mr2, "M": mb2, "X": [devices["XMB3"]]}, mr2[0],
+                                 upright=True)
 
     # VCP sink and VCN diode, a strip per segment so that taps fit between them
-    bias = plain("bias", nmos.kind, [single(devices["XNP"])] + loops.chain_strips(units(devices, "XMN_")))
+    bias = plain("bias", nmos.kind, [single(devices["XNP"])]
+                 + loops.chain_strips(units(devices, "XMN_"), upright=True))
 
     # M1C among the M3C units
     m3c = [single(device) for device in units(devices, "XM3C_")]
@@ -39,7 +41,7 @@ def placed(devices):
     copies = plain("copies", pmos.kind, [single(device) for device in units(devices, "XPB_")]
                    + [single(devices["XPN"]), stack(units(devices, "XPS_"))])
 
-    diode = plain("vcp_diode", pmos.kind, loops.chain_strips(units(devices, "XPD_")))
+    diode = plain("vcp_diode", pmos.kind, loops.chain_strips(units(devices, "XPD_"), upright=True))
 
     return ([bias, resistor] + loops.array("array", nmos, units(devices, "XM3_"))
             + [cascode, mirror, pmos_cascode, copies, diode])

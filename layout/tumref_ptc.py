@@ -16,10 +16,11 @@ def placed(devices):
     mb1 = units(devices, "XMB1_")
     sites = loops.spread(len(mb1), len(mb1) + len(mr1))
     pattern = "".join("M" if site in sites else "R" for site in range(len(mb1) + len(mr1)))
-    resistor = loops.interleaved("resistor", pattern, {"R": mr1, "M": mb1}, mr1[0])
+    resistor = loops.interleaved("resistor", pattern, {"R": mr1, "M": mb1}, mr1[0], upright=True)
 
     # VCP sink and VCN diode, a strip per segment so that taps fit between them
-    bias = plain("bias", nmos.kind, [single(devices["XMS"])] + loops.chain_strips(units(devices, "XMN_")))
+    bias = plain("bias", nmos.kind, [single(devices["XMS"])]
+                 + loops.chain_strips(units(devices, "XMN_"), upright=True))
 
     # M1C among the M3C units
     m3c = [single(device) for device in units(devices, "XM3C_")]
@@ -37,7 +38,7 @@ def placed(devices):
     copies = plain("copies", pmos.kind, [single(device) for device in units(devices, "XPB_")]
                    + [single(devices["XPN"]), single(copy[0]), stack(copy[1:])])
 
-    diode = plain("vcp_diode", pmos.kind, loops.chain_strips(units(devices, "XPD_")))
+    diode = plain("vcp_diode", pmos.kind, loops.chain_strips(units(devices, "XPD_"), upright=True))
 
     return ([bias, resistor] + loops.array("array", nmos, units(devices, "XM3_"))
             + [cascode, mirror, pmos_cascode, copies, diode])

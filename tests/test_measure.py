@@ -197,6 +197,7 @@ def test_startup_keeps_the_loop_figure_when_unsettled(tmp_path, monkeypatch, cap
     assert measure.main(["measure", "startup"]) == 0
     captured = capsys.readouterr()
     assert "weaker_loop_na = 30\n" in captured.out
+    assert "iref_peak_na = 300\n" in captured.out
     assert "settle_us" not in captured.out
     assert "still moves" in captured.err
 
@@ -252,3 +253,18 @@ def test_dip_garbled_data_fails(tmp_path):
     (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
     with pytest.raises(MeasurementError, match="not numeric"):
         measure.dip_figures(str(tmp_path))
+
+
+def test_startup_peak_is_the_overshoot_not_the_final_value(tmp_path):
+    # 0 until 20 us, a 550 nA overshoot at 40 us, then 100 nA
+    rows = []
+    for k in range(401):
+        t = k * 1e-6
+        iref = 0.0 if k < 20 else (550e-9 if k == 40 else 100e-9)
+        rows.append(f"{t:e} {iref:e} {t:e} 4e-08 {t:e} 3e-08")
+    (tmp_path / "startup.dat").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    figures, failure = measure.startup_figures(str(tmp_path))
+    assert failure is None
+    assert figures["iref_peak_na"] == pytest.approx(550.0)
+    assert figures["settle_us"] == pytest.approx(41.0)

@@ -155,9 +155,29 @@ def harness():
         ".param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u",
         "Vsupply SRC 0 DC {vdd} PWL(0 0 {tramp} {vdd})",
         f".include {ROOT}/bench/dut.spice",
+        f".include {ROOT}/bench/code.spice",
         "VMETER LOAD IOUT 0",
         "XLOAD SUP LOAD bench_load",
     ]
+
+
+def code_harness():
+    """The harness with the trim inputs decoded from the voltage of VCODE.
+
+    A dc sweep of VCODE steps through every code in one analysis, with the
+    fuse register's outputs at the driver supply's levels.
+    """
+    lines = [
+        f".include {ROOT}/bench/harness.spice",
+        "Vsupply SRC 0 DC {vdd}",
+        f".include {ROOT}/bench/dut.spice",
+        f"Vcode CODE 0 DC {MID_CODE}",
+    ]
+    for bit in range(5):
+        low, high = 2 ** bit, 2 ** (bit + 1)
+        lines.append(f"Bin{bit} IN{bit} 0 V = v(SUP)*(floor((v(CODE)+0.5)/{low})"
+                     f" - 2*floor((v(CODE)+0.5)/{high}))")
+    return lines + ["VMETER LOAD IOUT 0", "XLOAD SUP LOAD bench_load"]
 
 
 def netlist_head(title):
@@ -185,8 +205,8 @@ def netlist_head(title):
 
 
 def deck_head(title):
-    """Netlist head and harness at the mid code, for the command benches."""
-    return netlist_head(title) + harness()
+    """Netlist head and the code-decoding harness, for the command benches."""
+    return netlist_head(title) + code_harness()
 
 
 def set_condition(temp, vdd):
@@ -194,8 +214,32 @@ def set_condition(temp, vdd):
     return [f"option temp={temp:g}", f"alter vsupply dc={vdd:g}"]
 
 
-def set_code(code, vdd):
-    return [f"alter vin{bit} dc={vdd if code >> bit & 1 else 0:g}" for bit in range(5)]
+def set_code(code):
+    return [f"alter vcode dc={code}"]
+
+
+def write_sweep(name):
+    """Control lines that write the last sweep's three currents to NAME.dat."""
+    return [
+        "let iref = i(vmeter)",
+        "let iptc = $ptc_sign*$ptc_device",
+        "let intc = $ntc_sign*$ntc_device",
+        f"wrdata {name}.dat iref iptc intc",
+    ]
+
+
+def read_sweep(name, points):
+    """Scale and currents of NAME.dat, which must hold exactly the points, with the loop guard."""
+    path = os.path.join(os.environ.get("SIGNOFF_DIR") or ".", name + ".dat")
+    try:
+        scale, vectors = measure.read_vectors(path, ("iref", "iptc", "intc"))
+        if len(scale) != len(points) or any(abs(x - p) > 1e-6 for x, p in zip(scale, points)):
+            raise measure.MeasurementError(f"{name}.dat holds {scale}, not {list(points)}")
+        measure.check_loops(vectors["iptc"], vectors["intc"])
+    except measure.MeasurementError as error:
+        raise BenchError(str(error))
+    return {point: (vectors["iref"][index], vectors["iptc"][index], vectors["intc"][index])
+            for index, point in enumerate(points)}
 
 
 def print_point(label, x):
@@ -268,17 +312,18 @@ def trim_bench():
     """Every code at the test condition and at the row's condition."""
     temp, vdd = row_condition()
     lines = deck_head("tumref trim bench: 32 codes at the test and row conditions")
-    lines.append(".control")
+    lines += [".control", "save i(vmeter) $ptc_device $ntc_device"]
     for label, (t, v) in (("test", (TEST_TEMP, TEST_VDD)), ("row", (temp, vdd))):
         lines += set_condition(t, v)
-        for code in CODES:
-            lines += set_code(code, v) + ["op"] + print_point(label, code)
+        lines += [f"dc vcode {CODES.start} {CODES.stop - 1} 1"] + write_sweep(label)
     lines += [".endc", ".end"]
-    points = read_points(run_ngspice(lines, "trim"), 2 * len(CODES))
+    run_ngspice(lines, "trim")
+    test = read_sweep("test", CODES)
+    row = read_sweep("row", CODES)
 
-    reading_na = points[("test", str(MID_CODE))][0] * 1e9
+    reading_na = test[MID_CODE][0] * 1e9
     choice = trim.choose_code(reading_na)
-    iref, iptc, intc = points[("row", str(choice.code))]
+    iref, iptc, intc = row[choice.code]
     return {
         "iref_error_pct": (iref * 1e9 - trim.TARGET_NA) / trim.TARGET_NA * 100,
         "code": choice.code,
@@ -303,22 +348,22 @@ def drift_curve():
     """
     lines = deck_head("tumref drift bench: mid-code reading")
     lines.append(".control")
-    lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(MID_CODE, TEST_VDD)
+    lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(MID_CODE)
     lines += ["op"] + print_point("test", MID_CODE)
     lines += [".endc", ".end"]
     points = read_points(run_ngspice(lines, "reading"), 1)
     reading_na = points[("test", str(MID_CODE))][0] * 1e9
     choice = trim.choose_code(reading_na)
 
+    step = DRIFT_TEMPS[1] - DRIFT_TEMPS[0]
     lines = deck_head("tumref drift bench: the procedure's code over temperature")
-    lines.append(".control")
-    lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(choice.code, TEST_VDD)
-    for temp in DRIFT_TEMPS:
-        lines += [f"option temp={temp:g}", "op"] + print_point("sweep", temp)
+    lines += [".control", "save i(vmeter) $ptc_device $ntc_device"]
+    lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(choice.code)
+    lines += [f"dc temp {DRIFT_TEMPS[0]} {DRIFT_TEMPS[-1]} {step}"] + write_sweep("drift")
     lines += [".endc", ".end"]
-    points = read_points(run_ngspice(lines, "drift"), len(DRIFT_TEMPS))
-    loops = [points[("sweep", str(temp))] for temp in DRIFT_TEMPS]
-    return reading_na, choice, loops
+    run_ngspice(lines, "drift")
+    sweep = read_sweep("drift", DRIFT_TEMPS)
+    return reading_na, choice, [sweep[temp] for temp in DRIFT_TEMPS]
 
 
 def drift_bench():

@@ -187,7 +187,7 @@ def sweep_figure(folder, data, reference_point):
 
 
 def startup_figures(folder, data="startup.dat"):
-    """Weaker loop at 200 us, and the settling time from the start of the ramp.
+    """Weaker loop at 200 us, power-up peak, and the settling time from the start of the ramp.
 
     The loop figure stands on its own, so it is returned even when the
     current has not settled; the settling failure is returned beside it.
@@ -197,7 +197,7 @@ def startup_figures(folder, data="startup.dat"):
     ptc = interpolate(time, vectors["iptc"], LOOP_CHECK_TIME)
     ntc = interpolate(time, vectors["intc"], LOOP_CHECK_TIME)
     figures = {"weaker_loop_na": min(ptc, ntc) * 1e9, "iptc_na": ptc * 1e9,
-               "intc_na": ntc * 1e9}
+               "intc_na": ntc * 1e9, "iref_peak_na": max(vectors["iref"]) * 1e9}
     try:
         final = final_value(time, vectors["iref"])
         figures["settle_us"] = settle_time(time, vectors["iref"], final) * 1e6
