@@ -49,8 +49,9 @@ trim: gds
 op:
 	python3 -m tumref.oppoint doc/operating_point.rst
 
-# Datasheet curves (needs matplotlib)
-plots:
+# Datasheet curves on the extracted core (needs matplotlib)
+plots: gds
+	signoff extract signoff/core.toml tumref_core
 	python3 -m tumref.plots doc
 
 test:

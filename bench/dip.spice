@@ -5,10 +5,11 @@ tumref dip bench: two supply dips of 1 ms, to 0.9 V and to 0.5 V
 .include bench/harness.spice
 .param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
 
-* The dip times are those of tumref/measure.py (DIPS).
+* The dip times are those of tumref/measure.py (DIPS). After the 0.5 V dip
+* the loops took 42 ms to restart at ss, 0 C, so the run ends 94 ms after it.
 Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd}
 +                 300u {vdd} 310u 0.9 1310u 0.9 1320u {vdd}
-+                 2000u {vdd} 2010u 0.5 3010u 0.5 3020u {vdd})
++                 5000u {vdd} 5010u 0.5 6010u 0.5 6020u {vdd})
 .include bench/dut.spice
 .include bench/code.spice
 
@@ -21,7 +22,7 @@ XLOAD    SUP LOAD bench_load
 
 .control
 save i(vmeter) $ptc_device $ntc_device
-tran 0.2u 3700u 0 1u uic
+tran 0.2u 100m 0 5u uic
 let iref = i(vmeter)
 let iptc = $ptc_sign*$ptc_device
 let intc = $ntc_sign*$ntc_device

@@ -41,7 +41,7 @@ the fix and what covers it now.
        node against a pull-down of 1.25 times a dead loop's copy, taken from
        the injection reference, so release needs loop current of its own.
        Each loop's injection and pull-down stop together at its release,
-       and a keep-alive of about I_K/32 stays on the node.
+       and an off NMOS leaker stays on the node (RV5).
      - Rows startup_time and startup_loops at every corner at 0 C and 70 C,
        and the planted fault detector_without_reference, whose detectors
        compare against nothing and which must fail startup_loops.
@@ -124,10 +124,10 @@ the fix and what covers it now.
      - minor
      - After a supply dip the sense node stayed high through a junction, so
        the start-up never re-armed.
-     - The plan left the re-arm to leakage through an off NMOS. The design
-       keeps a pull-down of about I_K/32 on each detector after release, so
-       the detector of a loop that has stopped falls and the injection
-       starts again.
+     - The sense node discharges through an off NMOS leaker, so the
+       detector of a loop that has stopped falls and the injection starts
+       again (RV5). A keep-alive pull-down of the first cut did the same
+       with a standing current, which RV1 removed.
      - The dip bench (1 ms at 0.9 V and at 0.5 V), run by make corners and
        recorded, not locked.
    * - DR14
@@ -183,7 +183,19 @@ limit, or are covered as the table says.
      - Failing case
      - Fix
      - Covered by
-RV1_PLACEHOLDER
+   * - RV1
+     - serious
+     - After release the start-up drew 21 nA at tt and 27 C, 34 nA at ff
+       and 70 C and 11 nA at ss and 0 C, from its keep-alive reference and
+       the two keep-alive pull-downs, where it should draw only leakage.
+     - The keep-alive reference and pull-downs are removed, and each
+       detector is re-armed by leakage alone (RV5). The released start-up
+       draws 0.03 nA to 0.44 nA at the three corners at 0 C and 70 C
+       (supply bench, schematic).
+     - A row of the project's own, startup_idle: the start-up's own supply
+       current after release, summed over its devices, at most 1 nA at
+       every corner at 0 C and 70 C. The dip bench at every corner,
+       recorded.
    * - RV2
      - minor
      - At power-up I_REF peaks near 550 nA, 5.5 times its final value,
@@ -219,7 +231,35 @@ says.
      - Failing case
      - Fix
      - Covered by
-RV4_RV5_PLACEHOLDER
+   * - RV4
+     - serious
+     - Without the keep-alive the release threshold fell from 1.25 to 1.125
+       times a dead loop's copy, about 3 sigma of the copy's mismatch, so a
+       loop could be released dead. The planted fault's patch deleted the
+       keep-alive lines and would no longer apply.
+     - The pull-down is 2.5 units, 1.25 times a dead loop's copy. The
+       patch of detector_without_reference was made again against the new
+       start-up; it deletes both pull-downs, and startup_loops fails at
+       every corner at 0 C and 70 C under it (worst 0.02 nA at ss, 0 C).
+     - Rows startup_loops and startup_time; rows of the project's own,
+       startup_loops_mismatch and startup_time_mismatch, 10 fixed-seed
+       mismatch samples at ff and 70 C, where the margin is least.
+   * - RV5
+     - serious
+     - A re-arm supplied from the detector node cannot turn on, because in
+       a dip that node follows VDD down only to about 0.5 V above it. Without
+       another re-arm both loops stay dead after a dip, and a released dead
+       loop could be a DC solution held by a leakage balance.
+     - An off nfet_01v8_lvt leaker (16/1, gate on VSS) on each detector
+       node leaks 0.5 pA at ss and 0 C to 190 pA at ff and 70 C, more than a
+       dead loop's sense copy. The sense copy is cascoded from its loop's VCP,
+       because an uncascoded copy outran the leaker while the dip left VGP
+       low and the cascodes off. After a 0.5 V dip of 1 ms the loops are
+       back within 1% in 6.5 ms at tt, 27 C, 42 ms at ss, 0 C and 0.12 ms at
+       ff, 70 C (dip bench, schematic).
+     - The dip bench at every corner, with a window of 94 ms after the
+       0.5 V dip, recorded by make corners; DR3's guard in every DC bench;
+       row startup_idle.
    * - RV6
      - serious
      - The devices of an extracted core are renumbered, so a probe of each

@@ -109,7 +109,45 @@ table gives the cause found and the fix that was made.
        their MOS capacitors and the sense copies' junctions, stayed high
        enough to keep the injection collapsed. Only junction leakage could
        re-arm them.
-     - A keep-alive pull-down of about I_K/32 stays on each detector after
-       release. A live loop's copy holds the node high against it, and a
-       dead loop's node falls, so the injection starts again. The same dip
-       now recovers in 115 us.
+     - A keep-alive pull-down of about I_K/32 stayed on each detector after
+       release. A live loop's copy held the node high against it, and a
+       dead loop's node fell, so the injection started again, and the same
+       dip recovered in 115 us. The keep-alive drew 11 nA to 34 nA for good,
+       so it was later replaced by a leakage re-arm (next rows).
+   * - With the keep-alive removed, a 0.5 V dip of 1 ms left the detectors
+       high at tt, 27 C and at ss, 0 C, and from both loops dead at ss, 0 C
+       the loops were still dead after 300 ms (schematic).
+     - The dip left VGP low while VCP held the loop's PMOS cascodes off. The
+       uncascoded sense copy then conducted for a loop carrying 0.01 nA to
+       0.1 nA and outran the off NMOS leaker on the detector node.
+     - Each sense copy is cascoded from its loop's VCP at P1C's current
+       density, so it carries only what P1 can. From the same dead state
+       I_REF is back within 1% after 87 ms at ss, 0 C.
+   * - The dip bench failed with "not recovered by 0.0037 s" at tt and ss.
+     - With a leakage re-arm the loops take 6.5 ms (tt, 27 C) and 42 ms
+       (ss, 0 C) to restart after the 0.5 V dip, longer than the window of
+       0.68 ms that the bench left.
+     - The 0.5 V dip starts at 5 ms and the run ends 94 ms after it.
+   * - Magic's full rules flagged LU.2 and LU.3 in the first drawn loops
+       (37 and 5 places in the PTC loop) and LU.2 in 174 places in the
+       trim array. KLayout's deck flagged nothing.
+     - Every row had a substrate tap or n-well tie only at its two ends,
+       so diffusion more than 15 um from a tap was left in every row wider
+       than about 30 um, and every inner trim unit.
+     - Rows place taps between strips wherever the end taps cannot reach,
+       the trim array has a tap after every run of at most two units,
+       placed symmetrically about its centre, and the implants are drawn
+       for each run of devices between taps.
+   * - The first drawn core was 533 um by 351 um, two thirds of it empty.
+     - Each segment of the interleaved MR and MB rows was drawn with its
+       channel along the row, so the NTC loop's row of 21 segments 20 um
+       long took 517 um while every other row was under 150 um.
+     - The segments are drawn upright, with the gate across a tall
+       diffusion and every terminal brought up beside it, and the two loops
+       share rows wherever kind and threshold agree. The core is 160 um by
+       304 um.
+   * - Two implant boxes 0.35 um apart (nsdm.1, psdm.1) where the two loops
+       first shared a row.
+     - A tap placed by hand between the two loops stood next to one that
+       the row placed itself.
+     - Taps are left to the row's own placement.

@@ -209,7 +209,7 @@ def test_startup_keeps_the_loop_figure_when_unsettled(tmp_path, monkeypatch, cap
 def _dip_rows(recover_us, dips=measure.DIPS, final=100e-9):
     # 100 nA, 40 nA while the supply is down, back within 1% recover_us later
     rows = []
-    for k in range(0, 3701):
+    for k in range(0, round(dips[-1][3] * 1e6) + 1):
         t = k * 1e-6
         value = final
         for _, down, back, _ in dips:

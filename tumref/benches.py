@@ -387,7 +387,7 @@ def drift_bench():
 
 PRINTED = {
     "iref":   ("iref_na", "iptc_na", "intc_na"),
-    "supply": ("iq_ua", "iref_na", "iptc_na", "intc_na"),
+    "supply": ("iq_ua", "iref_na", "startup_na", "iptc_na", "intc_na"),
 }
 
 

@@ -19,8 +19,8 @@ FINAL_WINDOW = 50e-6       # s, averaged for the final value
 FINAL_DRIFT = 0.002        # share, largest move allowed inside that window
 LOOP_CHECK_TIME = 200e-6   # s, weaker loop read here
 DIPS = (                   # s, supply down, supply back, next event (bench/dip.spice)
-    ("dip09", 300e-6, 1320e-6, 2000e-6),
-    ("dip05", 2000e-6, 3020e-6, 3700e-6),
+    ("dip09", 300e-6, 1320e-6, 5000e-6),
+    ("dip05", 5000e-6, 6020e-6, 100e-3),
 )
 PRE_WINDOW = 50e-6         # s, averaged before a dip
 

@@ -184,7 +184,7 @@ tumref operating points
 ==========================
 
 The tables list every transistor of the macro at the mid code, from the
-schematic netlists with their junction areas and wire loads, simulated with
+schematic netlists with their junction areas, simulated with
 the kit's corner models through the benches' supply, trim drivers and output
 load. Voltages are given in each device's own sense, positive for a
 conducting pfet, so a negative VDS-VDSAT marks a device out of saturation.

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
-# plots.py    datasheet curves from the schematic netlists
+# plots.py    datasheet curves from the extracted core
 # ----------------------------------------------------------------------------
 """Writes doc/drift.png and doc/startup.png (make plots).
 
-Both curves are simulated here with the kit's corner models and the macro's
-schematic netlists: I_REF after the procedure's code from 0 C to 70 C at
-each corner, and the power-up at tt at both ends of the temperature range.
+Both curves are simulated here with the kit's corner models, the core's
+extracted netlist (build/extracted/tumref_core.spice, from signoff extract)
+and the schematics of the start-up and the sink: I_REF after the procedure's
+code from 0 C to 70 C at each corner, and the power-up at tt at both ends of
+the temperature range.
 """
 
 import concurrent.futures
@@ -22,7 +24,8 @@ from tumref import benches, measure  # noqa: E402
 
 ROOT = benches.ROOT
 MACRO = os.path.join(ROOT, "macro")
-LEAVES = ("tumref_ptc", "tumref_ntc", "tumref_trim", "tumref_startup", "tumref_sink")
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "tumref_core.spice")
+SCHEMATICS = ("tumref_startup", "tumref_sink")
 CORNERS = ("tt", "ss", "ff")
 STARTUP_TEMPS = (0, 70)
 FIGURE = dict(figsize=(6.4, 3.6), dpi=100)
@@ -35,7 +38,8 @@ def write_inputs(folder, corner, temp, vdd):
         handle.write(f".lib {benches.kit_library()} {corner}\n.temp {temp}\n.param vdd={vdd}\n")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        handle.write("".join(f".include {os.path.join(MACRO, leaf)}.spice\n" for leaf in LEAVES))
+        handle.write(f".include {EXTRACTED}\n")
+        handle.write("".join(f".include {os.path.join(MACRO, name)}.spice\n" for name in SCHEMATICS))
     return header, netlist
 
 
@@ -57,16 +61,10 @@ def drift_run(corner):
 
 
 def startup_run(temp):
+    """The startup bench's own deck at tt and 1.8 V."""
     with tempfile.TemporaryDirectory() as folder:
         use_inputs(folder, "tt", temp, 1.8)
-        lines = benches.deck_head("tumref power-up")
-        lines += [".option method=gear", ".control",
-                  f"save i(vmeter) {benches.PTC_PROBE} {benches.NTC_PROBE}",
-                  "tran 0.1u 300u 0 0.5u uic",
-                  "let iref = i(vmeter)", f"let iptc = {benches.PTC_PROBE}",
-                  f"let intc = {benches.NTC_PROBE}",
-                  "wrdata startup.dat iref iptc intc", ".endc", ".end"]
-        benches.run_ngspice(lines, "startup")
+        benches.run_ngspice(benches.deck_lines("startup"), "startup")
         time, vectors = measure.read_vectors(os.path.join(folder, "startup.dat"),
                                              ("iref", "iptc", "intc"))
     return time, vectors
@@ -82,7 +80,7 @@ def plot_drift(curves, path):
         axes.plot(benches.DRIFT_TEMPS, currents, marker="o", label=f"{corner}, code {code}")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("I_REF (nA)")
-    axes.set_title("I_REF after trim at 1.8 V, schematic")
+    axes.set_title("I_REF after trim at 1.8 V, extracted core")
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -101,7 +99,7 @@ def plot_startup(runs, path):
                   label=f"NTC loop, {temp} C")
     axes.set_xlabel("Time from the start of the 10 us supply ramp (us)")
     axes.set_ylabel("Current (nA)")
-    axes.set_title("Power-up at tt, 1.8 V, mid code, schematic")
+    axes.set_title("Power-up at tt, 1.8 V, mid code, extracted core")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -111,6 +109,10 @@ def plot_startup(runs, path):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.path.join(ROOT, "doc")
+    if not os.path.exists(EXTRACTED):
+        print(f"{EXTRACTED} is missing: run signoff extract signoff/core.toml tumref_core",
+              file=sys.stderr)
+        return 1
     with concurrent.futures.ProcessPoolExecutor(max_workers=5) as pool:
         drift_jobs = {corner: pool.submit(drift_run, corner) for corner in CORNERS}
         startup_jobs = {temp: pool.submit(startup_run, temp) for temp in STARTUP_TEMPS}
