@@ -118,3 +118,36 @@ def interleaved(name, pattern, chains, edge, upright=False):
 def spread(count, total):
     """count sites out of total, even about the centre and evenly apart."""
     return sorted({round((index + 0.5) * total / count - 0.5) for index in range(count)})
+
+
+# ----------------------------------------------------------------------------
+# Rows alike in both loops
+# ----------------------------------------------------------------------------
+
+def cascode_row(devices):
+    """M1C among the M3C units."""
+    m3c = [single(device) for device in units(devices, "XM3C_")]
+    half = len(m3c) // 2
+    return plain("cascode", devices["XM1C"].kind, m3c[:half] + [single(devices["XM1C"])] + m3c[half:])
+
+
+def mirror_row(devices):
+    return interdigitated("mirror", units(devices, "XP1_"), units(devices, "XP2_"))
+
+
+def assembled(devices, bias, resistor, pmos_cascode, copies):
+    """Every row of a loop, bottom first: NMOS bias, resistor, array, cascodes, PMOS rows."""
+    nmos = devices["XM1"]
+    pmos = devices["XP1_1"]
+    diode = plain("vcp_diode", pmos.kind, chain_strips(units(devices, "XPD_"), upright=True))
+    return ([bias, resistor] + array("array", nmos, units(devices, "XM3_"))
+            + [cascode_row(devices), mirror_row(devices), pmos_cascode, copies, diode])
+
+
+def index_lines(placed, legend):
+    """The array, mirror and resistor rows as letters, top row first, and the legend."""
+    found = {row.name: row for row in placed}
+    grid = [found[f"array_{y}"].index() for y in reversed(range(GRID))]
+    return (["array      " + line for line in grid]
+            + ["mirror     " + found["mirror"].index(),
+               "resistor   " + found["resistor"].index(), legend])

@@ -26,13 +26,6 @@ def placed(devices):
     bias = plain("bias", nmos.kind, [single(devices["XNP"])]
                  + loops.chain_strips(units(devices, "XMN_"), upright=True))
 
-    # M1C among the M3C units
-    m3c = [single(device) for device in units(devices, "XM3C_")]
-    half = len(m3c) // 2
-    cascode = plain("cascode", nmos.kind, m3c[:half] + [single(devices["XM1C"])] + m3c[half:])
-
-    mirror = loops.interdigitated("mirror", units(devices, "XP1_"), units(devices, "XP2_"))
-
     pmos_cascode = plain("pmos_cascode", pmos.kind, [
         fingers(devices["XP1C"], 4), fingers(devices["XP2C"], 4),
         fingers(devices["XPBC"], 8), single(devices["XPSC"])])
@@ -41,10 +34,7 @@ def placed(devices):
     copies = plain("copies", pmos.kind, [single(device) for device in units(devices, "XPB_")]
                    + [single(devices["XPN"]), stack(units(devices, "XPS_"))])
 
-    diode = plain("vcp_diode", pmos.kind, loops.chain_strips(units(devices, "XPD_"), upright=True))
-
-    return ([bias, resistor] + loops.array("array", nmos, units(devices, "XM3_"))
-            + [cascode, mirror, pmos_cascode, copies, diode])
+    return loops.assembled(devices, bias, resistor, pmos_cascode, copies)
 
 
 def rows(devices):
@@ -52,9 +42,4 @@ def rows(devices):
 
 
 def index_map(devices):
-    found = {row.name: row for row in placed(devices)}
-    grid = [found[f"array_{y}"].index() for y in reversed(range(loops.GRID))]
-    return (["array      " + line for line in grid]
-            + ["mirror     " + found["mirror"].index(),
-               "resistor   " + found["resistor"].index(),
-               "D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, R MR2 segment, M MB2 segment, X MB3"])
+    return loops.index_lines(placed(devices), "D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, R MR2 segment, M MB2 segment, X MB3")

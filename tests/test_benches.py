@@ -135,20 +135,22 @@ def test_printed_figures_garbled_value_fails():
 # Decks
 # ----------------------------------------------------------------------------
 
-def test_deck_refuses_a_macro_include(tmp_path, monkeypatch):
+@pytest.fixture
+def probe_deck(tmp_path, monkeypatch):
+    """Writes bench/probe.spice under a scratch root and returns its writer."""
     bench = tmp_path / "bench"
     bench.mkdir()
-    (bench / "probe.spice").write_text("title\n.include macro/tumref_core.spice\n.end\n")
     monkeypatch.setattr(benches, "ROOT", str(tmp_path))
     monkeypatch.setattr(benches, "netlist_head", lambda title: [title])
+    return lambda text: (bench / "probe.spice").write_text(text)
+
+
+def test_deck_refuses_a_macro_include(probe_deck):
+    probe_deck("title\n.include macro/tumref_core.spice\n.end\n")
     with pytest.raises(BenchError, match="supplies the macro"):
         benches.deck_lines("probe")
 
 
-def test_deck_makes_includes_absolute(tmp_path, monkeypatch):
-    bench = tmp_path / "bench"
-    bench.mkdir()
-    (bench / "probe.spice").write_text("title\n.include bench/harness.spice\n.end\n")
-    monkeypatch.setattr(benches, "ROOT", str(tmp_path))
-    monkeypatch.setattr(benches, "netlist_head", lambda title: [title])
+def test_deck_makes_includes_absolute(probe_deck, tmp_path):
+    probe_deck("title\n.include bench/harness.spice\n.end\n")
     assert benches.deck_lines("probe") == ["title", f".include {tmp_path}/bench/harness.spice", ".end"]
