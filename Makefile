@@ -31,7 +31,8 @@ typical: gds
 	signoff sim $(CONFIG) $(BENCHES) --corner tt_27C_1v80 --samples 0
 
 # Every corner with the supply dips, the crossings that the ranges allow
-# (ss at 2.0 V, ff at 1.6 V), then the fixed-seed mismatch run of the trim bench
+# (ss at 2.0 V, ff at 1.6 V), then the fixed-seed mismatch runs of the trim
+# bench and of the start-up at ff and 70 C, where its release margin is least
 corners: gds
 	@set -e; for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $(BENCHES) dip --corner $$corner --samples 0; done
@@ -39,6 +40,7 @@ corners: gds
 	signoff sim $(CONFIG) $(BENCHES) --corner ff_70C_2v00 --samples 0 --at vdd=1.6
 	@set -e; for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) trim --corner $$corner --samples $(SAMPLES) --at temp=27 --at vdd=1.8; done
+	signoff sim $(CONFIG) startup --corner ff_70C_2v00 --samples 10 --at temp=70
 
 # Production trim procedure on one corner's transistor netlist
 trim: gds

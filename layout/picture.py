@@ -7,8 +7,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 900
-HEIGHT = 600
+WIDTH = 420
+HEIGHT = 800
 HIDDEN = ("npc", "nsdm", "psdm", "lvtn", "licon", "mcon")
 
 

@@ -309,19 +309,24 @@ def row_condition():
 # ----------------------------------------------------------------------------
 
 def trim_bench():
-    """Every code at the test condition and at the row's condition."""
+    """The mid-code reading at the test condition, then every code at the row's condition.
+
+    Both stand in one ngspice run, so that one mismatch sample serves the
+    reading and every code. The procedure sees only the reading, so the
+    other codes are not simulated at the test condition.
+    """
     temp, vdd = row_condition()
-    lines = deck_head("tumref trim bench: 32 codes at the test and row conditions")
+    lines = deck_head("tumref trim bench: the mid-code reading and 32 codes at the row condition")
     lines += [".control", "save i(vmeter) $ptc_device $ntc_device"]
-    for label, (t, v) in (("test", (TEST_TEMP, TEST_VDD)), ("row", (temp, vdd))):
-        lines += set_condition(t, v)
-        lines += [f"dc vcode {CODES.start} {CODES.stop - 1} 1"] + write_sweep(label)
+    lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(MID_CODE)
+    lines += ["op"] + print_point("test", MID_CODE)
+    lines += set_condition(temp, vdd)
+    lines += [f"dc vcode {CODES.start} {CODES.stop - 1} 1"] + write_sweep("row")
     lines += [".endc", ".end"]
-    run_ngspice(lines, "trim")
-    test = read_sweep("test", CODES)
+    points = read_points(run_ngspice(lines, "trim"), 1)
     row = read_sweep("row", CODES)
 
-    reading_na = test[MID_CODE][0] * 1e9
+    reading_na = points[("test", str(MID_CODE))][0] * 1e9
     choice = trim.choose_code(reading_na)
     iref, iptc, intc = row[choice.code]
     return {
