@@ -154,3 +154,19 @@ def test_deck_refuses_a_macro_include(probe_deck):
 def test_deck_makes_includes_absolute(probe_deck, tmp_path):
     probe_deck("title\n.include bench/harness.spice\n.end\n")
     assert benches.deck_lines("probe") == ["title", f".include {tmp_path}/bench/harness.spice", ".end"]
+
+
+# ----------------------------------------------------------------------------
+# Netlist files
+# ----------------------------------------------------------------------------
+
+def test_read_netlist_follows_includes(tmp_path):
+    (tmp_path / "core.spice").write_text(".subckt tumref_core A\n.ends tumref_core\n")
+    (tmp_path / "cells.spice").write_text(f"* cells\n.include {tmp_path}/core.spice\n")
+    assert "tumref_core" in benches.subcircuits(benches.read_netlist(str(tmp_path / "cells.spice")))
+
+
+def test_read_netlist_missing_include_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".include missing.spice\n")
+    with pytest.raises(BenchError, match="cannot read"):
+        benches.read_netlist(str(tmp_path / "cells.spice"))

@@ -125,6 +125,26 @@ def loop_probes(text, schematic=None):
     return probes
 
 
+def read_netlist(path, depth=0):
+    """A netlist's text with its .include files read in place."""
+    if depth > 4:
+        raise BenchError(f"{path} is included too deeply")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}")
+    text = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".include" and len(fields) == 2:
+            included = os.path.join(os.path.dirname(path), fields[1].strip("'\""))
+            text.append(read_netlist(included, depth + 1))
+        else:
+            text.append(line)
+    return "\n".join(text)
+
+
 def loop_sizes():
     """Model, W and L of each loop's M1 from the block's schematic."""
     sizes = {}
@@ -186,11 +206,7 @@ def netlist_head(title):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    try:
-        with open(netlist) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist: {error}")
+    text = read_netlist(netlist)
     probes = loop_probes(text, loop_sizes())
     found = subcircuits(text)
     lines = [title, f".include {header}", f".include {netlist}"]

@@ -184,9 +184,8 @@ tumref operating points
 ==========================
 
 The tables list every transistor of the macro at the mid code, from the
-schematic netlists with their junction areas, simulated with
-the kit's corner models through the benches' supply, trim drivers and output
-load. Voltages are given in each device's own sense, positive for a
+schematic netlists with their junction areas, simulated with the kit's corner
+models through the benches' supply, trim drivers and output load. Voltages are given in each device's own sense, positive for a
 conducting pfet, so a negative VDS-VDSAT marks a device out of saturation.
 That is intended for the MOS resistors, every device of a series stack but
 its top one, the trim switches, the start-up's switches and leakers, the MOS

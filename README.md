@@ -9,9 +9,10 @@ the NTC loop the gate of MR2 sits on a diode MB2 stacked on a subthreshold
 diode MB3 (nfet_01v8_lvt). Cascoded PMOS copies of both loop currents are
 added in an NMOS sum diode, which drives a 5-bit binary-weighted trim mirror,
 and a cascoded NMOS sink delivers I_REF. A ratioed start-up pulls each loop on
-at power-up, releases it once it carries current of its own, and keeps a
-small pull-down on its detector so that a loop stopped by a supply dip is
-started again.
+at power-up and releases it once it carries current of its own. After release
+it draws only leakage, and an off NMOS leaker on each detector node re-arms it
+when a loop stops, for example in a supply dip. Both loops and the trim mirror
+form the drawn core, tumref_core; the start-up and the sink are schematics.
 
 ## 1. Block diagram
 
@@ -35,8 +36,8 @@ VSS ─┴───────────────────────�
 
 The loops run at 76 nA (PTC) and 72 nA (NTC) a branch at tt and 27 C. From
 0 C to 70 C the PTC loop rises from 74 nA to 80 nA and the NTC loop falls
-from 81 nA to 61 nA (startup bench at tt, schematic). The copies a = 4/3 and
-b = 1/4 of a loop unit, which carries a quarter of the loop current, are
+from 81 nA to 61 nA (supply bench at tt, extracted core). The copies a = 4/3
+and b = 1/4 of a loop unit, which carries a quarter of the loop current, are
 weighted so that the two slopes cancel in I_SUM.
 
 ## 2. Pins
@@ -56,72 +57,174 @@ READING_NA` returns the code.
 
 ## 3. Results
 
-The table gives each row of the specification with its worst figure over the
-three corners (tt 27 C 1.8 V, ss 0 C 1.6 V, ff 70 C 2.0 V). Every transistor
-figure comes from the schematic netlists with junction areas and estimated
-wire loads, because the core is not drawn yet.
+The table gives each row of the specification, and the rows of the project's
+own, with its worst figure over the three corners (tt 27 C 1.8 V, ss 0 C
+1.6 V, ff 70 C 2.0 V). Every figure comes from one `signoff run
+signoff/tumref.toml`, the run that CI makes, on the extracted core (Magic,
+capacitance only) with the schematic start-up and sink, which the table calls
+extracted. iref_typical and supply_current are rows of the tt corner only.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| iref_typical | 95 nA to 105 nA | 101.05 nA | tt, 27 C, 1.8 V | schematic |
-| iref_corners | -9% to +9% | +1.02% | tt, 27 C, 1.8 V | schematic |
-| iref_trimmed | -3% to +3%, 30 samples a corner | +1.49% | ss, sample 25 | schematic |
-| drift | 4% | 0.35% | ff | schematic |
-| drift_stretch | 2% | 0.35%, met | ff | schematic |
-| line | 2% | 0.16% | ff, 0 C | schematic |
-| supply_current | 1.0 uA | 0.717 uA | tt, 27 C, 1.8 V | schematic |
-| supply_current_stretch | 0.6 uA | 0.717 uA, missed | tt, 27 C, 1.8 V | schematic |
-| startup_time | 200 us | 144.5 us | ss, 70 C, 1.6 V | schematic |
-| startup_loops | at least 5 nA | 59.9 nA | ff, 70 C, 2.0 V | schematic |
-| compliance | 1% | 0.090% | ss, 0 C, 1.6 V | schematic |
+| iref_typical | 95 nA to 105 nA | 101.11 nA | tt, 27 C, 1.8 V | extracted |
+| iref_corners | -9% to +9% | -1.01% | tt, 27 C, 1.8 V | extracted |
+| iref_trimmed | -3% to +3%, 30 samples a corner | +1.26% | ss, sample 26 | extracted |
+| drift | 4% | 0.36% | ff | extracted |
+| drift_stretch | 2% | 0.36%, met | ff | extracted |
+| line | 2% | 0.16% | ff, 0 C | extracted |
+| supply_current | 1.0 uA | 0.696 uA | tt, 27 C, 1.8 V | extracted |
+| supply_current_stretch | 0.6 uA | 0.696 uA, missed | tt, 27 C, 1.8 V | extracted |
+| startup_time | 200 us | 155.8 us | ss, 70 C, 1.6 V | extracted |
+| startup_loops | at least 5 nA | 59.9 nA | ff, 70 C, 2.0 V | extracted |
+| compliance | 1% | 0.090% | ss, 0 C, 1.6 V | extracted |
 | trim_yield | at least 99% | not built | | model |
 | model_drift_agreement | 0.5 pp | not built | | model |
+| startup_idle (own) | 1 nA | 0.44 nA | ff, 70 C, 2.0 V | extracted |
+| startup_loops_mismatch (own) | at least 5 nA, 10 samples | 58.2 nA | ff, 70 C, sample 4 | extracted |
+| startup_time_mismatch (own) | 200 us, 10 samples | 146.0 us | ff, 70 C, sample 4 | extracted |
+| core_iref (core.toml) | 90 nA to 110 nA | 98.8 nA to 103.7 nA | ss and ff | extracted |
 
-The same run recorded figures that no row locks. The crossings (ss at 2.0 V,
-ff at 1.6 V) meet every row above, with start-up by 137 us and line 0.16%.
-After a 1 ms supply dip, I_REF is back within 1% of its earlier value 47 us
-to 116 us after the supply returns from 0.9 V, and 110 us to 307 us after it
-returns from 0.5 V.
+The start-up's own supply current after release (startup_idle) is summed in
+the supply bench over the channel and junction currents of every start-up
+device tied to VDD. It lies between 0.03 nA at 0 C and 0.44 nA at ff and
+70 C. At power-up I_REF overshoots before it settles, as the next table
+shows (startup bench, same run).
 
-Every figure comes from one `make corners` run on the committed netlists
-(iref_typical and supply_current are rows of the tt corner only). CI repeats
-the rows through `signoff run`. The curves below come from `make plots`, on
-the schematic.
+| Corner | Peak at 0 C | Peak at 70 C | Settled by, 0 C | Settled by, 70 C |
+|---|---|---|---|---|
+| tt, 1.8 V | 566 nA | 514 nA | 134.7 us | 143.4 us |
+| ss, 1.6 V | 308 nA | 284 nA | 154.4 us | 155.8 us |
+| ff, 2.0 V | 923 nA | 822 nA | 122.9 us | 134.5 us |
+
+One `make corners` run on the same netlists recorded the figures that no row
+locks. The crossings (ss at 2.0 V, ff at 1.6 V) meet every row above, with
+start-up by 143 us, line 0.16% and startup_idle at most 0.40 nA. The dip bench
+drops the supply to 0.9 V and to 0.5 V for 1 ms each, and the next table gives
+the time until I_REF stays within 1% of its value before the dip, counted from
+the supply's return.
+
+| Corner | From 0.9 V | From 0.5 V |
+|---|---|---|
+| tt, 27 C, 1.8 V | 48 us | 3.62 ms |
+| ss, 0 C, 1.6 V | 111 us | 25.6 ms |
+| ff, 70 C, 2.0 V | 80 us | 114 us |
+
+The recovery from 0.5 V is slow when cold, because the loops restart from
+leakage-level currents. A scratch schematic deck, not kept in the project,
+that started with both loops dead and both detectors high re-armed through the
+leakers and settled in 1.55 ms at ff and 70 C, 19.9 ms at tt and 27 C and 87
+ms at ss and 0 C. At 0 C the leakers' current (0.5 pA at ss) is below
+ngspice's default gmin of 1 pA/V, so the figures at 0 C partly rest on gmin;
+with gmin at 1e-15 the re-arm at ss and 0 C took about 265 ms. While a
+detector is still falling, the ISUM pre-charge drives I_REF above its value
+for a few ms after a 0.5 V dip, up to 775 nA at ff and 70 C in this run.
+
+The curves below come from `make plots`, on the extracted core.
 
 ![I_REF after trim against temperature](doc/drift.png)
 
 ![Power-up at tt](doc/startup.png)
 
-## 4. Set-up and use
+## 4. Layout
 
-A fresh machine with the SKY130 PDK under PDK_ROOT, ngspice and the sign-off
-command needs two commands:
+The core is drawn by the klayout.db scripts under layout/, one for each block
+and one for the core, which take every W and L from the block netlists under
+macro/. Each block is a column of device rows. Every terminal of a row rises
+in met1 to a met2 track in the channel above it, and every net that spans rows
+or leaves the core runs on a vertical met1 spine on the left, where the ports
+and the probe labels XPTC_bias, XNTC_VB2 and XNTC_VB3 sit. Substrate taps and
+n-well ties stand at the ends of every row and between its devices wherever
+diffusion would lie 15 um or more from one. The MOS resistor and bias diode
+segments are drawn upright, so that a 20 um segment takes about 3 um of its row.
+The core measures 159.7 um by 303.6 um (48,362 um2 as signoff reports it).
+`make gds` writes build/gds/tumref_core.gds, and `signoff run
+signoff/core.toml` finds it clean in KLayout's and Magic's DRC decks, matched
+to its schematic by netgen, and within core_iref at every corner.
 
-    make typical     # every bench at tt, 1.8 V, 27 C
-    make check       # tests, signoff run on every configuration, pending list
+The build prints the placement of the matched arrays, top row first. In each
+loop, M1 sits at the centre of its eight M3 units, ringed by dummies; P1 and
+P2 are interdigitated with end dummies; the MR and MB segments are interleaved
+in one row.
 
-`make corners` runs every bench at every corner, with the supply-dip bench and
-the crossings that the ranges allow (ss at 2.0 V, ff at 1.6 V), then the
-fixed-seed mismatch run. `make trim CORNER=ss` runs the production trim
-procedure on that corner's transistor netlist and prints the code and the
-reading it used. `make op` writes doc/operating_point.rst, and `make plots`
-writes the two curves (it needs matplotlib).
+```
+tumref_trim:
+    x x x x x x x x x x x
+    x 4 D F 4 x 4 F D 4 x
+    x 3 F F D 2 D F F 3 x
+    x F F D 4 F 4 D F F x
+    x F D 3 F 4 F 3 D F x
+    x 2 F 4 1 0 1 4 F 2 x
+    x F D 3 F 4 F 3 D F x
+    x F F D 4 F 4 D F F x
+    x 3 F F D 2 D F F 3 x
+    x 4 D F 4 x 4 F D 4 x
+    x x x x x x x x x x x
+    D sum diode, F fixed, 4 bit 4, 3 bit 3, 2 bit 2, 1 bit 1, 0 bit 0, x dummy
+tumref_ptc:
+    array      D D D D D
+    array      D 3 3 3 D
+    array      D 3 1 3 D
+    array      D 3 3 3 D
+    array      D D D D D
+    mirror     D A B B A A B B A D
+    resistor   D M R M R M R M R M R M R M R M D
+    D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, R MR1 segment, M MB1 segment
+tumref_ntc:
+    array      D D D D D
+    array      D 3 3 3 D
+    array      D 3 1 3 D
+    array      D 3 3 3 D
+    array      D D D D D
+    mirror     D A B B A A B B A D
+    resistor   D R R M R R R R M R R X R R M R R R R M R R D
+    D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, R MR2 segment, M MB2 segment, X MB3
+```
+
+Every group of the trim array has its centroid at the array's centre, which
+the script checks each time it places the array. The picture shows the drawn
+core (`make layout` writes it).
+
+![The drawn core](doc/layout.png)
+
+## 5. Set-up and use
+
+A fresh machine with the SKY130 PDK under PDK_ROOT, ngspice, KLayout's Python
+module, Magic, netgen and the sign-off command needs two commands:
+
+    make typical     # the drawn core, then every bench at tt, 1.8 V, 27 C
+    make check       # tests, the drawn core, signoff run on every configuration, pending list
+
+`make gds` draws the core. `make layout` draws it, runs `signoff run
+signoff/core.toml` (DRC in both decks, LVS, extraction, core_iref and the
+planted layout fault), runs every row of signoff/tumref.toml on the extracted
+core and writes doc/layout.png. `make corners` runs every bench at every
+corner, with the supply-dip bench and the crossings that the ranges allow
+(ss at 2.0 V, ff at 1.6 V), then the fixed-seed mismatch runs of the trim
+bench and of the start-up at ff and 70 C. `make trim CORNER=ss` runs the
+production trim procedure on that corner's extracted core and prints the code
+and the reading it used. `make op` writes doc/operating_point.rst from the
+schematics, and `make plots` extracts the core and writes the two curves (it
+needs matplotlib).
+
+Every bench is a command around a plain ngspice deck under bench/. The
+devices of an extracted core are renumbered, so the command finds each loop's
+M1 in the netlist that it runs, by its model, its size and its nets, and hands
+its current to the deck as the variables ptc_device and ntc_device. It fails
+when a drawn core stands beside a schematic child in that netlist.
 
 The project needs `signoff`, its sign-off command, on the PATH. Its last line
 is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which
 `make check` prints. CI runs `.ci/run`, which installs what is missing and
-calls `make check`. Two whole CI runs on a clean clone took 999 s and
-1049 s of wall time on the 8-core machine of this workplace, most of it in
-the 93 runs of the trim bench (90 of them mismatch samples).
+calls `make check`.
 
-## 5. Documents
+## 6. Documents
 
 The documents below hold the design's detail.
 
 | Document | Holds |
 |---|---|
-| doc/operating_point.rst | every device at tt 27 C 1.8 V and ss 0 C 1.6 V, and each loop's gain (generated by `make op`) |
-| doc/design_review.rst | faults found in the plan, their fixes and what covers them |
-| doc/failures.rst | design failures met in simulation, with cause and fix |
+| doc/operating_point.rst | every device at tt 27 C 1.8 V and ss 0 C 1.6 V from the schematics, and each loop's gain (generated by `make op`) |
+| doc/design_review.rst | faults found in the plan and the first cut, their fixes and what covers them |
+| doc/failures.rst | design failures met in simulation and layout, with cause and fix |
 | signoff/pending | every row, part and figure not yet met or built, with its reason |
