@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# benches.py    trim and drift command benches
+# benches.py    command benches around the macro's decks
 # ----------------------------------------------------------------------------
 """The macro's benches, run by signoff once for each corner and sample.
 
@@ -8,9 +8,10 @@ The deck benches under bench/ are plain decks that read each loop's current
 through the variables ptc_device, ntc_device, ptc_sign and ntc_sign; the
 runner sets them to the drain current of each loop's M1, found by its nets,
 because the devices of an extracted core are renumbered. The trim bench runs
-every code in one ngspice run, so that one mismatch sample serves every code.
-The drift bench reads the mid code in one run and sweeps the chosen code over
-temperature in a second. The trim procedure sees only the mid-code reading.
+the mid-code reading and every code at the row's condition in one ngspice
+run, so that one mismatch sample serves them all. The drift bench reads the
+mid code in one run and sweeps the chosen code over temperature in a second.
+The trim procedure sees only the mid-code reading.
 """
 
 import os
@@ -90,7 +91,7 @@ def loop_probes(text, schematic=None):
     with M1's model and size whose gate is the loop's VGN port and one of
     whose ends is VSS; the sign follows the side that the extraction calls
     its drain. A drawn core beside a schematic child fails, because the
-    child's definition would be simulated in place of nothing.
+    netlist would then hold two views of the core.
     """
     found = subcircuits(text)
     if CORE not in found:
@@ -245,7 +246,7 @@ def write_sweep(name):
 
 
 def read_sweep(name, points):
-    """Scale and currents of NAME.dat, which must hold exactly the points, with the loop guard."""
+    """Currents of NAME.dat by sweep point; it must hold exactly the points, and the loop guard holds."""
     path = os.path.join(os.environ.get("SIGNOFF_DIR") or ".", name + ".dat")
     try:
         scale, vectors = measure.read_vectors(path, ("iref", "iptc", "intc"))
