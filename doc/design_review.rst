@@ -254,9 +254,9 @@ says.
        node leaks 0.5 pA at ss and 0 C to 190 pA at ff and 70 C, more than a
        dead loop's sense copy. The sense copy is cascoded from its loop's VCP,
        because an uncascoded copy outran the leaker while the dip left VGP
-       low and the cascodes off. After a 0.5 V dip of 1 ms the loops are
-       back within 1% in 6.5 ms at tt, 27 C, 42 ms at ss, 0 C and 0.12 ms at
-       ff, 70 C (dip bench, schematic).
+       low and the cascodes off. After a 0.5 V dip of 1 ms I_REF is back
+       within 1% in 3.6 ms at tt, 27 C, 25.6 ms at ss, 0 C and 0.11 ms at
+       ff, 70 C (dip bench in make corners, extracted core).
      - The dip bench at every corner, with a window of 94 ms after the
        0.5 V dip, recorded by make corners; DR3's guard in every DC bench;
        row startup_idle.
