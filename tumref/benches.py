@@ -19,6 +19,7 @@ import re
 import subprocess
 import sys
 
+from layout.netlist import read as read_block
 from tumref import measure, trim
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -93,7 +94,11 @@ def loop_probes(text, schematic=None):
     its drain. A drawn core beside a schematic child fails, because the
     netlist would then hold two views of the core.
     """
-    found = subcircuits(text)
+    return probes_in(subcircuits(text), schematic)
+
+
+def probes_in(found, schematic=None):
+    """loop_probes on a netlist already split into its subcircuits."""
     if CORE not in found:
         raise BenchError(f"the netlist defines no {CORE}")
     masters = {fields[-1] for fields in found[CORE] if fields[0][0] in "xX"}
@@ -150,12 +155,11 @@ def loop_sizes():
     """Model, W and L of each loop's M1 from the block's schematic."""
     sizes = {}
     for loop, _, block, _ in LOOPS:
-        with open(os.path.join(ROOT, "macro", block + ".spice")) as handle:
-            devices = {device[0].upper(): device for device in
-                       kit_devices(subcircuits(handle.read()).get(block, []))}
-        if LOOP_DEVICE not in devices:
-            raise BenchError(f"macro/{block}.spice has no {LOOP_DEVICE}")
-        sizes[loop] = devices[LOOP_DEVICE][4:7]
+        try:
+            device = read_block(block).devices[LOOP_DEVICE]
+        except (OSError, ValueError, KeyError) as error:
+            raise BenchError(f"macro/{block}.spice gives no {LOOP_DEVICE}: {error}")
+        sizes[loop] = (device.model, device.w, device.l)
     return sizes
 
 
@@ -207,9 +211,8 @@ def netlist_head(title):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    text = read_netlist(netlist)
-    probes = loop_probes(text, loop_sizes())
-    found = subcircuits(text)
+    found = subcircuits(read_netlist(netlist))
+    probes = probes_in(found, loop_sizes())
     lines = [title, f".include {header}", f".include {netlist}"]
 
     # A configuration of the core alone hands over no start-up or sink
