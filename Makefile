@@ -14,7 +14,7 @@ export PYTHONPATH := $(CURDIR)
 
 GDS     := build/gds/tumref_core.gds
 
-.PHONY: typical corners trim op plots test check gds layout
+.PHONY: typical corners trim model op plots test check gds layout
 
 # Drawn core from the layout scripts and the block netlists
 gds:
@@ -46,6 +46,13 @@ corners: gds
 trim: gds
 	@test -n "$(call corner_name,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
 	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER)) --samples 0 --at temp=27 --at vdd=1.8
+
+# Model fit, trim yield, drift spread and noise at one corner, 27 C, 1.8 V
+model: gds
+	@test -n "$(call corner_name,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
+	signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER)) --at temp=27 --at vdd=1.8 \
+	  --out build/signoff/model.$(CORNER)
+	@cat build/signoff/model.$(CORNER)/spec/model/*/command.log
 
 # Operating-point table of every device
 op:

@@ -211,9 +211,11 @@ limit, or are covered as the table says.
        weight of the PTC copy against the NTC copy changes from sample to
        sample, and drift is judged only at the corners.
      - None for the rows. The model gives the drift's spread over mismatch
-       beside its trim yield.
-     - Comes with the model (pending): its bench prints the mean and
-       3 sigma of the drift over its samples.
+       beside its trim yield. Over its 1000 samples at tt the drift after
+       trim is 0.35% on average with a 3 sigma of 0.64% (model bench,
+       extracted core, tt).
+     - The model bench, which prints drift_mean_pct and drift_3sigma_pct
+       at every corner; the datasheet.
 
 4. Review of the second and third releases
 ==========================================
@@ -284,9 +286,13 @@ says.
        patches only the netlist would leave the drawn core unchanged.
      - The layout script takes every W and L from the block netlists, so a
        size changed there reaches the drawn core and its extraction. The
-       model's separate exponents come with the model.
-     - Comes with the model (pending): row model_drift_agreement and the
-       planted circuit fault on trim_yield.
+       model fits m_P from the PTC loop's current, kappa and V_TH0 from
+       MB3's gate voltage and then m_N from the NTC loop's current (1.64
+       and 1.54 at tt, extracted core). The trim units' gate areas are read
+       from the netlist, not fitted.
+     - Row model_drift_agreement; a test that recovers two different
+       exponents; the planted fault trim_units_minimum, whose units of
+       0.42 um by 1 um must fail trim_yield.
    * - RV8
      - serious
      - Exchanging M1 and an M3 unit in the layout leaves the extracted

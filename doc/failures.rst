@@ -151,3 +151,28 @@ table gives the cause found and the fix that was made.
      - A tap placed by hand between the two loops stood next to one that
        the row placed itself.
      - Taps are left to the row's own placement.
+   * - The model's spread of the untrimmed current was 1.6% sigma at tt,
+       against 4.4% over the 30 transistor samples of each corner in the
+       trim bench.
+     - Each loop's sensitivity was written from its ideal weak-inversion
+       equation (I_PTC as V_DS squared, V_DS = U_T ln 8). On the extracted
+       core at tt, a threshold shift of the PTC mirror's P2 units moves
+       I_PTC by 4.1% per mV against 1.7% from the equation, and one of the
+       MB1 feed, which the equation left out, by 4.4% per mV. The kit's mismatch itself agreed with
+       the coefficients: a scratch deck, not kept in the project, with 60
+       pairs of each unit in one fixed-seed sample gave a threshold sigma of
+       1.36 mV against 1.46 mV for the pfet pair and 0.61 mV against
+       0.59 mV for the nfet pair.
+     - The model bench shifts the threshold of every matched loop group in
+       turn by 2 mV and takes each group's sensitivity from the shifted
+       operating points. The model's untrimmed spread is then 4.2% sigma.
+   * - With a and b read as each copy's current over its loop current at
+       27 C, the model's drift was 1.66% against the transistors' 0.31%
+       (tt, procedure's code 15), a drift error of 1.35 pp.
+     - Each copy's ratio moves with temperature, the NTC copy's series
+       stack by 5% from 0 C to 70 C and the PTC copy by 1%, which constant
+       weights in the model cannot follow.
+     - a and b are fitted by least squares to I_SUM (the two copies'
+       currents) against both loop currents over temperature. The drift
+       error is then 0.12 pp. The copies' own ratios at 27 C are printed
+       beside the fitted weights.

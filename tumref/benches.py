@@ -186,15 +186,16 @@ def harness():
     ]
 
 
-def code_harness():
+def code_harness(ac=False):
     """The harness with the trim inputs decoded from the voltage of VCODE.
 
     A dc sweep of VCODE steps through every code in one analysis, with the
-    fuse register's outputs at the driver supply's levels.
+    fuse register's outputs at the driver supply's levels. With ac, the
+    supply is the input of a noise analysis.
     """
     lines = [
         f".include {ROOT}/bench/harness.spice",
-        "Vsupply SRC 0 DC {vdd}",
+        "Vsupply SRC 0 DC {vdd}" + (" AC 1" if ac else ""),
         f".include {ROOT}/bench/dut.spice",
         f"Vcode CODE 0 DC {MID_CODE}",
     ]
@@ -462,7 +463,8 @@ def deck_bench(name):
 
 
 def main(argv):
-    commands = {"trim": trim_bench, "drift": drift_bench}
+    from tumref.model_bench import model_bench
+    commands = {"trim": trim_bench, "drift": drift_bench, "model": model_bench}
     names = sorted(commands) + sorted(set(PRINTED) | set(measure.POSTS))
     if len(argv) != 2 or argv[1] not in names:
         print(f"usage: python3 -m tumref.benches {'|'.join(names)}", file=sys.stderr)

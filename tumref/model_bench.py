@@ -1,0 +1,343 @@
+# ----------------------------------------------------------------------------
+# model_bench.py    model fit, trim yield and noise at one corner
+# ----------------------------------------------------------------------------
+"""The model bench: transistor curves, the fit, 1000 trimmed samples, noise.
+
+Three ngspice runs at the corner that signoff hands over. The first sweeps
+the macro at the mid code over temperature (with MB3's gate voltage), over
+code and over the supply, takes the tester's reading, and then shifts the
+threshold of each matched loop group in turn by SHIFT for the group's
+sensitivities. The second sweeps the procedure's code over temperature, the
+transistors' drift, and runs .noise at the test condition. The third biases
+a replica of the sum diode at its own current for the trim unit's gm/Id.
+"""
+
+import math
+import os
+import re
+
+from tumref import benches, measure, model, trim
+from tumref import groups as matched
+from tumref.benches import BenchError
+
+SUPPLY_SWEEP = (1.6, 2.0, 0.05)
+NOISE_SWEEP  = ("dec", 10, 0.1, 100e3)
+NOISE_POINTS = (1.0, 10.0, 1e3, 100e3)
+NOISE_BAND   = (0.1, 10.0)
+SLOPE_STEP   = 0.02
+SHIFT        = 2e-3        # V, threshold shift of one group
+SHIFTED      = re.compile(r"^shift (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+
+
+def folder():
+    return os.environ.get("SIGNOFF_DIR") or "."
+
+
+def device_path(found, device):
+    """A core device's instance path in either view."""
+    name = device.name.lower()
+    if "tumref_ptc" in found:
+        instance, _, name = name.partition("_")
+        return f"{benches.DUT_PATH}.{instance}.{name}"
+    return f"{benches.DUT_PATH}.{name}"
+
+
+def gate_vector(found, low_net):
+    """The voltage vector of MB3's gate in either view of the core."""
+    net = low_net.lower()
+    if "tumref_ntc" in found:
+        instance, _, inner = net.partition("_")
+        return f"v({benches.DUT_PATH}.{instance}.{inner})"
+    return f"v({benches.DUT_PATH}.{net})"
+
+
+def device_current(found, group):
+    """Vectors and the ngspice expression of the current that a group of fingers delivers into ISUM."""
+    vectors, terms = [], []
+    for device in group:
+        vectors.append(f"@m.{device_path(found, device)}.m{device.model}[id]")
+        # A conducting pfet's id is positive out of its drain
+        terms.append(("" if device.drain == "ISUM" else "-") + vectors[-1])
+    return vectors, " + ".join(terms)
+
+
+def shift_lines(found, copies, label, group):
+    """Control lines that shift one group's threshold, echo the currents and restore it."""
+    handles = [f"@m.{device_path(found, device)}.m{device.model}[delvto]" for device in group]
+    lines = [f"alter {handle} = {SHIFT:g}" for handle in handles]
+    lines += ["op"] + currents() + copy_sums(copies)
+    lines.append(f'echo "shift {label} $&{handles[0]} $&iref $&iptc $&intc $&copy_ptc $&copy_ntc end"')
+    return lines + [f"alter {handle} = 0" for handle in handles]
+
+
+def read_columns(name, names, points=None):
+    """Vectors of NAME.dat by name, with the loop guard where currents are held."""
+    try:
+        scale, vectors = measure.read_vectors(os.path.join(folder(), name + ".dat"), names)
+        if points is not None and (len(scale) != len(points)
+                                   or any(abs(x - p) > 1e-6 * max(1, abs(p)) for x, p in zip(scale, points))):
+            raise measure.MeasurementError(f"{name}.dat holds {scale}, not {list(points)}")
+        if "iptc" in vectors:
+            measure.check_loops(vectors["iptc"], vectors["intc"])
+    except measure.MeasurementError as error:
+        raise BenchError(str(error))
+    return scale, vectors
+
+
+def currents():
+    return ["let iref = i(vmeter)", "let iptc = $ptc_sign*$ptc_device", "let intc = $ntc_sign*$ntc_device"]
+
+
+def copy_sums(copies):
+    return [f"let copy_ptc = {copies['PTC'][1]}", f"let copy_ntc = {copies['NTC'][1]}"]
+
+
+def read_shifts(log, labels):
+    """{label: (iref, iptc, intc, copy_ptc, copy_ntc)} of the shifted operating points."""
+    rows = {}
+    for line in log.splitlines():
+        match = SHIFTED.match(line)
+        if not match:
+            if line.startswith("shift "):
+                raise BenchError(f"garbled shift line: {line}")
+            continue
+        if match.group(8) != "end":
+            raise BenchError(f"garbled shift line: {line}")
+        try:
+            delvto, *values = (float(match.group(index)) for index in range(2, 8))
+        except ValueError:
+            raise BenchError(f"garbled shift line: {line}")
+        expected = 0.0 if match.group(1) == "base" else SHIFT
+        if abs(delvto - expected) > 1e-9:
+            raise BenchError(f"{match.group(1)} was shifted by {delvto}, not {expected}")
+        rows[match.group(1)] = tuple(values)
+    missing = [label for label in labels if label not in rows]
+    if missing or len(rows) != len(labels):
+        raise BenchError(f"shifted points missing or unexpected: {missing or sorted(set(rows) - set(labels))}")
+    try:
+        measure.check_loops([row[1] for row in rows.values()], [row[2] for row in rows.values()])
+    except measure.MeasurementError as error:
+        raise BenchError(str(error))
+    return rows
+
+
+def sensitivities(base, shifted):
+    """d ln(current)/d V_TH of each shifted group against the unshifted point."""
+    result = {}
+    for label, row in shifted.items():
+        if not all(value > 0 for value in row + base):
+            raise BenchError(f"a current of the {label} shift is not positive")
+        loop, _, name = label.partition("_")
+        result[(loop.upper(), name)] = model.Sensitivity(
+            *(math.log(row[index] / base[index]) / SHIFT for index in range(1, 5)))
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Transistor curves at the mid code
+# ----------------------------------------------------------------------------
+
+def mid_code_run(found, groups_, gate, copies):
+    temps = model.DRIFT_TEMPS
+    low, high, step = SUPPLY_SWEEP
+    vectors = [vector for loop in copies for vector in copies[loop][0]]
+    sums = copy_sums(copies)
+    lines = benches.deck_head("tumref model bench: mid code over temperature, code and supply")
+    lines += [".control", f"save i(vmeter) $ptc_device $ntc_device {gate} {' '.join(vectors)}"]
+    lines += benches.set_condition(model.TEST_TEMP, model.TEST_VDD) + benches.set_code(trim.MID_CODE)
+    lines += ["op"] + benches.print_point("test", trim.MID_CODE)
+    lines += [f"dc temp {temps[0]} {temps[-1]} {temps[1] - temps[0]}"] + currents() + sums
+    lines += [f"let vgate = {gate}", "wrdata temp.dat iref iptc intc vgate copy_ptc copy_ntc"]
+    lines += benches.set_condition(model.TEST_TEMP, model.TEST_VDD)
+    lines += [f"dc vcode {trim.CODES.start} {trim.CODES.stop - 1} 1"] + currents() + sums
+    lines += ["let isum = copy_ptc + copy_ntc", "wrdata code.dat iref iptc intc isum"]
+    lines += benches.set_code(trim.MID_CODE)
+    lines += [f"dc vsupply {low} {high} {step}"] + currents() + ["wrdata supply.dat iref iptc intc"]
+
+    # Each loop group's threshold shifted in turn at the test condition
+    lines += benches.set_condition(model.TEST_TEMP, model.TEST_VDD) + ["save all"]
+    lines += ["op"] + currents() + sums
+    lines.append('echo "shift base 0 $&iref $&iptc $&intc $&copy_ptc $&copy_ntc end"')
+    labels = []
+    for loop, name in model.loop_group_names(groups_):
+        labels.append(f"{loop.lower()}_{name}")
+        lines += shift_lines(found, copies, labels[-1], groups_[loop][name])
+    lines += [".endc", ".end"]
+    log = benches.run_ngspice(lines, "mid_code")
+    points = benches.read_points(log, 1)
+    shifted = read_shifts(log, ["base"] + labels)
+    base = shifted.pop("base")
+
+    _, temp = read_columns("temp", ("iref", "iptc", "intc", "vgate", "copy_ptc", "copy_ntc"), temps)
+    _, code = read_columns("code", ("iref", "iptc", "intc", "isum"), list(trim.CODES))
+    vdds = [low + index * step for index in range(round((high - low) / step) + 1)]
+    _, supply = read_columns("supply", ("iref", "iptc", "intc"), vdds)
+    curves = {
+        "temp": (list(temps), temp["iref"], temp["iptc"], temp["intc"], temp["vgate"]),
+        "copies": (temp["copy_ptc"], temp["copy_ntc"]),
+        "code": (code["iref"], code["isum"]),
+        "supply": (vdds, supply["iref"]),
+    }
+    return points[("test", str(trim.MID_CODE))], curves, sensitivities(base, shifted)
+
+
+# ----------------------------------------------------------------------------
+# Transistor drift at the procedure's code, and noise
+# ----------------------------------------------------------------------------
+
+def code_run(code):
+    temps = model.DRIFT_TEMPS
+    kind, count, start, stop = NOISE_SWEEP
+    lines = benches.netlist_head("tumref model bench: the procedure's code over temperature, and noise")
+    lines += benches.code_harness(ac=True)
+
+    # Output current as a voltage, 1 V per ampere
+    lines += ["Hnoise NOISE 0 VMETER 1"]
+    lines += [".control", "save i(vmeter) $ptc_device $ntc_device v(noise)"]
+    lines += benches.set_condition(model.TEST_TEMP, model.TEST_VDD) + benches.set_code(code)
+    lines += [f"dc temp {temps[0]} {temps[-1]} {temps[1] - temps[0]}"] + currents()
+    lines += ["wrdata drift.dat iref iptc intc"]
+    lines += benches.set_condition(model.TEST_TEMP, model.TEST_VDD)
+
+    # KLU gives wrong noise, so the sparse solver runs it. A save list
+    # would also drop the noise vectors.
+    lines += ["save all", "option sparse", f"noise v(noise) vsupply {kind} {count} {start:g} {stop:g}",
+              "setplot noise1", "wrdata noise.dat onoise_spectrum"]
+    lines += [".endc", ".end"]
+    benches.run_ngspice(lines, "code")
+    _, drift = read_columns("drift", ("iref", "iptc", "intc"), temps)
+    try:
+        freqs, noise = measure.read_vectors(os.path.join(folder(), "noise.dat"), ("density",))
+    except measure.MeasurementError as error:
+        raise BenchError(str(error))
+    return drift, freqs, noise["density"]
+
+
+# ----------------------------------------------------------------------------
+# gm/Id of the units that turn offsets into current errors
+# ----------------------------------------------------------------------------
+
+def replica(label, group, top, current):
+    """One group's devices on nets of their own, diode-connected at its top and fed its current."""
+    def net(name):
+        if name == "VSS":
+            return "0"
+        return "RAIL" if name == "VDD" else f"{label}_{name}".lower()
+
+    pmos = "pfet" in group[0].model
+    lines = []
+    for index, device in enumerate(group):
+        bulk = "RAIL" if pmos else "0"
+        lines.append(f"X{label}_{index} {net(device.drain)} {net(top)} {net(device.source)} {bulk} "
+                     f"{device.model} w={device.w:g} l={device.l:g}")
+    source = f"{net(top)} 0" if pmos else f"RAIL {net(top)}"
+    return lines + [f"B{label} {source} I = {current:.6g}*v(scale)"], net(top)
+
+
+def unit_slope(found, iref):
+    """gm/Id of the trim unit, from a 2% step of the sum diode's current."""
+    diode = found["trim"]
+    lines = ["tumref model bench: gm/Id of the trim unit",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f"Vrail RAIL 0 DC {model.TEST_VDD}", "Vscale SCALE 0 DC 1"]
+    body, top = replica("unit", diode["diode"], diode["tops"]["diode"], iref * model.DIODE_UNITS / trim.MID_UNITS)
+    lines += body
+    lines += [".control", f"option temp={model.TEST_TEMP:g}", f"dc vscale 1 {1 + SLOPE_STEP:g} {SLOPE_STEP:g}",
+              f"let gate = v({top})", "wrdata unit.dat gate", ".endc", ".end"]
+    benches.run_ngspice(lines, "unit")
+    _, volts = read_columns("unit", ("gate",), (1, 1 + SLOPE_STEP))
+    step = abs(volts["gate"][1] - volts["gate"][0])
+    if not step > 0:
+        raise BenchError("the sum diode replica's gate did not move")
+    return math.log(1 + SLOPE_STEP) / step
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def noise_figures(freqs, density, iref):
+    """Output noise density at the listed frequencies and over the 0.1 Hz to 10 Hz band."""
+    names = {1.0: "1hz", 10.0: "10hz", 1e3: "1khz", 100e3: "100khz"}
+    try:
+        figures = {f"noise_{names[freq]}_pa": model.density_at(freqs, density, freq) * 1e12
+                   for freq in NOISE_POINTS}
+        figures["noise_0p1_10hz_pa_rms"] = model.integrated(freqs, density, *NOISE_BAND) * 1e12
+    except model.ModelError as error:
+        raise BenchError(str(error))
+    figures["shot_noise_pa"] = model.shot_noise(iref) * 1e12
+    return figures
+
+
+def model_bench():
+    """Fit at this corner, trim 1000 model samples and compare drift with the transistors."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not os.environ.get("SIGNOFF_HEADER"):
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    text = benches.read_netlist(netlist)
+    try:
+        found = matched.read(text)
+    except matched.NetlistError as error:
+        raise BenchError(str(error))
+    subcircuits = benches.subcircuits(text)
+    gate = gate_vector(subcircuits, found["NTC"]["low_net"])
+    copies = {loop: device_current(subcircuits, found[loop]["copy_cascode"]) for loop in matched.LOOPS}
+
+    # Transistor curves, the fit and the group sensitivities
+    test, curves, shifts = mid_code_run(subcircuits, found, gate, copies)
+    try:
+        fitted = model.fit(curves)
+    except model.ModelError as error:
+        raise BenchError(f"fit: {error}")
+    reading_na = test[0] * 1e9
+    choice = trim.choose_code(reading_na)
+    drift, freqs, density = code_run(choice.code)
+    slope = unit_slope(found, test[0])
+
+    # Samples
+    try:
+        spread = model.spread(found)
+        outcomes = model.population(fitted, spread, shifts, slope, found)
+        drift_mean, drift_sigma = model.mean_sigma(outcome.drift_pct for outcome in outcomes)
+        reading_mean, reading_sigma = model.mean_sigma(outcome.reading_na for outcome in outcomes)
+        transistor_drift = model.drift_pct(drift["iref"])
+        model_drift = model.model_drift_pct(fitted, choice.code)
+        worst = model.worst_error(outcomes)
+        temps, _, iptc, intc, _ = curves["temp"]
+        ratios = model.copy_ratios(temps, iptc, intc, *curves["copies"])
+        _, step_pct = model.fit_codes(*curves["code"])
+    except model.ModelError as error:
+        raise BenchError(str(error))
+
+    figures = {
+        "trim_yield_pct":         model.yield_pct(outcomes),
+        "drift_error_pp":         abs(model_drift - transistor_drift),
+        "model_drift_pct":        model_drift,
+        "transistor_drift_pct":   transistor_drift,
+        "code":                   choice.code,
+        "reading_na":             reading_na,
+        "model_iref_na":          model.i_ref(fitted, model.TEST_TEMP, model.TEST_VDD, trim.MID_CODE) * 1e9,
+        "iptc_na":                test[1] * 1e9,
+        "intc_na":                test[2] * 1e9,
+        "i_p0_na":                fitted.i_p0 * 1e9,
+        "m_p":                    fitted.m_p,
+        "i_n0_na":                fitted.i_n0 * 1e9,
+        "m_n":                    fitted.m_n,
+        "vth0_v":                 fitted.vth0,
+        "kappa_uv_per_k":         fitted.kappa * 1e6,
+        "a":                      fitted.a,
+        "b":                      fitted.b,
+        "copy_ratio_ptc":         ratios[0],
+        "copy_ratio_ntc":         ratios[1],
+        "lambda_pct_per_v":       fitted.lam * 100,
+        "e_mid_pct":              fitted.e_code[trim.MID_CODE] * 100,
+        "trim_step_pct":          step_pct,
+        "unit_sigma_pct":         slope * spread.units["diode"][0] * 100,
+        "untrimmed_sigma_pct":    reading_sigma / reading_mean * 100,
+        "trimmed_worst_pct":      worst,
+        "stopped_parts":          model.stopped(outcomes),
+        "drift_mean_pct":         drift_mean,
+        "drift_3sigma_pct":       3 * drift_sigma,
+    }
+    figures.update(noise_figures(freqs, density, test[0]))
+    return figures
