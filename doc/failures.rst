@@ -176,3 +176,14 @@ table gives the cause found and the fix that was made.
        currents) against both loop currents over temperature. The drift
        error is then 0.12 pp. The copies' own ratios at 27 C are printed
        beside the fitted weights.
+   * - At ss and ff the model's trim yield fell to 60.7% and 87.8%, with
+       an untrimmed spread of 49% sigma, while tt gave 100%.
+     - The bench set each shifted group's delvto to 2 mV and back to 0.
+       The kit's ss and ff corners carry their own delvto (15 mV on
+       nfet_01v8 and -10 mV on pfet_01v8 at ss), so the shift wiped out the
+       corner, and a restore that read a vector from an earlier analysis's
+       plot failed and left the previous group shifted.
+     - Each device's delvto is read and held in a variable, the shift is
+       added to it, and the held value is put back. The bench checks that
+       each group moved by 2 mV. At ss the yield is 100% and the untrimmed
+       spread 4.2% sigma.

@@ -186,12 +186,13 @@ def harness():
     ]
 
 
-def code_harness(ac=False):
+def code_harness(ac=False, load=True):
     """The harness with the trim inputs decoded from the voltage of VCODE.
 
     A dc sweep of VCODE steps through every code in one analysis, with the
     fuse register's outputs at the driver supply's levels. With ac, the
-    supply is the input of a noise analysis.
+    supply is the input of a noise analysis. Without the load, IOUT is left
+    for the deck to drive.
     """
     lines = [
         f".include {ROOT}/bench/harness.spice",
@@ -203,7 +204,9 @@ def code_harness(ac=False):
         low, high = 2 ** bit, 2 ** (bit + 1)
         lines.append(f"Bin{bit} IN{bit} 0 V = v(SUP)*(floor((v(CODE)+0.5)/{low})"
                      f" - 2*floor((v(CODE)+0.5)/{high}))")
-    return lines + ["VMETER LOAD IOUT 0", "XLOAD SUP LOAD bench_load"]
+    if load:
+        lines += ["VMETER LOAD IOUT 0", "XLOAD SUP LOAD bench_load"]
+    return lines
 
 
 def netlist_head(title):

@@ -62,12 +62,22 @@ def device_current(found, group):
 
 
 def shift_lines(found, copies, label, group):
-    """Control lines that shift one group's threshold, echo the currents and restore it."""
+    """Control lines that shift one group's threshold, echo the currents and restore it.
+
+    The kit's corners carry their own delvto (15 mV on nfet_01v8 at ss), so
+    the shift is added to each device's value and the value is put back.
+    """
     handles = [f"@m.{device_path(found, device)}.m{device.model}[delvto]" for device in group]
-    lines = [f"alter {handle} = {SHIFT:g}" for handle in handles]
+    # Vectors stay behind in the plot of the last analysis, so the held
+    # values are kept as variables.
+    lines = []
+    for index, handle in enumerate(handles):
+        lines += [f"let held = {handle}", f"set held{index} = $&held", f"let moved = held + {SHIFT:g}",
+                  f"alter {handle} = moved"]
     lines += ["op"] + currents() + copy_sums(copies)
-    lines.append(f'echo "shift {label} $&{handles[0]} $&iref $&iptc $&intc $&copy_ptc $&copy_ntc end"')
-    return lines + [f"alter {handle} = 0" for handle in handles]
+    lines += [f"let now = {handles[0]}", "let shifted = now - $held0"]
+    lines.append(f'echo "shift {label} $&shifted $&iref $&iptc $&intc $&copy_ptc $&copy_ntc end"')
+    return lines + [f"alter {handle} = $held{index}" for index, handle in enumerate(handles)]
 
 
 def read_columns(name, names, points=None):
@@ -108,7 +118,8 @@ def read_shifts(log, labels):
         except ValueError:
             raise BenchError(f"garbled shift line: {line}")
         expected = 0.0 if match.group(1) == "base" else SHIFT
-        if abs(delvto - expected) > 1e-9:
+        # delvto is held as printed text, to six digits
+        if abs(delvto - expected) > 1e-3 * SHIFT:
             raise BenchError(f"{match.group(1)} was shifted by {delvto}, not {expected}")
         rows[match.group(1)] = tuple(values)
     missing = [label for label in labels if label not in rows]
@@ -270,7 +281,15 @@ def noise_figures(freqs, density, iref):
 
 
 def model_bench():
-    """Fit at this corner, trim 1000 model samples and compare drift with the transistors."""
+    return run_model()[0]
+
+
+def run_model():
+    """Fit at this corner, trim 1000 model samples and compare drift with the transistors.
+
+    Returns the printed figures, the samples' outcomes and the noise density
+    (frequencies, A per root hertz).
+    """
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist or not os.environ.get("SIGNOFF_HEADER"):
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
@@ -340,4 +359,4 @@ def model_bench():
         "drift_3sigma_pct":       3 * drift_sigma,
     }
     figures.update(noise_figures(freqs, density, test[0]))
-    return figures
+    return figures, outcomes, (freqs, density)

@@ -1,16 +1,19 @@
 # ----------------------------------------------------------------------------
 # plots.py    datasheet curves from the extracted core
 # ----------------------------------------------------------------------------
-"""Writes doc/drift.png and doc/startup.png (make plots).
+"""Datasheet curves of the macro (make plots), written as PNGs under doc/.
 
-Both curves are simulated here with the kit's corner models, the core's
+The curves are simulated here with the kit's corner models, the core's
 extracted netlist (build/extracted/tumref_core.spice, from signoff extract)
-and the schematics of the start-up and the sink: I_REF after the procedure's
-code from 0 C to 70 C at each corner, and the power-up at tt at both ends of
-the temperature range.
+and the schematics of the start-up and the sink. At each corner the code is
+the procedure's choice from that corner's mid-code reading at 27 C and 1.8 V.
+The trim errors of the mismatch samples come from signoff sim of the trim
+bench, on the same views, and the model's samples and the output noise from
+the model bench run here at each corner.
 """
 
 import concurrent.futures
+import math
 import os
 import sys
 import tempfile
@@ -19,8 +22,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
 
-from tumref import benches, measure  # noqa: E402
+from tumref import benches, measure, model, model_bench, samples, trim  # noqa: E402
 
 ROOT = benches.ROOT
 MACRO = os.path.join(ROOT, "macro")
@@ -29,6 +33,24 @@ SCHEMATICS = ("tumref_startup", "tumref_sink")
 CORNERS = ("tt", "ss", "ff")
 STARTUP_TEMPS = (0, 70)
 FIGURE = dict(figsize=(6.4, 3.6), dpi=100)
+WORKERS = 3
+
+# Corner conditions and signoff corner names
+CONDITIONS      = {"tt": (27, 1.8), "ss": (0, 1.6), "ff": (70, 2.0)}
+SIGNOFF_CORNERS = {"tt": "tt_27C_1v80", "ss": "ss_0C_1v60", "ff": "ff_70C_2v00"}
+
+# Sweeps (V)
+SUPPLY_SWEEP = (1.6, 2.0, 0.02)
+OUTPUT_SWEEP = (0.2, 1.6, 0.02)
+COMPLIANCE   = (0.4, 1.4)
+
+# Trim error histogram (%)
+ERROR_LIMIT = 3.0
+ERROR_BIN   = 0.25
+
+
+def sweep_points(start, stop, step):
+    return [round(start + index * step, 6) for index in range(round((stop - start) / step) + 1)]
 
 
 def write_inputs(folder, corner, temp, vdd):
@@ -70,6 +92,71 @@ def startup_run(temp):
     return time, vectors
 
 
+def code_sweep():
+    """Mid-code reading and every code at 27 C and 1.8 V, in one run as the trim bench does."""
+    lines = benches.deck_head("tumref code curve: mid-code reading and every code at 27 C and 1.8 V")
+    lines += [".control", "save i(vmeter) $ptc_device $ntc_device"]
+    lines += benches.set_condition(benches.TEST_TEMP, benches.TEST_VDD)
+    lines += benches.set_code(benches.MID_CODE)
+    lines += ["op"] + benches.print_point("test", benches.MID_CODE)
+    lines += [f"dc vcode {benches.CODES.start} {benches.CODES.stop - 1} 1"]
+    lines += benches.write_sweep("codes") + [".endc", ".end"]
+    points = benches.read_points(benches.run_ngspice(lines, "codes"), 1)
+    sweep = benches.read_sweep("codes", benches.CODES)
+    reading_na = points[("test", str(benches.MID_CODE))][0] * 1e9
+    return reading_na, [sweep[code][0] * 1e9 for code in benches.CODES]
+
+
+def supply_sweep(code, temp, vdd):
+    """The code's I_REF over the supply sweep, as bench/line.spice runs it."""
+    start, stop, step = SUPPLY_SWEEP
+    lines = benches.deck_head(f"tumref supply curve: code {code} from {start:g} V to {stop:g} V")
+    lines += [".control", "save i(vmeter) $ptc_device $ntc_device"]
+    lines += benches.set_condition(temp, vdd) + benches.set_code(code)
+    lines += [f"dc vsupply {start} {stop} {step}"] + benches.write_sweep("supply")
+    lines += [".endc", ".end"]
+    benches.run_ngspice(lines, "supply")
+    points = sweep_points(*SUPPLY_SWEEP)
+    sweep = benches.read_sweep("supply", points)
+    return [sweep[point][0] * 1e9 for point in points]
+
+
+def output_sweep(code, temp, vdd):
+    """The code's I_REF with IOUT forced, as bench/compliance.spice runs it."""
+    start, stop, step = OUTPUT_SWEEP
+    lines = benches.netlist_head(f"tumref output curve: code {code}, IOUT from {start:g} V to {stop:g} V")
+    lines += benches.code_harness(load=False)
+
+    # The sweep source takes the place of the next stage's diode
+    lines += ["VOUT IOUT 0 DC 1.0"]
+
+    lines += [".control", "save i(vout) $ptc_device $ntc_device"]
+    lines += benches.set_condition(temp, vdd) + benches.set_code(code)
+    lines += [f"dc vout {start} {stop} {step}",
+              "let iref = -i(vout)",
+              "let iptc = $ptc_sign*$ptc_device",
+              "let intc = $ntc_sign*$ntc_device",
+              "wrdata output.dat iref iptc intc",
+              ".endc", ".end"]
+    benches.run_ngspice(lines, "output")
+    points = sweep_points(*OUTPUT_SWEEP)
+    sweep = benches.read_sweep("output", points)
+    return [sweep[point][0] * 1e9 for point in points]
+
+
+def corner_run(corner):
+    """Code curve, then the supply and output curves at the procedure's code."""
+    temp, vdd = CONDITIONS[corner]
+    with tempfile.TemporaryDirectory() as folder:
+        use_inputs(folder, corner, temp, vdd)
+        reading_na, codes = code_sweep()
+        choice = trim.choose_code(reading_na)
+        supply = supply_sweep(choice.code, temp, vdd)
+        output = output_sweep(choice.code, temp, vdd)
+    return {"code": choice.code, "reading_na": reading_na, "codes": codes,
+            "supply": supply, "output": output}
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -107,19 +194,186 @@ def plot_startup(runs, path):
     plt.close(figure)
 
 
+def finish(figure, axes, path):
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def corner_label(corner, run, supply=False):
+    temp, vdd = CONDITIONS[corner]
+    condition = f"{temp} C, {vdd:g} V" if supply else f"{temp} C"
+    return f"{corner}, {condition}, code {run['code']}"
+
+
+def plot_supply(runs, path):
+    figure, axes = plt.subplots(**FIGURE)
+    for corner, run in runs.items():
+        axes.plot(sweep_points(*SUPPLY_SWEEP), run["supply"], marker=".", label=corner_label(corner, run))
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("I_REF (nA)")
+    axes.set_title("I_REF after trim against VDD at each corner's temperature, extracted core",
+                   fontsize=9)
+    finish(figure, axes, path)
+
+
+def plot_output(runs, path):
+    figure, axes = plt.subplots(**FIGURE)
+    axes.axvspan(*COMPLIANCE, color="0.85", label="compliance range")
+    for corner, run in runs.items():
+        axes.plot(sweep_points(*OUTPUT_SWEEP), run["output"],
+                  label=corner_label(corner, run, supply=True))
+    axes.set_xlabel("IOUT voltage (V)")
+    axes.set_ylabel("I_REF (nA)")
+    axes.set_title("I_REF after trim against output voltage, corner supply and temperature, "
+                   "extracted core", fontsize=8)
+    finish(figure, axes, path)
+
+
+def plot_code(runs, path):
+    figure, axes = plt.subplots(**FIGURE)
+    axes.axhline(trim.TARGET_NA, color="black", linestyle="--", linewidth=1,
+                 label=f"target {trim.TARGET_NA:g} nA")
+    for corner, run in runs.items():
+        line, = axes.plot(benches.CODES, run["codes"], marker=".", label=f"{corner}, chosen code {run['code']}")
+        axes.plot(run["code"], run["codes"][run["code"]], marker="o", markersize=9,
+                  fillstyle="none", color=line.get_color())
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("I_REF (nA)")
+    axes.set_title("I_REF against trim code at 27 C and 1.8 V, extracted core", fontsize=9)
+    finish(figure, axes, path)
+
+
+def error_bins(values):
+    """Bin edges every ERROR_BIN from -ERROR_LIMIT to +ERROR_LIMIT, widened to hold every value.
+
+    A sample outside the limits must still show, so the outer edges move out
+    in whole bins rather than dropping it.
+    """
+    low = min([-ERROR_LIMIT, *values])
+    high = max([ERROR_LIMIT, *values])
+    first = math.floor(round(low / ERROR_BIN, 9))
+    last = math.ceil(round(high / ERROR_BIN, 9))
+    return [index * ERROR_BIN for index in range(first, last + 1)]
+
+
+def plot_trim_histogram(model_errors, transistor_errors, path):
+    """Trim error of the model's samples per corner, with the transistor samples beside them."""
+    corners = list(dict.fromkeys([*model_errors, *transistor_errors]))
+    if not corners:
+        raise ValueError("no trim errors to plot")
+    bins = error_bins([value for errors in (*model_errors.values(), *transistor_errors.values())
+                       for value in errors])
+    figure, panels = plt.subplots(1, len(corners), sharex=True, squeeze=False, **FIGURE)
+    for index, (axes, corner) in enumerate(zip(panels[0], corners)):
+        model = model_errors.get(corner, [])
+        transistors = transistor_errors.get(corner, [])
+        handles = []
+        if model:
+            handles.append(axes.hist(model, bins=bins, color="C0", alpha=0.6,
+                                     label=f"model, {len(model)}")[2][0])
+            axes.set_ylabel("Model samples" if index == 0 else "")
+            sample_axes = axes.twinx()
+            sample_axes.set_ylabel("Transistor samples" if index == len(corners) - 1 else "")
+        else:
+            sample_axes = axes
+            axes.set_ylabel("Transistor samples" if index == 0 else "")
+        if transistors:
+            handles.append(sample_axes.hist(transistors, bins=bins, fill=False, hatch="///",
+                                            edgecolor="C1", label=f"transistors, {len(transistors)}")[2][0])
+            sample_axes.plot(transistors, [0.03] * len(transistors), "|", color="C3", markersize=8,
+                             transform=sample_axes.get_xaxis_transform())
+        for limit in (-ERROR_LIMIT, ERROR_LIMIT):
+            axes.axvline(limit, color="red", linestyle="--", linewidth=1)
+        for counts in {axes, sample_axes}:
+            counts.yaxis.set_major_locator(MaxNLocator(integer=True))
+        axes.set_xlim(bins[0], bins[-1])
+        axes.set_xlabel("Error (%)")
+        axes.set_title(corner, fontsize=8)
+        axes.legend(handles=handles, fontsize=6, loc="upper left")
+    figure.suptitle("Trim error at 27 C and 1.8 V after the procedure's code, extracted core",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def model_run(corner):
+    """The model bench at one corner: trimmed errors of its samples and the noise density."""
+    with tempfile.TemporaryDirectory() as folder:
+        use_inputs(folder, corner, model.TEST_TEMP, model.TEST_VDD)
+        figures, outcomes, noise = model_bench.run_model()
+    errors = [outcome.error_pct for outcome in outcomes if outcome.code >= 0]
+    if len(errors) != len(outcomes):
+        raise benches.BenchError(f"the procedure stopped on {len(outcomes) - len(errors)} model samples")
+    return errors, noise, figures
+
+
+def plot_noise(freqs, density, iref, path):
+    figure, axes = plt.subplots(**FIGURE)
+    axes.loglog(freqs, [value * 1e12 for value in density], label="output noise, .noise estimate")
+    axes.axhline(model.shot_noise(iref) * 1e12, color="C1", linestyle="--",
+                 label=f"shot noise of {iref * 1e9:.0f} nA")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Noise current (pA/sqrt(Hz))")
+    axes.set_title("Output noise at tt, 27 C, 1.8 V, procedure's code, extracted core", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.path.join(ROOT, "doc")
     if not os.path.exists(EXTRACTED):
         print(f"{EXTRACTED} is missing: run signoff extract signoff/core.toml tumref_core",
               file=sys.stderr)
         return 1
-    with concurrent.futures.ProcessPoolExecutor(max_workers=5) as pool:
-        drift_jobs = {corner: pool.submit(drift_run, corner) for corner in CORNERS}
-        startup_jobs = {temp: pool.submit(startup_run, temp) for temp in STARTUP_TEMPS}
-        curves = {corner: job.result() for corner, job in drift_jobs.items()}
-        runs = {temp: job.result() for temp, job in startup_jobs.items()}
+
+    # The mismatch runs take most of the time, so they are queued last. A
+    # failure cancels every job that has not started yet.
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            drift_jobs = {corner: pool.submit(drift_run, corner) for corner in CORNERS}
+            startup_jobs = {temp: pool.submit(startup_run, temp) for temp in STARTUP_TEMPS}
+            corner_jobs = {corner: pool.submit(corner_run, corner) for corner in CORNERS}
+            model_jobs = {corner: pool.submit(model_run, corner) for corner in CORNERS}
+            trim_jobs = {corner: pool.submit(samples.trim_samples, SIGNOFF_CORNERS[corner])
+                         for corner in CORNERS}
+            curves = {corner: job.result() for corner, job in drift_jobs.items()}
+            runs = {temp: job.result() for temp, job in startup_jobs.items()}
+            corners = {corner: job.result() for corner, job in corner_jobs.items()}
+            models = {corner: job.result() for corner, job in model_jobs.items()}
+            errors = {SIGNOFF_CORNERS[corner]: job.result() for corner, job in trim_jobs.items()}
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+
     plot_drift(curves, os.path.join(folder, "drift.png"))
     plot_startup(runs, os.path.join(folder, "startup.png"))
+    plot_supply(corners, os.path.join(folder, "iref_vdd.png"))
+    plot_output(corners, os.path.join(folder, "iref_output.png"))
+    plot_code(corners, os.path.join(folder, "iref_code.png"))
+
+    plot_trim_histogram({SIGNOFF_CORNERS[corner]: run[0] for corner, run in models.items()}, errors,
+                        os.path.join(folder, "trim_error.png"))
+    freqs, density = models["tt"][1]
+    plot_noise(freqs, density, models["tt"][2]["reading_na"] * 1e-9, os.path.join(folder, "noise.png"))
+
+    for corner, run in corners.items():
+        print(f"{corner}: reading {run['reading_na']:.2f} nA, code {run['code']}, "
+              f"supply {min(run['supply']):.2f} to {max(run['supply']):.2f} nA, "
+              f"output {min(run['output']):.2f} to {max(run['output']):.2f} nA, "
+              f"codes {min(run['codes']):.2f} to {max(run['codes']):.2f} nA")
+    for corner, values in errors.items():
+        print(f"{corner}: trim error {min(values):+.3f}% to {max(values):+.3f}% "
+              f"over {len(values)} samples")
+    for corner, (values, _, figures) in models.items():
+        print(f"{corner}: model trim error {min(values):+.3f}% to {max(values):+.3f}% over "
+              f"{len(values)} samples, trim yield {figures['trim_yield_pct']:g}%")
     return 0
 
 
