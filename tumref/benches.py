@@ -20,6 +20,7 @@ import subprocess
 import sys
 
 from layout.netlist import read as read_block
+from tumref import groups as matched
 from tumref import measure, trim
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -48,41 +49,19 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def subcircuits(text):
-    """{name: [element lines]} of every .subckt in a netlist's text."""
-    found = {}
-    current = None
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        fields = line.split("$")[0].split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            if len(fields) < 2:
-                raise BenchError(f"garbled subcircuit line: {line.strip()}")
-            current = fields[1]
-            found[current] = []
-        elif keyword == ".ends":
-            current = None
-        elif current is not None:
-            found[current].append(fields)
-    return found
+    """{name: [element fields]} of every .subckt in a netlist's text."""
+    try:
+        return {name: elements for name, (_, elements) in matched.subcircuits(text).items()}
+    except matched.NetlistError as error:
+        raise BenchError(str(error))
 
 
 def kit_devices(elements):
     """(name, drain, gate, source, model, w, l) of the kit transistors among elements."""
-    devices = []
-    for fields in elements:
-        positional = [field for field in fields if "=" not in field]
-        sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
-        if len(positional) != 6 or not positional[5].startswith("sky130_fd_pr__"):
-            continue
-        try:
-            w, l = float(sizes["w"]), float(sizes["l"])
-        except (KeyError, ValueError):
-            raise BenchError(f"device {positional[0]} has no readable w and l")
-        devices.append((positional[0], positional[1], positional[2], positional[3],
-                        positional[5], w, l))
-    return devices
+    try:
+        return [device for device in map(matched.kit_device, elements) if device]
+    except matched.NetlistError as error:
+        raise BenchError(str(error))
 
 
 def loop_probes(text, schematic=None):

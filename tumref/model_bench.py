@@ -267,7 +267,7 @@ def unit_slope(found, iref):
 # Bench
 # ----------------------------------------------------------------------------
 
-def noise_figures(freqs, density, iref):
+def noise_figures(freqs, density, iref=trim.TARGET_NA * 1e-9):
     """Output noise density at the listed frequencies and over the 0.1 Hz to 10 Hz band."""
     names = {1.0: "1hz", 10.0: "10hz", 1e3: "1khz", 100e3: "100khz"}
     try:
@@ -358,5 +358,5 @@ def run_model():
         "drift_mean_pct":         drift_mean,
         "drift_3sigma_pct":       3 * drift_sigma,
     }
-    figures.update(noise_figures(freqs, density, test[0]))
+    figures.update(noise_figures(freqs, density))
     return figures, outcomes, (freqs, density)

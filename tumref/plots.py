@@ -361,7 +361,7 @@ def main(argv):
     plot_trim_histogram({SIGNOFF_CORNERS[corner]: run[0] for corner, run in models.items()}, errors,
                         os.path.join(folder, "trim_error.png"))
     freqs, density = models["tt"][1]
-    plot_noise(freqs, density, models["tt"][2]["reading_na"] * 1e-9, os.path.join(folder, "noise.png"))
+    plot_noise(freqs, density, trim.TARGET_NA * 1e-9, os.path.join(folder, "noise.png"))
 
     for corner, run in corners.items():
         print(f"{corner}: reading {run['reading_na']:.2f} nA, code {run['code']}, "

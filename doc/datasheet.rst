@@ -1,0 +1,341 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    tumref 100 nA trimmed current reference
+.. ----------------------------------------------------------------------------
+
+=======================================
+tumref trimmed 100 nA current reference
+=======================================
+
+1. Description
+==============
+
+tumref is a trimmed 100 nA current sink for the always-on domain of an
+application processor on SKY130. It adds the currents of two beta-multiplier
+loops with opposite temperature coefficients, trims their sum with a 5-bit
+binary-weighted mirror and delivers it through a cascoded NMOS sink. It uses
+no resistor and needs no enable, because the always-on domain never turns it
+off. A ratioed start-up pulls both loops on at power-up and then draws only
+leakage.
+
+Features:
+
+- 100 nA sink, trimmed at test to within 3% at 27 C and 1.8 V
+- drift after trim under 0.4% from 0 C to 70 C at every corner
+- 0.70 uA of supply current besides I_REF at 1.8 V (about 1.3 uW)
+- 1.6 V to 2.0 V supply, 0.4 V to 1.4 V output compliance
+- settled within 1% by 160 us after a 10 us supply ramp
+- no resistor, no clock, no enable
+- drawn core of 159.7 um by 303.6 um
+
+Figures in this datasheet come from one of four sources, each named beside
+the figure: the release sign-off run (``signoff run signoff/tumref.toml
+--release``), ``make corners``, ``make plots`` and the model bench. Unless a
+figure says otherwise, it is simulated on the extracted core (Magic,
+capacitance only) with the schematic start-up and sink, which this datasheet
+calls extracted.
+
+2. Block diagram
+================
+
+The diagram shows the signal flow between the blocks.
+
+.. code-block:: text
+
+   VDD ─┬──────────────────┬───────────────────────┬─────────────────────┬──
+        │                  │ VGP_PTC, VCP_PTC      │ VGP_NTC, VCP_NTC    │
+    tumref_startup ◄──── sense copy ───────────── sense copy             │
+        │  pull ──────────►│               pull ──►│                     │
+        │             tumref_ptc              tumref_ntc           tumref_sink
+        │             K = 8, MR1 on MB1       K = 8, MR2 on MB2+MB3  cascode
+        │                  │ a I_PTC               │ b I_NTC             │
+        │  pre-charge ────►└────────► ISUM ◄───────┘                     │
+        │       tumref_trim: diode 16 u ─► 32 u + TRIM[4:0] x (16,8,4,2,1) u
+        │                            │ NCAS                              │
+        │                            └──────────────► cascode ─────────► IOUT
+   VSS ─┴──────────────────────────────────────────────────────────────────
+                tumref_core = tumref_ptc + tumref_ntc + tumref_trim
+
+In the PTC loop the gate of the MOS resistor MR1 sits on a strong-inversion
+diode MB1, which gives a current rising with temperature. In the NTC loop the
+gate of MR2 sits on a strong-inversion diode MB2 stacked on a subthreshold
+diode MB3, all nfet_01v8_lvt, which gives a falling current. Cascoded PMOS
+copies of the two loop currents are added in the sum diode, and
+I_REF = I_SUM (32 + code) / 16.
+
+3. Pins
+=======
+
+The macro has eight pins.
+
+==============  ==========  ====================================================
+Pin             Direction   Description
+==============  ==========  ====================================================
+VDD             supply      always-on supply, 1.6 V to 2.0 V
+VSS             ground      substrate and source ground
+TRIM4..TRIM0    input       static trim code at CMOS levels from VDD, 1 adds
+                            that bit's units; mid code 10000
+IOUT            output      sinks I_REF; the next stage is a PMOS diode to VDD
+==============  ==========  ====================================================
+
+4. Operating conditions
+=======================
+
+The macro is specified over the conditions below. The corners that sign-off
+runs are tt at 27 C and 1.8 V, ss at 0 C and 1.6 V and ff at 70 C and 2.0 V.
+
+=========================  =====  =====  =====  =====
+Condition                  Min    Typ    Max    Unit
+=========================  =====  =====  =====  =====
+Supply VDD                 1.6    1.8    2.0    V
+Temperature                0      27     70     C
+Output node IOUT           0.4    1.0    1.4    V
+Supply ramp at power-up           10            us
+=========================  =====  =====  =====  =====
+
+5. Electrical characteristics
+=============================
+
+The table gives each figure over the three corners: tt at 27 C and 1.8 V
+(the typical column), ss at 0 C and 1.6 V and ff at 70 C and 2.0 V, each at
+its own temperature and supply unless the conditions say otherwise. Min and
+max are taken over the corners and conditions listed. Every figure comes from
+the release run on the extracted core, from its transistor benches unless the
+source says model bench, whose figures are fitted to the same run's
+simulations. Noise is an estimate from ngspice's .noise.
+
+=======================================  ======================  ======  ======  ======  ==========  ============
+Parameter                                Conditions              Min     Typ     Max     Unit        Source
+=======================================  ======================  ======  ======  ======  ==========  ============
+I_REF at the mid code, untrimmed         27 C, 1.8 V             98.67   101.08  103.43  nA          trim bench
+I_REF at the mid code, untrimmed         own temp. and supply    98.84   101.11  103.69  nA          iref bench
+Untrimmed spread, 1 sigma                27 C, 1.8 V, 30         4.37    4.39    4.42    %           trim bench
+                                         samples a corner
+Error after trim                         27 C, 1.8 V, 30         -1.09           +1.26   %           trim bench
+                                         samples a corner
+Error after trim, no mismatch            own temp. and supply    -1.01           +0.84   %           trim bench
+Drift after trim, peak to peak           0 C to 70 C, 1.8 V      0.24    0.31    0.36    % of mean   drift bench
+Line, largest minus smallest             1.6 V to 2.0 V, 0 C     0.147   0.148   0.165   %           line bench
+                                         and 27 C
+Compliance, largest minus smallest       IOUT 0.4 V to 1.4 V     0.072   0.083   0.090   %           compliance
+Supply current besides I_REF             0 C, 27 C and 70 C      0.654   0.696   0.738   uA          supply bench
+Start-up's own current after release     0 C and 70 C            0.03            0.44    nA          supply bench
+Settling to 1% after a 10 us ramp        0 C and 70 C            122.9           155.8   us          startup
+Peak I_REF at power-up                   0 C and 70 C            284             923     nA          startup
+Weaker loop 200 us after the ramp        0 C and 70 C            59.9            76.4    nA          startup
+Trim step                                27 C, 1.8 V             2.074   2.074   2.075   % of mid    model bench
+Output noise density at 1 Hz             27 C, 1.8 V             16.0    16.0    16.3    pA/rtHz     model bench
+Output noise density at 10 Hz            27 C, 1.8 V             5.41    5.41    5.49    pA/rtHz     model bench
+Output noise density at 1 kHz            27 C, 1.8 V             1.17    1.18    1.20    pA/rtHz     model bench
+Output noise density at 100 kHz          27 C, 1.8 V             0.244   0.245   0.247   pA/rtHz     model bench
+Output noise, 0.1 Hz to 10 Hz            27 C, 1.8 V             34.6    34.6    35.1    pA rms      model bench
+=======================================  ======================  ======  ======  ======  ==========  ============
+
+The mid-code current at each corner's own temperature and supply is the row
+core_iref of the core's release run (``signoff run signoff/core.toml
+--release``). The settling time, the peak and the weaker loop are taken at
+0 C and at 70 C at each corner, and the start-up's own current is summed
+over its devices tied to VDD. The shot noise of 100 nA, 0.18 pA per root hertz, lies below
+the macro's output noise at every frequency up to 100 kHz, where the two
+approach each other.
+
+6. Trim procedure
+=================
+
+The part is trimmed once at test. The tester measures I_REF at 27 C and
+1.8 V with the mid code 10000 and passes the reading in nA to the procedure:
+
+.. code-block:: text
+
+   python3 -m tumref.trim READING_NA
+
+The procedure predicts I(code) = reading (32 + code) / 48 and returns the
+code from 0 to 31 whose prediction lies nearest 100 nA. A tie goes to the
+lower code. A reading that is missing, not a number, not finite or outside
+30 nA to 300 nA stops the procedure with an error, which catches a reading
+given in amperes. A part whose best prediction still lies more than 3% from
+100 nA is flagged. The trim range covers mid-code readings from 76 nA
+(code 31) to 150 nA (code 0), and the step is 2.07% of the mid-code current
+(model bench, extracted core, every corner).
+
+The table gives the procedure's choice for a part without mismatch at each
+corner (release run, trim bench, extracted). At tt the trimmed part reads
+98.99 nA at 27 C and 1.8 V.
+
+=========  ============  ====  ===============
+Corner     Reading (nA)  Code  Predicted (nA)
+=========  ============  ====  ===============
+tt         101.08        15    98.97
+ss         98.67         17    100.72
+ff         103.43        14    99.12
+=========  ============  ====  ===============
+
+Every one of the 90 mismatch samples of the release run (30 a corner) was
+trimmed to within -1.09% and +1.26% of 100 nA, and none was flagged.
+
+7. Integration notes
+====================
+
+7.1 Next stage
+--------------
+
+IOUT sinks I_REF from a PMOS diode to VDD. Every bench loads it with four
+pfet_01v8 units of 8 um by 8 um in parallel as a diode, the mirror input of
+the next stage. The output cascode holds the sink within 0.1% from 0.4 V to
+1.4 V, so the next stage's diode may take up to 1.4 V of VSG at 1.6 V. Below
+about 0.3 V the sink leaves saturation.
+
+7.2 Power-up
+------------
+
+After a 10 us supply ramp I_REF overshoots before it settles, because the
+start-up pulls both loops hard until each carries current of its own. The
+table gives the peak and the time until I_REF stays within 1% of its final
+value (startup bench, release run, extracted).
+
+================  =========  ==========  ============  =============
+Corner            Peak, 0 C  Peak, 70 C  Settled, 0 C  Settled, 70 C
+================  =========  ==========  ============  =============
+tt, 1.8 V         566 nA     514 nA      134.7 us      143.4 us
+ss, 1.6 V         308 nA     284 nA      154.4 us      155.8 us
+ff, 2.0 V         923 nA     822 nA      122.9 us      134.5 us
+================  =========  ==========  ============  =============
+
+The consumer must tolerate the peak for a few tens of microseconds, or be
+enabled after 200 us.
+
+7.3 Supply dips
+---------------
+
+A loop that stops in a supply dip is restarted by an off NMOS leaker on its
+detector node, with no standing current. The dip bench of ``make corners``
+drops the supply to 0.9 V and to 0.5 V for 1 ms each, and the table gives the
+time until I_REF is back within 1% of its value before the dip, counted from
+the supply's return (extracted).
+
+=================  ==========  ==========
+Corner             From 0.9 V  From 0.5 V
+=================  ==========  ==========
+tt, 27 C, 1.8 V    48 us       3.62 ms
+ss, 0 C, 1.6 V     111 us      25.6 ms
+ff, 70 C, 2.0 V    80 us       0.114 ms
+=================  ==========  ==========
+
+Recovery from a deep dip is slow when cold, because the loops restart from
+leakage-level currents. At 0 C the leakers' current (0.5 pA at ss) lies below
+ngspice's default gmin, so the figures at 0 C partly rest on gmin. While a
+detector is still falling after a 0.5 V dip, the ISUM pre-charge drives I_REF
+above its value for a few ms, up to 775 nA at ff and 70 C in this run.
+
+8. Layout
+=========
+
+The core (both loops and the trim mirror) is drawn by the klayout.db scripts
+under layout/ from the block netlists, and measures 159.7 um by 303.6 um
+(48,362 um2). It is clean in KLayout's and Magic's DRC decks and matches its
+schematic in netgen (``signoff run signoff/core.toml --release``). Each loop's
+M1 sits at the centre of its eight M3 units in a ring of dummies, the PMOS
+mirror units are interdigitated, and the trim array is a 9 by 9
+common-centroid array in a ring of dummies. The start-up and the sink are
+simulated from their schematics and are not drawn yet.
+
+.. image:: layout.png
+   :width: 40%
+
+9. Model
+========
+
+The error model (tumref/model.py) writes I_REF as the sum of the two loop
+currents:
+
+.. code-block:: text
+
+   I_PTC(T)          = I_P0 (T/T0)^(2 - m_P)
+   I_NTC(T)          = I_N0 (T/T0)^(1 - m_N) (V_TH0 - kappa T) / (V_TH0 - kappa T0)
+   I_REF(T, V, code) = (32 + code)/16 (1 + e_code) (a I_PTC + b I_NTC) (1 + lambda (V - 1.8))
+
+The model bench fits it at each corner to simulations of the whole macro on
+the extracted core. m_P comes from the PTC loop's current against
+temperature, V_TH0 and kappa from the gate voltage of MB3, and m_N from the
+NTC loop's current. a and b are the weights that best give I_SUM from both
+loop currents over temperature, e_code is the trim mirror's error against
+(32 + code)/16 at each code, and lambda comes from the supply sweep. The
+fitted values follow (release run, model bench).
+
+=====================  =========  =========  =========
+Parameter              tt         ss         ff
+=====================  =========  =========  =========
+I_P0 (nA)              76.38      74.04      78.73
+m_P                    1.640      1.634      1.645
+I_N0 (nA)              71.99      72.26      71.42
+m_N                    1.538      1.533      1.540
+V_TH0 (V)              0.670      0.687      0.654
+kappa (uV/K)           905        897        915
+a                      0.338      0.337      0.339
+b                      0.109      0.109      0.109
+e_code at mid (%)      0.17       0.18       0.16
+lambda (%/V)           0.368      0.367      0.371
+=====================  =========  =========  =========
+
+Each copy's own ratio at 27 C is 0.360 (PTC) and 0.086 (NTC). The NTC copy's
+series stack loses 5% of its ratio from 0 C to 70 C, which constant weights
+cannot follow, so the fitted weights differ from the copies' own ratios.
+
+For its mismatch samples the model gives every matched loop group (M1, M3,
+the two mirror sides, the ISUM copy, the bias feed, MR and its bias diodes)
+a threshold shift drawn from the kit's coefficient over the group's gate
+area, read from the netlist, and each trim unit one over its own area. The
+bench shifts each group by 2 mV in turn on the extracted core and takes the
+group's effect on both loop currents and both copies from the shifted
+operating points. A trim unit carries exp(gm/Id dV_TH) of its current, with
+gm/Id from a replica of the sum diode. 1000 fixed-seed samples are then
+trimmed by the production procedure. The table sets the model beside the
+transistors of the same release run.
+
+=====================================  =======  =======  =======  =======  =======  =======
+Figure                                 tt       tt       ss       ss       ff       ff
+                                       model    trans.   model    trans.   model    trans.
+=====================================  =======  =======  =======  =======  =======  =======
+I_REF at the mid code, 27 C (nA)       101.11   101.08   98.68    98.67    103.47   103.43
+Drift after trim at the same code (%)  0.18     0.31     0.14     0.24     0.21     0.36
+Untrimmed spread, 1 sigma (%)          4.21     4.39     4.17     4.37     4.24     4.42
+Worst error after trim (%)             +1.52    +1.09    -1.56    +1.26    -1.54    -1.09
+Trim yield within 3% (%)               100      100      100      100      100      100
+Samples                                1000     30       1000     30       1000     30
+=====================================  =======  =======  =======  =======  =======  =======
+
+The model's drift agrees with the transistors' within 0.12 pp at tt
+(model_drift_agreement, limit 0.5 pp), 0.10 pp at ss and 0.15 pp at ff. Its
+1000 samples give a worst trimmed error near the half step at code 0
+(1.56%), which the 30 transistor samples of a corner do not reach. Over the
+same samples the drift after trim is 0.35% on average with a 3 sigma of
+0.64% at tt (0.34% and 0.61% at ss, 0.37% and 0.67% at ff), so the spread
+of the PTC and NTC weights from part to part leaves the drift well inside
+4%. The model does not hold the mismatch of the cascodes, the cascode bias
+branches or the sink, nor any mismatch of the current factor, and it takes
+the trim units' gm/Id from the sum diode alone.
+
+A planted fault (trim_units_minimum) redraws the trim units at 0.42 um by
+1 um. The model then reads a unit sigma of 12.5% in place of 1.7%, and its
+trim yield falls to 95.3% to 98.9% at the three corners (release run), which
+fails trim_yield.
+
+10. Typical curves
+==================
+
+Every curve below comes from ``make plots`` on the extracted core with the
+schematic start-up and sink. At each corner the code is the procedure's
+choice from that corner's mid-code reading at 27 C and 1.8 V.
+
+.. image:: drift.png
+
+.. image:: iref_vdd.png
+
+.. image:: iref_output.png
+
+.. image:: startup.png
+
+.. image:: iref_code.png
+
+.. image:: noise.png
+
+.. image:: trim_error.png

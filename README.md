@@ -13,6 +13,10 @@ at power-up and releases it once it carries current of its own. After release
 it draws only leakage, and an off NMOS leaker on each detector node re-arms it
 when a loop stops, for example in a supply dip. Both loops and the trim mirror
 form the drawn core, tumref_core; the start-up and the sink are schematics.
+An error and noise model, fitted to simulations of the macro at each corner,
+predicts I_REF against temperature, supply and code with its mismatch spread.
+The datasheet, doc/datasheet.rst, gives the macro's characteristics and
+curves.
 
 ## 1. Block diagram
 
@@ -60,9 +64,12 @@ READING_NA` returns the code.
 The table gives each row of the specification, and the rows of the project's
 own, with its worst figure over the three corners (tt 27 C 1.8 V, ss 0 C
 1.6 V, ff 70 C 2.0 V). Every figure comes from one `signoff run
-signoff/tumref.toml`, the run that CI makes, on the extracted core (Magic,
-capacitance only) with the schematic start-up and sink, which the table calls
-extracted. iref_typical and supply_current are rows of the tt corner only.
+signoff/tumref.toml --release`, on the extracted core (Magic, capacitance
+only) with the schematic start-up and sink, which the table calls extracted.
+The model's rows come from its bench in the same run, fitted to simulations
+of that view. iref_typical, supply_current and model_drift_agreement are
+rows of the tt corner only. The datasheet (doc/datasheet.rst, section 5)
+gives the minimum, typical and maximum of each figure and its conditions.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
@@ -77,12 +84,32 @@ extracted. iref_typical and supply_current are rows of the tt corner only.
 | startup_time | 200 us | 155.8 us | ss, 70 C, 1.6 V | extracted |
 | startup_loops | at least 5 nA | 59.9 nA | ff, 70 C, 2.0 V | extracted |
 | compliance | 1% | 0.090% | ss, 0 C, 1.6 V | extracted |
-| trim_yield | at least 99% | not built | | model |
-| model_drift_agreement | 0.5 pp | not built | | model |
+| trim_yield | at least 99% of 1000 samples | 100% | every corner | model |
+| model_drift_agreement | 0.5 pp | 0.12 pp | tt, 27 C, 1.8 V | model |
 | startup_idle (own) | 1 nA | 0.44 nA | ff, 70 C, 2.0 V | extracted |
 | startup_loops_mismatch (own) | at least 5 nA, 10 samples | 58.2 nA | ff, 70 C, sample 4 | extracted |
 | startup_time_mismatch (own) | 200 us, 10 samples | 146.0 us | ff, 70 C, sample 4 | extracted |
 | core_iref (core.toml) | 90 nA to 110 nA | 98.8 nA to 103.7 nA | ss and ff | extracted |
+
+Both configurations were run once with `--release`. `signoff run
+signoff/tumref.toml --release` ended with "SIGNOFF PASS tumref: 3 passed;
+not applicable: logic, liberty, arcs, reference, rebuilt, goals": the lock,
+every row (spec, 14 of 14 items, 657 s) and both planted circuit faults.
+detector_without_reference was caught by startup_loops (0.20 nA at ss,
+0 C) and trim_units_minimum by trim_yield (95.3% to 98.9% at the three
+corners). `signoff run signoff/core.toml --release` ended with "SIGNOFF PASS
+core: 6 passed; not applicable: lef, rebuilt, goals": lock, pex, LVS, DRC,
+core_iref and the layout fault. The stretch row supply_current_stretch is
+printed as missed and gates nothing; it stays in signoff/pending with its
+figure.
+
+The model bench fits the model at each corner to the macro's own curves on
+the extracted core and trims 1000 fixed-seed model samples with the
+production procedure. Its untrimmed spread (4.2% sigma) agrees with the 30
+transistor samples of each corner (4.4%), its trim yield is 100% at every
+corner, and its drift lies 0.10 pp to 0.15 pp below the transistors'. The
+datasheet (section 9) sets its predictions beside the transistors and lists
+what it leaves out.
 
 The start-up's own supply current after release (startup_idle) is summed in
 the supply bench over the channel and junction currents of every start-up
@@ -119,7 +146,10 @@ with gmin at 1e-15 the re-arm at ss and 0 C took about 265 ms. While a
 detector is still falling, the ISUM pre-charge drives I_REF above its value
 for a few ms after a 0.5 V dip, up to 775 nA at ff and 70 C in this run.
 
-The curves below come from `make plots`, on the extracted core.
+The curves below come from `make plots`, on the extracted core with the
+schematic start-up and sink. The datasheet holds the others (against the
+supply, the output voltage and the code, the noise density and the model's
+histogram of the trimmed error).
 
 ![I_REF after trim against temperature](doc/drift.png)
 
@@ -202,9 +232,13 @@ corner, with the supply-dip bench and the crossings that the ranges allow
 (ss at 2.0 V, ff at 1.6 V), then the fixed-seed mismatch runs of the trim
 bench and of the start-up at ff and 70 C. `make trim CORNER=ss` runs the
 production trim procedure on that corner's extracted core and prints the code
-and the reading it used. `make op` writes doc/operating_point.rst from the
-schematics, and `make plots` extracts the core and writes the two curves (it
-needs matplotlib).
+and the reading it used. `make model CORNER=ff` runs the model bench at that
+corner at 27 C and 1.8 V and prints the fitted parameters, the drift of the
+model and of the transistors, the trim yield of 1000 model samples, the
+drift's spread over them and the output noise. `make op` writes
+doc/operating_point.rst from the schematics, and `make plots` extracts the
+core and writes the datasheet's curves (it needs matplotlib, and runs the 90
+transistor mismatch samples of the trim bench on three cores).
 
 Every bench is a command around a plain ngspice deck under bench/. The
 devices of an extracted core are renumbered, so the command finds each loop's
@@ -226,6 +260,7 @@ The documents below hold the design's detail.
 
 | Document | Holds |
 |---|---|
+| doc/datasheet.rst | the datasheet: pins, conditions, characteristics, trim procedure, integration notes, layout, model and curves |
 | doc/operating_point.rst | every device at tt 27 C 1.8 V and ss 0 C 1.6 V from the schematics, and each loop's gain (generated by `make op`) |
 | doc/design_review.rst | faults found in the plan and the first cut, their fixes and what covers them |
 | doc/failures.rst | design failures met in simulation and layout, with cause and fix |
