@@ -33,22 +33,21 @@ def folder():
     return os.environ.get("SIGNOFF_DIR") or "."
 
 
-def device_path(found, device):
-    """A core device's instance path in either view."""
-    name = device.name.lower()
+def core_path(found, name):
+    """The path of a core device or net, named as the group reader names it, in either view.
+
+    The reader names the schematic's inner devices and nets after their
+    block instance (XNTC_VB3), as the extraction does.
+    """
+    name = name.lower()
     if "tumref_ptc" in found:
         instance, _, name = name.partition("_")
         return f"{benches.DUT_PATH}.{instance}.{name}"
     return f"{benches.DUT_PATH}.{name}"
 
 
-def gate_vector(found, low_net):
-    """The voltage vector of MB3's gate in either view of the core."""
-    net = low_net.lower()
-    if "tumref_ntc" in found:
-        instance, _, inner = net.partition("_")
-        return f"v({benches.DUT_PATH}.{instance}.{inner})"
-    return f"v({benches.DUT_PATH}.{net})"
+def device_path(found, device):
+    return core_path(found, device.name)
 
 
 def device_current(found, group):
@@ -225,36 +224,24 @@ def code_run(code):
 
 
 # ----------------------------------------------------------------------------
-# gm/Id of the units that turn offsets into current errors
+# gm/Id of the trim unit
 # ----------------------------------------------------------------------------
 
-def replica(label, group, top, current):
-    """One group's devices on nets of their own, diode-connected at its top and fed its current."""
-    def net(name):
-        if name == "VSS":
-            return "0"
-        return "RAIL" if name == "VDD" else f"{label}_{name}".lower()
-
-    pmos = "pfet" in group[0].model
-    lines = []
-    for index, device in enumerate(group):
-        bulk = "RAIL" if pmos else "0"
-        lines.append(f"X{label}_{index} {net(device.drain)} {net(top)} {net(device.source)} {bulk} "
-                     f"{device.model} w={device.w:g} l={device.l:g}")
-    source = f"{net(top)} 0" if pmos else f"RAIL {net(top)}"
-    return lines + [f"B{label} {source} I = {current:.6g}*v(scale)"], net(top)
-
-
 def unit_slope(found, iref):
-    """gm/Id of the trim unit, from a 2% step of the sum diode's current."""
-    diode = found["trim"]
+    """gm/Id of the trim unit, from a 2% step of a sum diode replica's current."""
+    diode, top = found["trim"]["diode"], found["trim"]["tops"]["diode"]
+
+    def net(name):
+        return "0" if name == "VSS" else f"unit_{name}".lower()
+
     lines = ["tumref model bench: gm/Id of the trim unit",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f"Vrail RAIL 0 DC {model.TEST_VDD}", "Vscale SCALE 0 DC 1"]
-    body, top = replica("unit", diode["diode"], diode["tops"]["diode"], iref * model.DIODE_UNITS / trim.MID_UNITS)
-    lines += body
+    lines += [f"XUNIT_{index} {net(device.drain)} {net(top)} {net(device.source)} 0 {device.model} "
+              f"w={device.w:g} l={device.l:g}" for index, device in enumerate(diode)]
+    lines.append(f"BUNIT RAIL {net(top)} I = {iref * model.DIODE_UNITS / trim.MID_UNITS:.6g}*v(scale)")
     lines += [".control", f"option temp={model.TEST_TEMP:g}", f"dc vscale 1 {1 + SLOPE_STEP:g} {SLOPE_STEP:g}",
-              f"let gate = v({top})", "wrdata unit.dat gate", ".endc", ".end"]
+              f"let gate = v({net(top)})", "wrdata unit.dat gate", ".endc", ".end"]
     benches.run_ngspice(lines, "unit")
     _, volts = read_columns("unit", ("gate",), (1, 1 + SLOPE_STEP))
     step = abs(volts["gate"][1] - volts["gate"][0])
@@ -299,7 +286,7 @@ def run_model():
     except matched.NetlistError as error:
         raise BenchError(str(error))
     subcircuits = benches.subcircuits(text)
-    gate = gate_vector(subcircuits, found["NTC"]["low_net"])
+    gate = f"v({core_path(subcircuits, found['NTC']['low_net'])})"
     copies = {loop: device_current(subcircuits, found[loop]["copy_cascode"]) for loop in matched.LOOPS}
 
     # Transistor curves, the fit and the group sensitivities
