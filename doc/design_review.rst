@@ -29,8 +29,8 @@ the fix and what covers it now.
      - The model's output equation left out the output gain of 3, so every
        model sample read the sum current (33 nA) and none could be trimmed.
      - I_REF = (32 + code)/16 (1 + e_code)(a I_PTC + b I_NTC)(1 + lambda (V - 1.8)).
-     - Comes with the model: a known-answer test at the mid code, rows
-       trim_yield and model_drift_agreement (pending).
+     - A known-answer test of the model at the mid code (101.11 nA with the
+       fitted tt values); rows trim_yield and model_drift_agreement.
    * - DR2
      - serious
      - The start-up sensed the node that its own injector pulled, so it
@@ -89,7 +89,7 @@ the fix and what covers it now.
      - The trim yield had no conditions, so at ss it would include drift and
        line.
      - Trim yield and model agreement at 27 C and 1.8 V.
-     - Row trim_yield (pending with the model).
+     - Row trim_yield at every corner.
    * - DR9
      - minor
      - A reading given in amperes (1e-7) was taken as nA, gave code 31 and
