@@ -297,28 +297,28 @@ def test_density_outside_the_analysis_fails():
 def test_missing_sweep_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(benches.BenchError):
-        model_bench.read_columns("temp", ("iref", "iptc", "intc", "vgate"), model.DRIFT_TEMPS)
+        benches.read_columns("temp", ("iref", "iptc", "intc", "vgate"), model.DRIFT_TEMPS)
 
 
 def test_garbled_sweep_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "supply.dat").write_text(" 1.6 1e-7 1.6 7e-8\n 1.7 1e-7 1.7 x\n")
     with pytest.raises(benches.BenchError):
-        model_bench.read_columns("supply", ("iref", "iptc"), None)
+        benches.read_columns("supply", ("iref", "iptc"), None)
 
 
 def test_sweep_with_wrong_points_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "slopes.dat").write_text(" 1 0.5\n 1.01 0.51\n")
     with pytest.raises(benches.BenchError):
-        model_bench.read_columns("slopes", ("unit",), (1, 1.02))
+        benches.read_columns("slopes", ("unit",), (1, 1.02))
 
 
 def test_dead_loop_in_a_sweep_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "code.dat").write_text(" 0 1e-7 0 7e-8 0 1e-12\n 1 1e-7 1 7e-8 1 1e-12\n")
     with pytest.raises(benches.BenchError):
-        model_bench.read_columns("code", ("iref", "iptc", "intc"), (0, 1))
+        benches.read_columns("code", ("iref", "iptc", "intc"), (0, 1))
 
 
 def test_shift_lines_missing_garbled_or_unshifted_fail():

@@ -231,16 +231,24 @@ def write_sweep(name):
     ]
 
 
-def read_sweep(name, points):
-    """Currents of NAME.dat by sweep point; it must hold exactly the points, and the loop guard holds."""
+def read_columns(name, names, points=None):
+    """Vectors of NAME.dat by name; it must hold exactly the points, and the loop guard holds."""
     path = os.path.join(os.environ.get("SIGNOFF_DIR") or ".", name + ".dat")
     try:
-        scale, vectors = measure.read_vectors(path, ("iref", "iptc", "intc"))
-        if len(scale) != len(points) or any(abs(x - p) > 1e-6 for x, p in zip(scale, points)):
+        scale, vectors = measure.read_vectors(path, names)
+        if points is not None and (len(scale) != len(points)
+                                   or any(abs(x - p) > 1e-6 for x, p in zip(scale, points))):
             raise measure.MeasurementError(f"{name}.dat holds {scale}, not {list(points)}")
-        measure.check_loops(vectors["iptc"], vectors["intc"])
+        if "iptc" in vectors:
+            measure.check_loops(vectors["iptc"], vectors["intc"])
     except measure.MeasurementError as error:
         raise BenchError(str(error))
+    return scale, vectors
+
+
+def read_sweep(name, points):
+    """Currents of NAME.dat by sweep point; it must hold exactly the points, and the loop guard holds."""
+    _, vectors = read_columns(name, ("iref", "iptc", "intc"), points)
     return {point: (vectors["iref"][index], vectors["iptc"][index], vectors["intc"][index])
             for index, point in enumerate(points)}
 

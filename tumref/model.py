@@ -16,7 +16,7 @@ import random
 from typing import NamedTuple
 
 from tumref import groups as matched
-from tumref import trim
+from tumref import measure, trim
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -95,14 +95,14 @@ def i_ref(model, temp_c, vdd, code):
 
 
 def drift_pct(currents):
-    """Peak to peak over the mean, in percent."""
+    """Peak to peak over the mean, in percent, as the drift bench measures it."""
     currents = list(currents)
     if len(currents) < 2:
         raise ModelError("a drift needs two currents or more")
-    mean = sum(currents) / len(currents)
-    if not mean > 0:
-        raise ModelError(f"mean current {mean!r} is not positive")
-    return (max(currents) - min(currents)) / mean * 100
+    try:
+        return measure.spread_pct(currents, sum(currents) / len(currents))
+    except measure.MeasurementError as error:
+        raise ModelError(str(error))
 
 
 def model_drift_pct(model, code, temps=DRIFT_TEMPS):

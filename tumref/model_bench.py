@@ -79,20 +79,6 @@ def shift_lines(found, copies, label, group):
     return lines + [f"alter {handle} = $held{index}" for index, handle in enumerate(handles)]
 
 
-def read_columns(name, names, points=None):
-    """Vectors of NAME.dat by name, with the loop guard where currents are held."""
-    try:
-        scale, vectors = measure.read_vectors(os.path.join(folder(), name + ".dat"), names)
-        if points is not None and (len(scale) != len(points)
-                                   or any(abs(x - p) > 1e-6 * max(1, abs(p)) for x, p in zip(scale, points))):
-            raise measure.MeasurementError(f"{name}.dat holds {scale}, not {list(points)}")
-        if "iptc" in vectors:
-            measure.check_loops(vectors["iptc"], vectors["intc"])
-    except measure.MeasurementError as error:
-        raise BenchError(str(error))
-    return scale, vectors
-
-
 def currents():
     return ["let iref = i(vmeter)", "let iptc = $ptc_sign*$ptc_device", "let intc = $ntc_sign*$ntc_device"]
 
@@ -178,10 +164,10 @@ def mid_code_run(found, groups_, gate, copies):
     shifted = read_shifts(log, ["base"] + labels)
     base = shifted.pop("base")
 
-    _, temp = read_columns("temp", ("iref", "iptc", "intc", "vgate", "copy_ptc", "copy_ntc"), temps)
-    _, code = read_columns("code", ("iref", "iptc", "intc", "isum"), list(trim.CODES))
+    _, temp = benches.read_columns("temp", ("iref", "iptc", "intc", "vgate", "copy_ptc", "copy_ntc"), temps)
+    _, code = benches.read_columns("code", ("iref", "iptc", "intc", "isum"), list(trim.CODES))
     vdds = [low + index * step for index in range(round((high - low) / step) + 1)]
-    _, supply = read_columns("supply", ("iref", "iptc", "intc"), vdds)
+    _, supply = benches.read_columns("supply", ("iref", "iptc", "intc"), vdds)
     curves = {
         "temp": (list(temps), temp["iref"], temp["iptc"], temp["intc"], temp["vgate"]),
         "copies": (temp["copy_ptc"], temp["copy_ntc"]),
@@ -215,7 +201,7 @@ def code_run(code):
               "setplot noise1", "wrdata noise.dat onoise_spectrum"]
     lines += [".endc", ".end"]
     benches.run_ngspice(lines, "code")
-    _, drift = read_columns("drift", ("iref", "iptc", "intc"), temps)
+    _, drift = benches.read_columns("drift", ("iref", "iptc", "intc"), temps)
     try:
         freqs, noise = measure.read_vectors(os.path.join(folder(), "noise.dat"), ("density",))
     except measure.MeasurementError as error:
@@ -243,7 +229,7 @@ def unit_slope(found, iref):
     lines += [".control", f"option temp={model.TEST_TEMP:g}", f"dc vscale 1 {1 + SLOPE_STEP:g} {SLOPE_STEP:g}",
               f"let gate = v({net(top)})", "wrdata unit.dat gate", ".endc", ".end"]
     benches.run_ngspice(lines, "unit")
-    _, volts = read_columns("unit", ("gate",), (1, 1 + SLOPE_STEP))
+    _, volts = benches.read_columns("unit", ("gate",), (1, 1 + SLOPE_STEP))
     step = abs(volts["gate"][1] - volts["gate"][0])
     if not step > 0:
         raise BenchError("the sum diode replica's gate did not move")
