@@ -4,8 +4,8 @@
 
 import pytest
 
-from tumref import benches
-from tumref.benches import BenchError
+from tumref import benches, deck
+from tumref.deck import BenchError
 
 NFET = "sky130_fd_pr__nfet_01v8"
 SIZES = {"ptc": (NFET, 8.0, 8.0), "ntc": (NFET, 8.0, 8.0)}
@@ -51,7 +51,7 @@ XM1  d1 VGN VSS VSS {NFET} w=8 l=8
 def test_drawn_core_finds_each_m1_by_its_nets():
     text = drawn_core(f"X3 xptc_m1_drain VGN_PTC VSS VSS {NFET} w=8 l=8",
                       f"X17 xntc_D1 VGN_NTC VSS VSS {NFET} w=8 l=8")
-    probes = benches.loop_probes(text, SIZES)
+    probes = deck.loop_probes(text, SIZES)
     assert probes["ptc"] == (f"@m.xdut.xcore.x3.m{NFET}[id]", 1)
     assert probes["ntc"] == (f"@m.xdut.xcore.x17.m{NFET}[id]", 1)
 
@@ -62,21 +62,21 @@ def test_drawn_core_finds_each_m1_by_its_nets():
 ])
 def test_sign_follows_the_extracted_drain(ptc_m1, sign):
     text = drawn_core(ptc_m1, f"X17 xntc_D1 VGN_NTC VSS VSS {NFET} w=8 l=8")
-    assert benches.loop_probes(text, SIZES)["ptc"][1] == sign
+    assert deck.loop_probes(text, SIZES)["ptc"][1] == sign
 
 
 def test_quarter_sink_is_not_taken_for_m1():
     # Without M1 only the 2/8 sink shares its nets, which must not be picked
     text = drawn_core("", f"X17 xntc_D1 VGN_NTC VSS VSS {NFET} w=8 l=8")
     with pytest.raises(BenchError, match="0 devices"):
-        benches.loop_probes(text, SIZES)
+        deck.loop_probes(text, SIZES)
 
 
 def test_two_candidates_fail():
     m1 = f"X3 xptc_m1_drain VGN_PTC VSS VSS {NFET} w=8 l=8\nX9 n9 VGN_PTC VSS VSS {NFET} w=8 l=8"
     text = drawn_core(m1, f"X17 xntc_D1 VGN_NTC VSS VSS {NFET} w=8 l=8")
     with pytest.raises(BenchError, match="2 devices"):
-        benches.loop_probes(text, SIZES)
+        deck.loop_probes(text, SIZES)
 
 
 def test_drawn_core_beside_a_schematic_child_fails():
@@ -84,11 +84,11 @@ def test_drawn_core_beside_a_schematic_child_fails():
                       f"X17 xntc_D1 VGN_NTC VSS VSS {NFET} w=8 l=8",
                       extra=".subckt tumref_trim VSS ISUM\n.ends tumref_trim\n")
     with pytest.raises(BenchError, match="beside the drawn"):
-        benches.loop_probes(text, SIZES)
+        deck.loop_probes(text, SIZES)
 
 
 def test_schematic_core_names_m1():
-    probes = benches.loop_probes(SCHEMATIC_CORE, SIZES)
+    probes = deck.loop_probes(SCHEMATIC_CORE, SIZES)
     assert probes["ptc"] == (f"@m.xdut.xcore.xptc.xm1.m{NFET}[id]", 1)
     assert probes["ntc"] == (f"@m.xdut.xcore.xntc.xm1.m{NFET}[id]", 1)
 
@@ -96,17 +96,17 @@ def test_schematic_core_names_m1():
 def test_schematic_core_without_its_child_fails():
     text = SCHEMATIC_CORE.replace(".subckt tumref_ntc", ".subckt other_block")
     with pytest.raises(BenchError, match="tumref_ntc"):
-        benches.loop_probes(text, SIZES)
+        deck.loop_probes(text, SIZES)
 
 
 @pytest.mark.parametrize("text", ["", "* nothing\n", "garbled text\n.subckt\n"])
 def test_missing_or_garbled_netlist_fails(text):
     with pytest.raises(BenchError):
-        benches.loop_probes(text, SIZES)
+        deck.loop_probes(text, SIZES)
 
 
 def test_loop_sizes_come_from_the_schematic():
-    sizes = benches.loop_sizes()
+    sizes = deck.loop_sizes()
     assert sizes["ptc"] == (NFET, 8.0, 8.0)
     assert sizes["ntc"] == (NFET, 8.0, 8.0)
 
@@ -163,10 +163,10 @@ def test_deck_makes_includes_absolute(probe_deck, tmp_path):
 def test_read_netlist_follows_includes(tmp_path):
     (tmp_path / "core.spice").write_text(".subckt tumref_core A\n.ends tumref_core\n")
     (tmp_path / "cells.spice").write_text(f"* cells\n.include {tmp_path}/core.spice\n")
-    assert "tumref_core" in benches.subcircuits(benches.read_netlist(str(tmp_path / "cells.spice")))
+    assert "tumref_core" in deck.subcircuits(deck.read_netlist(str(tmp_path / "cells.spice")))
 
 
 def test_read_netlist_missing_include_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(".include missing.spice\n")
     with pytest.raises(BenchError, match="cannot read"):
-        benches.read_netlist(str(tmp_path / "cells.spice"))
+        deck.read_netlist(str(tmp_path / "cells.spice"))

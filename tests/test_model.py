@@ -7,7 +7,7 @@ import os
 
 import pytest
 
-from tumref import benches, model, trim
+from tumref import deck, model, trim
 from tumref import groups as matched
 from tumref import model_bench
 from tumref.model import Model, ModelError
@@ -296,39 +296,39 @@ def test_density_outside_the_analysis_fails():
 
 def test_missing_sweep_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(benches.BenchError):
-        benches.read_columns("temp", ("iref", "iptc", "intc", "vgate"), model.DRIFT_TEMPS)
+    with pytest.raises(deck.BenchError):
+        deck.read_columns("temp", ("iref", "iptc", "intc", "vgate"), model.DRIFT_TEMPS)
 
 
 def test_garbled_sweep_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "supply.dat").write_text(" 1.6 1e-7 1.6 7e-8\n 1.7 1e-7 1.7 x\n")
-    with pytest.raises(benches.BenchError):
-        benches.read_columns("supply", ("iref", "iptc"), None)
+    with pytest.raises(deck.BenchError):
+        deck.read_columns("supply", ("iref", "iptc"), None)
 
 
 def test_sweep_with_wrong_points_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "slopes.dat").write_text(" 1 0.5\n 1.01 0.51\n")
-    with pytest.raises(benches.BenchError):
-        benches.read_columns("slopes", ("unit",), (1, 1.02))
+    with pytest.raises(deck.BenchError):
+        deck.read_columns("slopes", ("unit",), (1, 1.02))
 
 
 def test_dead_loop_in_a_sweep_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "code.dat").write_text(" 0 1e-7 0 7e-8 0 1e-12\n 1 1e-7 1 7e-8 1 1e-12\n")
-    with pytest.raises(benches.BenchError):
-        benches.read_columns("code", ("iref", "iptc", "intc"), (0, 1))
+    with pytest.raises(deck.BenchError):
+        deck.read_columns("code", ("iref", "iptc", "intc"), (0, 1))
 
 
 def test_shift_lines_missing_garbled_or_unshifted_fail():
-    with pytest.raises(benches.BenchError):
+    with pytest.raises(deck.BenchError):
         model_bench.read_shifts(SHIFT_LOG, LABELS + ["ntc_extra"])
-    with pytest.raises(benches.BenchError):
+    with pytest.raises(deck.BenchError):
         model_bench.read_shifts(SHIFT_LOG.replace("7.14152E-08", "x"), LABELS)
-    with pytest.raises(benches.BenchError):
+    with pytest.raises(deck.BenchError):
         model_bench.read_shifts(SHIFT_LOG.replace("ptc_m3 0.002", "ptc_m3 0"), LABELS)
-    with pytest.raises(benches.BenchError):
+    with pytest.raises(deck.BenchError):
         model_bench.read_shifts(SHIFT_LOG.replace("6.18589E-09 end\nshift ptc_m1", "6.18589E-09\nshift ptc_m1"),
                                 LABELS)
 

@@ -16,9 +16,9 @@ import math
 import os
 import re
 
-from tumref import benches, measure, model, trim
+from tumref import deck, measure, model, trim
 from tumref import groups as matched
-from tumref.benches import BenchError
+from tumref.deck import BenchError
 
 SUPPLY_SWEEP = (1.6, 2.0, 0.05)
 NOISE_SWEEP  = ("dec", 10, 0.1, 100e3)
@@ -42,8 +42,8 @@ def core_path(found, name):
     name = name.lower()
     if "tumref_ptc" in found:
         instance, _, name = name.partition("_")
-        return f"{benches.DUT_PATH}.{instance}.{name}"
-    return f"{benches.DUT_PATH}.{name}"
+        return f"{deck.DUT_PATH}.{instance}.{name}"
+    return f"{deck.DUT_PATH}.{name}"
 
 
 def device_path(found, device):
@@ -138,20 +138,20 @@ def mid_code_run(found, groups_, gate, copies):
     low, high, step = SUPPLY_SWEEP
     vectors = [vector for loop in copies for vector in copies[loop][0]]
     sums = copy_sums(copies)
-    lines = benches.deck_head("tumref model bench: mid code over temperature, code and supply")
+    lines = deck.deck_head("tumref model bench: mid code over temperature, code and supply")
     lines += [".control", f"save i(vmeter) $ptc_device $ntc_device {gate} {' '.join(vectors)}"]
-    lines += benches.set_condition(model.TEST_TEMP, model.TEST_VDD) + benches.set_code(trim.MID_CODE)
-    lines += ["op"] + benches.print_point("test", trim.MID_CODE)
+    lines += deck.set_condition(model.TEST_TEMP, model.TEST_VDD) + deck.set_code(trim.MID_CODE)
+    lines += ["op"] + deck.print_point("test", trim.MID_CODE)
     lines += [f"dc temp {temps[0]} {temps[-1]} {temps[1] - temps[0]}"] + currents() + sums
     lines += [f"let vgate = {gate}", "wrdata temp.dat iref iptc intc vgate copy_ptc copy_ntc"]
-    lines += benches.set_condition(model.TEST_TEMP, model.TEST_VDD)
+    lines += deck.set_condition(model.TEST_TEMP, model.TEST_VDD)
     lines += [f"dc vcode {trim.CODES.start} {trim.CODES.stop - 1} 1"] + currents() + sums
     lines += ["let isum = copy_ptc + copy_ntc", "wrdata code.dat iref iptc intc isum"]
-    lines += benches.set_code(trim.MID_CODE)
+    lines += deck.set_code(trim.MID_CODE)
     lines += [f"dc vsupply {low} {high} {step}"] + currents() + ["wrdata supply.dat iref iptc intc"]
 
     # Each loop group's threshold shifted in turn at the test condition
-    lines += benches.set_condition(model.TEST_TEMP, model.TEST_VDD) + ["save all"]
+    lines += deck.set_condition(model.TEST_TEMP, model.TEST_VDD) + ["save all"]
     lines += ["op"] + currents() + sums
     lines.append('echo "shift base 0 $&iref $&iptc $&intc $&copy_ptc $&copy_ntc end"')
     labels = []
@@ -159,15 +159,15 @@ def mid_code_run(found, groups_, gate, copies):
         labels.append(f"{loop.lower()}_{name}")
         lines += shift_lines(found, copies, labels[-1], groups_[loop][name])
     lines += [".endc", ".end"]
-    log = benches.run_ngspice(lines, "mid_code")
-    points = benches.read_points(log, 1)
+    log = deck.run_ngspice(lines, "mid_code")
+    points = deck.read_points(log, 1)
     shifted = read_shifts(log, ["base"] + labels)
     base = shifted.pop("base")
 
-    _, temp = benches.read_columns("temp", ("iref", "iptc", "intc", "vgate", "copy_ptc", "copy_ntc"), temps)
-    _, code = benches.read_columns("code", ("iref", "iptc", "intc", "isum"), list(trim.CODES))
+    _, temp = deck.read_columns("temp", ("iref", "iptc", "intc", "vgate", "copy_ptc", "copy_ntc"), temps)
+    _, code = deck.read_columns("code", ("iref", "iptc", "intc", "isum"), list(trim.CODES))
     vdds = [low + index * step for index in range(round((high - low) / step) + 1)]
-    _, supply = benches.read_columns("supply", ("iref", "iptc", "intc"), vdds)
+    _, supply = deck.read_columns("supply", ("iref", "iptc", "intc"), vdds)
     curves = {
         "temp": (list(temps), temp["iref"], temp["iptc"], temp["intc"], temp["vgate"]),
         "copies": (temp["copy_ptc"], temp["copy_ntc"]),
@@ -184,24 +184,24 @@ def mid_code_run(found, groups_, gate, copies):
 def code_run(code):
     temps = model.DRIFT_TEMPS
     kind, count, start, stop = NOISE_SWEEP
-    lines = benches.netlist_head("tumref model bench: the procedure's code over temperature, and noise")
-    lines += benches.code_harness(ac=True)
+    lines = deck.netlist_head("tumref model bench: the procedure's code over temperature, and noise")
+    lines += deck.code_harness(ac=True)
 
     # Output current as a voltage, 1 V per ampere
     lines += ["Hnoise NOISE 0 VMETER 1"]
     lines += [".control", "save i(vmeter) $ptc_device $ntc_device v(noise)"]
-    lines += benches.set_condition(model.TEST_TEMP, model.TEST_VDD) + benches.set_code(code)
+    lines += deck.set_condition(model.TEST_TEMP, model.TEST_VDD) + deck.set_code(code)
     lines += [f"dc temp {temps[0]} {temps[-1]} {temps[1] - temps[0]}"] + currents()
     lines += ["wrdata drift.dat iref iptc intc"]
-    lines += benches.set_condition(model.TEST_TEMP, model.TEST_VDD)
+    lines += deck.set_condition(model.TEST_TEMP, model.TEST_VDD)
 
     # KLU gives wrong noise, so the sparse solver runs it. A save list
     # would also drop the noise vectors.
     lines += ["save all", "option sparse", f"noise v(noise) vsupply {kind} {count} {start:g} {stop:g}",
               "setplot noise1", "wrdata noise.dat onoise_spectrum"]
     lines += [".endc", ".end"]
-    benches.run_ngspice(lines, "code")
-    _, drift = benches.read_columns("drift", ("iref", "iptc", "intc"), temps)
+    deck.run_ngspice(lines, "code")
+    _, drift = deck.read_columns("drift", ("iref", "iptc", "intc"), temps)
     try:
         freqs, noise = measure.read_vectors(os.path.join(folder(), "noise.dat"), ("density",))
     except measure.MeasurementError as error:
@@ -228,8 +228,8 @@ def unit_slope(found, iref):
     lines.append(f"BUNIT RAIL {net(top)} I = {iref * model.DIODE_UNITS / trim.MID_UNITS:.6g}*v(scale)")
     lines += [".control", f"option temp={model.TEST_TEMP:g}", f"dc vscale 1 {1 + SLOPE_STEP:g} {SLOPE_STEP:g}",
               f"let gate = v({net(top)})", "wrdata unit.dat gate", ".endc", ".end"]
-    benches.run_ngspice(lines, "unit")
-    _, volts = benches.read_columns("unit", ("gate",), (1, 1 + SLOPE_STEP))
+    deck.run_ngspice(lines, "unit")
+    _, volts = deck.read_columns("unit", ("gate",), (1, 1 + SLOPE_STEP))
     step = abs(volts["gate"][1] - volts["gate"][0])
     if not step > 0:
         raise BenchError("the sum diode replica's gate did not move")
@@ -266,12 +266,12 @@ def run_model():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist or not os.environ.get("SIGNOFF_HEADER"):
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    text = benches.read_netlist(netlist)
+    text = deck.read_netlist(netlist)
     try:
         found = matched.read(text)
     except matched.NetlistError as error:
         raise BenchError(str(error))
-    subcircuits = benches.subcircuits(text)
+    subcircuits = deck.subcircuits(text)
     gate = f"v({core_path(subcircuits, found['NTC']['low_net'])})"
     copies = {loop: device_current(subcircuits, found[loop]["copy_cascode"]) for loop in matched.LOOPS}
 

@@ -13,7 +13,7 @@ import re
 import sys
 import tempfile
 
-from tumref import benches
+from tumref import deck as decks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MACRO = os.path.join(ROOT, "macro")
@@ -79,16 +79,16 @@ def probe(path, model, parameter):
 # Simulation
 # ----------------------------------------------------------------------------
 
-def deck(corner, temp, vdd, device_list):
+def op_deck(corner, temp, vdd, device_list):
     lines = [
         "tumref operating point",
-        f".lib {benches.kit_library()} {corner}",
+        f".lib {decks.kit_library()} {corner}",
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
     lines += [f".include {os.path.join(MACRO, name)}" for name in sorted(os.listdir(MACRO))
               if name.endswith(".spice")]
-    lines += benches.harness()
+    lines += decks.harness()
     lines += [f"Ikick_{loop} 0 xdut.vgn_{loop} DC 0" for loop in LOOPS]
     lines += [
         ".control",
@@ -123,7 +123,7 @@ def loop_gain(values, loop):
 def simulate(corner, temp, vdd, device_list):
     with tempfile.TemporaryDirectory() as folder:
         os.environ["SIGNOFF_DIR"] = folder
-        output = benches.run_ngspice(deck(corner, temp, vdd, device_list).splitlines(), "op")
+        output = decks.run_ngspice(op_deck(corner, temp, vdd, device_list).splitlines(), "op")
     values = {}
     for line in output.splitlines():
         match = VALUE.match(line.strip())

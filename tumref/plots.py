@@ -24,9 +24,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
-from tumref import benches, measure, model, model_bench, samples, trim  # noqa: E402
+from tumref import benches, deck, measure, model, model_bench, samples, trim  # noqa: E402
 
-ROOT = benches.ROOT
+ROOT = deck.ROOT
 MACRO = os.path.join(ROOT, "macro")
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "tumref_core.spice")
 SCHEMATICS = ("tumref_startup", "tumref_sink")
@@ -57,7 +57,7 @@ def write_inputs(folder, corner, temp, vdd):
     """Header and netlist files in the form that the command benches read."""
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
-        handle.write(f".lib {benches.kit_library()} {corner}\n.temp {temp}\n.param vdd={vdd}\n")
+        handle.write(f".lib {deck.kit_library()} {corner}\n.temp {temp}\n.param vdd={vdd}\n")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         handle.write(f".include {EXTRACTED}\n")
@@ -86,7 +86,7 @@ def startup_run(temp):
     """The startup bench's own deck at tt and 1.8 V."""
     with tempfile.TemporaryDirectory() as folder:
         use_inputs(folder, "tt", temp, 1.8)
-        benches.run_ngspice(benches.deck_lines("startup"), "startup")
+        deck.run_ngspice(benches.deck_lines("startup"), "startup")
         time, vectors = measure.read_vectors(os.path.join(folder, "startup.dat"),
                                              ("iref", "iptc", "intc"))
     return time, vectors
@@ -94,53 +94,53 @@ def startup_run(temp):
 
 def code_sweep():
     """Mid-code reading and every code at 27 C and 1.8 V, in one run as the trim bench does."""
-    lines = benches.deck_head("tumref code curve: mid-code reading and every code at 27 C and 1.8 V")
+    lines = deck.deck_head("tumref code curve: mid-code reading and every code at 27 C and 1.8 V")
     lines += [".control", "save i(vmeter) $ptc_device $ntc_device"]
-    lines += benches.set_condition(benches.TEST_TEMP, benches.TEST_VDD)
-    lines += benches.set_code(benches.MID_CODE)
-    lines += ["op"] + benches.print_point("test", benches.MID_CODE)
-    lines += [f"dc vcode {benches.CODES.start} {benches.CODES.stop - 1} 1"]
-    lines += benches.write_sweep("codes") + [".endc", ".end"]
-    points = benches.read_points(benches.run_ngspice(lines, "codes"), 1)
-    sweep = benches.read_sweep("codes", benches.CODES)
-    reading_na = points[("test", str(benches.MID_CODE))][0] * 1e9
-    return reading_na, [sweep[code][0] * 1e9 for code in benches.CODES]
+    lines += deck.set_condition(deck.TEST_TEMP, deck.TEST_VDD)
+    lines += deck.set_code(deck.MID_CODE)
+    lines += ["op"] + deck.print_point("test", deck.MID_CODE)
+    lines += [f"dc vcode {deck.CODES.start} {deck.CODES.stop - 1} 1"]
+    lines += deck.write_sweep("codes") + [".endc", ".end"]
+    points = deck.read_points(deck.run_ngspice(lines, "codes"), 1)
+    sweep = deck.read_sweep("codes", deck.CODES)
+    reading_na = points[("test", str(deck.MID_CODE))][0] * 1e9
+    return reading_na, [sweep[code][0] * 1e9 for code in deck.CODES]
 
 
 def supply_sweep(code, temp, vdd):
     """The code's I_REF over the supply sweep, as bench/line.spice runs it."""
     start, stop, step = SUPPLY_SWEEP
-    lines = benches.deck_head(f"tumref supply curve: code {code} from {start:g} V to {stop:g} V")
+    lines = deck.deck_head(f"tumref supply curve: code {code} from {start:g} V to {stop:g} V")
     lines += [".control", "save i(vmeter) $ptc_device $ntc_device"]
-    lines += benches.set_condition(temp, vdd) + benches.set_code(code)
-    lines += [f"dc vsupply {start} {stop} {step}"] + benches.write_sweep("supply")
+    lines += deck.set_condition(temp, vdd) + deck.set_code(code)
+    lines += [f"dc vsupply {start} {stop} {step}"] + deck.write_sweep("supply")
     lines += [".endc", ".end"]
-    benches.run_ngspice(lines, "supply")
+    deck.run_ngspice(lines, "supply")
     points = sweep_points(*SUPPLY_SWEEP)
-    sweep = benches.read_sweep("supply", points)
+    sweep = deck.read_sweep("supply", points)
     return [sweep[point][0] * 1e9 for point in points]
 
 
 def output_sweep(code, temp, vdd):
     """The code's I_REF with IOUT forced, as bench/compliance.spice runs it."""
     start, stop, step = OUTPUT_SWEEP
-    lines = benches.netlist_head(f"tumref output curve: code {code}, IOUT from {start:g} V to {stop:g} V")
-    lines += benches.code_harness(load=False)
+    lines = deck.netlist_head(f"tumref output curve: code {code}, IOUT from {start:g} V to {stop:g} V")
+    lines += deck.code_harness(load=False)
 
     # The sweep source takes the place of the next stage's diode
     lines += ["VOUT IOUT 0 DC 1.0"]
 
     lines += [".control", "save i(vout) $ptc_device $ntc_device"]
-    lines += benches.set_condition(temp, vdd) + benches.set_code(code)
+    lines += deck.set_condition(temp, vdd) + deck.set_code(code)
     lines += [f"dc vout {start} {stop} {step}",
               "let iref = -i(vout)",
               "let iptc = $ptc_sign*$ptc_device",
               "let intc = $ntc_sign*$ntc_device",
               "wrdata output.dat iref iptc intc",
               ".endc", ".end"]
-    benches.run_ngspice(lines, "output")
+    deck.run_ngspice(lines, "output")
     points = sweep_points(*OUTPUT_SWEEP)
-    sweep = benches.read_sweep("output", points)
+    sweep = deck.read_sweep("output", points)
     return [sweep[point][0] * 1e9 for point in points]
 
 
@@ -237,7 +237,7 @@ def plot_code(runs, path):
     axes.axhline(trim.TARGET_NA, color="black", linestyle="--", linewidth=1,
                  label=f"target {trim.TARGET_NA:g} nA")
     for corner, run in runs.items():
-        line, = axes.plot(benches.CODES, run["codes"], marker=".", label=f"{corner}, chosen code {run['code']}")
+        line, = axes.plot(deck.CODES, run["codes"], marker=".", label=f"{corner}, chosen code {run['code']}")
         axes.plot(run["code"], run["codes"][run["code"]], marker="o", markersize=9,
                   fillstyle="none", color=line.get_color())
     axes.set_xlabel("Trim code")
@@ -307,7 +307,7 @@ def model_run(corner):
         figures, outcomes, noise = model_bench.run_model()
     errors = [outcome.error_pct for outcome in outcomes if outcome.code >= 0]
     if len(errors) != len(outcomes):
-        raise benches.BenchError(f"the procedure stopped on {len(outcomes) - len(errors)} model samples")
+        raise deck.BenchError(f"the procedure stopped on {len(outcomes) - len(errors)} model samples")
     return errors, noise, figures
 
 
