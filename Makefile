@@ -12,28 +12,36 @@ corner_name = $(filter $(1)_%,$(CORNERS))
 
 export PYTHONPATH := $(CURDIR)
 
-GDS     := build/gds/tumref_core.gds
+GDS       := build/gds/tumref_core.gds
+DEVICES   := build/gds/tumref_core.devices.tsv
+EXTRACTED := build/lod/tumref_core.spice
 
-.PHONY: typical corners trim model op plots test check gds layout
+.PHONY: typical corners trim model op plots test check gds extracted layout
 
 # Drawn core from the layout scripts and the block netlists
 gds:
 	python3 -m layout.build tumref_core $(GDS)
 
+# Magic's extraction of the core with each device's drawn SA and SB, the
+# netlist that every row signs off on
+extracted: gds
+	signoff extract signoff/core.toml tumref_core
+	python3 -m layout.annotate build/extracted/tumref_core.spice $(DEVICES) $(EXTRACTED)
+
 # DRC, LVS and extraction of the core, then the locked rows on its extraction
-layout: gds
+layout: extracted
 	signoff run signoff/core.toml
 	signoff run signoff/tumref.toml --only spec
 	python3 -m layout.picture $(GDS) doc/layout.png
 
 # Benches at tt, 1.8 V and 27 C
-typical: gds
+typical: extracted
 	signoff sim $(CONFIG) $(BENCHES) --corner tt_27C_1v80 --samples 0
 
 # Every corner with the supply dips, the crossings that the ranges allow
 # (ss at 2.0 V, ff at 1.6 V), then the fixed-seed mismatch runs of the trim
 # bench and of the start-up at ff and 70 C, where its release margin is least
-corners: gds
+corners: extracted
 	@set -e; for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $(BENCHES) dip --corner $$corner --samples 0; done
 	signoff sim $(CONFIG) $(BENCHES) --corner ss_0C_1v60 --samples 0 --at vdd=2.0
@@ -43,12 +51,12 @@ corners: gds
 	signoff sim $(CONFIG) startup --corner ff_70C_2v00 --samples 10 --at temp=70
 
 # Production trim procedure on one corner's transistor netlist
-trim: gds
+trim: extracted
 	@test -n "$(call corner_name,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
 	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER)) --samples 0 --at temp=27 --at vdd=1.8
 
 # Model fit, trim yield, drift spread and noise at one corner, 27 C, 1.8 V
-model: gds
+model: extracted
 	@test -n "$(call corner_name,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
 	signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER)) --at temp=27 --at vdd=1.8 \
 	  --out build/signoff/model.$(CORNER)
@@ -59,14 +67,14 @@ op:
 	python3 -m tumref.oppoint doc/operating_point.rst
 
 # Datasheet curves on the extracted core (needs matplotlib)
-plots: gds
+plots: extracted
 	signoff extract signoff/core.toml tumref_core
 	python3 -m tumref.plots doc
 
 test:
 	python3 -m pytest -q tests
 
-check: test gds
+check: test extracted
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config; done
 	@echo "--- signoff/pending"; cat signoff/pending

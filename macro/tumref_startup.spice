@@ -12,6 +12,11 @@
 * dip, lets its detector fall and is started again. The re-arm is slow. From
 * both loops dead with VGP and VCP at VDD, I_REF was back within 1% after
 * 1.6 ms at ff, 70 C, 20 ms at tt, 27 C and 87 ms at ss, 0 C.
+*
+* Every device carries the SA and SB of a contacted strip in the core's
+* style (0.36 um), because the kit's stress term moves a pfet 8/4 by about
+* 1.5 times in weak inversion and each copy here must keep its ratio against
+* the drawn unit that it copies.
 
 .subckt tumref_startup VDD VSS VGP_PTC VCP_PTC VGP_NTC VCP_NTC ISUM
 
@@ -20,46 +25,46 @@
 * ----------------------------------------------------------------------------
 
 * on until the PTC detector is high
-XPSW_P   NK1_P    SENSE_P  VDD      VDD sky130_fd_pr__pfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPSW_P   NK1_P    SENSE_P  VDD      VDD sky130_fd_pr__pfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   sa=0.36 sb=0.36
 
 * leaker, gate on VSS: I_K of 57 nA at ss 0 C 1.6 V to 173 nA at ff 70 C 2.0 V
-XPL1_P   NK2_P    VSS      NK1_P    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL2_P   NK3_P    VSS      NK2_P    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL3_P   NK4_P    VSS      NK3_P    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL4_P   NK5_P    VSS      NK4_P    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL5_P   VINJ_P   VSS      NK5_P    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPL1_P   NK2_P    VSS      NK1_P    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPL2_P   NK3_P    VSS      NK2_P    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPL3_P   NK4_P    VSS      NK3_P    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPL4_P   NK5_P    VSS      NK4_P    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPL5_P   VINJ_P   VSS      NK5_P    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
 
 * reference diode, eight units of I_K/8
-XNK1_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK2_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK3_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK4_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK5_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK6_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK7_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK8_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK1_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK2_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK3_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK4_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK5_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK6_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK7_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK8_P   VINJ_P   VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
 
 * collapses VINJ_P once the detector is high, which also turns off the
 * pull-down and so latches the release
-XNKILL_P VINJ_P   SENSE_P  VSS      VSS sky130_fd_pr__nfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XNKILL_P VINJ_P   SENSE_P  VSS      VSS sky130_fd_pr__nfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   sa=0.36 sb=0.36
 
 * ----------------------------------------------------------------------------
 * PTC injectors and detector
 * ----------------------------------------------------------------------------
 
 * VGP, eight units, I_K
-XNG1_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG2_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG3_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG4_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG5_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG6_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG7_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG8_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG1_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG2_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG3_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG4_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG5_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG6_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG7_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG8_P   VGP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
 
 * VCP, 2 I_K, turns the cascodes fully on. Not matched, because this pull
 * does not enter the release ratio.
-XNC_P    VCP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=48    l=4    ad=13.92  as=13.92  pd=96.58  ps=96.58
+XNC_P    VCP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=48    l=4    ad=13.92  as=13.92  pd=96.58  ps=96.58  sa=0.36 sb=0.36
 
 * The copy of one loop unit carries a quarter of P1, the loop's own current
 * plus the injection. The pull-down of 2.5 units takes 5/16 I_K, 1.25 times
@@ -67,18 +72,18 @@ XNC_P    VCP_PTC  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=48    l=4
 * The copy is cascoded from VCP at P1C's current density, like P1. A dip can
 * leave VGP low while VCP holds the loop's cascodes off, and an uncascoded
 * copy then conducted for a dead loop and held its detector high.
-XPS_P    NSC_P    VGP_PTC  VDD      VDD sky130_fd_pr__pfet_01v8      w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
-XPSC_P   SENSE_P  VCP_PTC  NSC_P    VDD sky130_fd_pr__pfet_01v8      w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XNPD_P   SENSE_P  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=7.5   l=4    ad=2.175  as=2.175  pd=15.58  ps=15.58
+XPS_P    NSC_P    VGP_PTC  VDD      VDD sky130_fd_pr__pfet_01v8      w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  sa=0.36 sb=0.36
+XPSC_P   SENSE_P  VCP_PTC  NSC_P    VDD sky130_fd_pr__pfet_01v8      w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   sa=0.36 sb=0.36
+XNPD_P   SENSE_P  VINJ_P   VSS      VSS sky130_fd_pr__nfet_01v8      w=7.5   l=4    ad=2.175  as=2.175  pd=15.58  ps=15.58  sa=0.36 sb=0.36
 
 * re-arm leaker, gate on VSS: 56 pA at ss, 70 C against at most 0.6 pA from
 * the copy's drain junction, and 0.19 nA through the live copy at ff, 70 C
-XNRA_P   SENSE_P  VSS      VSS      VSS sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+XNRA_P   SENSE_P  VSS      VSS      VSS sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  sa=0.36 sb=0.36
 
 * MOS capacitor. It holds the detector down while the supply ramps; without
 * it the node follows VDD through junctions and gates and latches the
 * start-up off.
-XCS_P    VSS      SENSE_P  VSS      VSS sky130_fd_pr__nfet_01v8      w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCS_P    VSS      SENSE_P  VSS      VSS sky130_fd_pr__nfet_01v8      w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58   sa=0.36 sb=0.36
 
 * ----------------------------------------------------------------------------
 * ISUM pre-charge
@@ -87,56 +92,56 @@ XCS_P    VSS      SENSE_P  VSS      VSS sky130_fd_pr__nfet_01v8      w=4     l=4
 * A second leaker lifts the sum diode's 2000 um2 of gate until the PTC loop
 * is released. Left to the loop copies alone, ISUM took 60 us to reach its
 * threshold at ss 0 C, and I_REF stayed at zero meanwhile.
-XPSW_I   NI1      SENSE_P  VDD      VDD sky130_fd_pr__pfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPLI1    NI2      VSS      NI1      VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPLI2    NI3      VSS      NI2      VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPLI3    NI4      VSS      NI3      VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPLI4    NI5      VSS      NI4      VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPLI5    ISUM     VSS      NI5      VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPSW_I   NI1      SENSE_P  VDD      VDD sky130_fd_pr__pfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   sa=0.36 sb=0.36
+XPLI1    NI2      VSS      NI1      VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPLI2    NI3      VSS      NI2      VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPLI3    NI4      VSS      NI3      VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPLI4    NI5      VSS      NI4      VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPLI5    ISUM     VSS      NI5      VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
 
 * ----------------------------------------------------------------------------
 * NTC injection reference
 * ----------------------------------------------------------------------------
 
-XPSW_N   NK1_N    SENSE_N  VDD      VDD sky130_fd_pr__pfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPSW_N   NK1_N    SENSE_N  VDD      VDD sky130_fd_pr__pfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   sa=0.36 sb=0.36
 
-XPL1_N   NK2_N    VSS      NK1_N    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL2_N   NK3_N    VSS      NK2_N    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL3_N   NK4_N    VSS      NK3_N    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL4_N   NK5_N    VSS      NK4_N    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XPL5_N   VINJ_N   VSS      NK5_N    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPL1_N   NK2_N    VSS      NK1_N    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPL2_N   NK3_N    VSS      NK2_N    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPL3_N   NK4_N    VSS      NK3_N    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPL4_N   NK5_N    VSS      NK4_N    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XPL5_N   VINJ_N   VSS      NK5_N    VDD sky130_fd_pr__pfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
 
-XNK1_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK2_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK3_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK4_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK5_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK6_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK7_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNK8_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNK1_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK2_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK3_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK4_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK5_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK6_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK7_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNK8_N   VINJ_N   VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
 
-XNKILL_N VINJ_N   SENSE_N  VSS      VSS sky130_fd_pr__nfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XNKILL_N VINJ_N   SENSE_N  VSS      VSS sky130_fd_pr__nfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   sa=0.36 sb=0.36
 
 * ----------------------------------------------------------------------------
 * NTC injectors and detector
 * ----------------------------------------------------------------------------
 
-XNG1_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG2_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG3_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG4_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG5_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG6_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG7_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
-XNG8_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58
+XNG1_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG2_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG3_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG4_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG5_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG6_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG7_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
+XNG8_N   VGP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=3     l=4    ad=0.87   as=0.87   pd=6.58   ps=6.58   sa=0.36 sb=0.36
 
-XNC_N    VCP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=48    l=4    ad=13.92  as=13.92  pd=96.58  ps=96.58
+XNC_N    VCP_NTC  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=48    l=4    ad=13.92  as=13.92  pd=96.58  ps=96.58  sa=0.36 sb=0.36
 
-XPS_N    NSC_N    VGP_NTC  VDD      VDD sky130_fd_pr__pfet_01v8      w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58
-XPSC_N   SENSE_N  VCP_NTC  NSC_N    VDD sky130_fd_pr__pfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
-XNPD_N   SENSE_N  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=7.5   l=4    ad=2.175  as=2.175  pd=15.58  ps=15.58
-XNRA_N   SENSE_N  VSS      VSS      VSS sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
-XCS_N    VSS      SENSE_N  VSS      VSS sky130_fd_pr__nfet_01v8      w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XPS_N    NSC_N    VGP_NTC  VDD      VDD sky130_fd_pr__pfet_01v8      w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  sa=0.36 sb=0.36
+XPSC_N   SENSE_N  VCP_NTC  NSC_N    VDD sky130_fd_pr__pfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  sa=0.36 sb=0.36
+XNPD_N   SENSE_N  VINJ_N   VSS      VSS sky130_fd_pr__nfet_01v8      w=7.5   l=4    ad=2.175  as=2.175  pd=15.58  ps=15.58  sa=0.36 sb=0.36
+XNRA_N   SENSE_N  VSS      VSS      VSS sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  sa=0.36 sb=0.36
+XCS_N    VSS      SENSE_N  VSS      VSS sky130_fd_pr__nfet_01v8      w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58   sa=0.36 sb=0.36
 
 * ----------------------------------------------------------------------------
 * Wire loads

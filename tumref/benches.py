@@ -162,8 +162,9 @@ def deck_bench(name):
 
 
 def main(argv):
+    from tumref.lod import lod_bench
     from tumref.model_bench import model_bench
-    commands = {"trim": trim_bench, "drift": drift_bench, "model": model_bench}
+    commands = {"trim": trim_bench, "drift": drift_bench, "model": model_bench, "lod": lod_bench}
     names = sorted(commands) + sorted(set(PRINTED) | set(measure.POSTS))
     if len(argv) != 2 or argv[1] not in names:
         print(f"usage: python3 -m tumref.benches {'|'.join(names)}", file=sys.stderr)
