@@ -12,7 +12,7 @@ left-edge scan, so nets whose spans do not overlap share a track.
 from typing import NamedTuple
 
 from layout import devices
-from layout.devices import STUB, VIA, snap
+from layout.devices import STUB, VIA
 
 ITEM_GAP = 600            # diffusion to diffusion inside a row
 ROW_MARGIN = 600          # channel's top track to the next row's diffusion
@@ -58,7 +58,7 @@ def renamed(subcircuit, mapping, prefix):
         if name in subcircuit.ports:
             raise ValueError(f"port {name} of {subcircuit.name} is not mapped")
         return prefix + name
-    return {name: device._replace(drain=net(device.drain), gate=net(device.gate),
+    return {name: device._replace(name=prefix + name, drain=net(device.drain), gate=net(device.gate),
                                   source=net(device.source), bulk=net(device.bulk))
             for name, device in subcircuit.devices.items()}
 
@@ -112,6 +112,7 @@ class Block:
         self.height = y
         self._draw_wells(canvas, placed)
         self._draw_routes(canvas, channels, placed, spine_x)
+        self.gates = canvas.gates
         return canvas.cell
 
     # ------------------------------------------------------------------------
@@ -122,6 +123,7 @@ class Block:
         rail = self.rails[row.kind]
         height = max(strip.height for strip in row.strips)
         stubs = []
+        first_gate = len(canvas.gates)
         for strip in row.strips:
             if strip.kind != row.kind:
                 raise ValueError(f"row {row.name} mixes nfet and pfet strips")
@@ -140,6 +142,13 @@ class Block:
             runs[-1][1] = x
             x += ITEM_GAP
         right = devices.draw_tap(canvas, row.kind, x, bottom, height, rail, stubs)
+
+        # dummies named by row and place
+        spares = 0
+        for index in range(first_gate, len(canvas.gates)):
+            if canvas.gates[index].name is None:
+                spares += 1
+                canvas.gates[index] = canvas.gates[index]._replace(name=f"dummy.{row.name}.{spares}")
 
         # implants per run of strips between taps
         implant = "nsdm" if row.kind == "nfet" else "psdm"

@@ -58,6 +58,8 @@ NPC_ENCLOSURE = 100
 SIDE_GATE = 570           # upright diffusion's left edge to the gate contact's npc edge
 SIDE_END = 200            # upright diffusion's right edge to the lower end's stub centre
 
+KIT_PREFIX = "sky130_fd_pr__"
+
 
 def nm(value_um):
     """Micrometres to nanometres on the 5 nm grid."""
@@ -74,6 +76,17 @@ class Stub(NamedTuple):
     net:    str
 
 
+class Gate(NamedTuple):
+    """One drawn gate: its channel box and the nets of its two sides."""
+    name:    str          # None for a dummy
+    model:   str
+    drain:   str          # left or lower side
+    gate:    str
+    source:  str
+    channel: tuple        # (left, bottom, right, top) in nm
+    upright: bool         # channel runs along y
+
+
 class Canvas:
     """One cell of a layout, with a box and a label call per layer."""
 
@@ -81,6 +94,7 @@ class Canvas:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.index = {key: layout.layer(*number) for key, number in LAYERS.items()}
+        self.gates = []
 
     def box(self, layer, x1, y1, x2, y2):
         left, right = sorted((snap(x1), snap(x2)))
@@ -149,11 +163,15 @@ def row_contacts(canvas, left, right, bottom, stub_x, net, stubs):
 # Strips and taps
 # ----------------------------------------------------------------------------
 
+def model(kind, lvt):
+    return KIT_PREFIX + kind + "_01v8" + ("_lvt" if lvt else "")
+
+
 class Strip(NamedTuple):
     """Columns and gates of one diffusion, left to right.
 
     columns holds len(gates) + 1 nets; None marks an uncontacted node
-    between two series gates.
+    between two series gates, whose net is then found in nodes.
     """
     kind:    str          # nfet or pfet
     lvt:     bool
@@ -162,6 +180,14 @@ class Strip(NamedTuple):
     gates:   list         # (net, length) per gate
     tap:     bool = False # a tap inside the row rather than a diffusion
     upright: bool = False # one gate across a tall diffusion, channel along y
+    names:   tuple = ()   # instance per gate, none for a dummy
+    nodes:   tuple = ()   # every node's net where columns leave some out
+
+    def record(self, canvas, index, channel):
+        nodes = self.nodes or self.columns
+        name = self.names[index] if self.names else None
+        canvas.gates.append(Gate(name, model(self.kind, self.lvt), nodes[index],
+                                 self.gates[index][0], nodes[index + 1], channel, self.upright))
 
     @property
     def width(self):
@@ -199,6 +225,7 @@ def draw_strip(canvas, strip, x0, y0, stubs):
         if index < len(strip.gates):
             gate_net, length = strip.gates[index]
             canvas.box("poly", x, y0 - ENDCAP, x + length, top + GATE_CONTACT + CONTACT + LI_ENCLOSURE)
+            strip.record(canvas, index, (x, y0, x + length, top))
             gate_contact(canvas, x + length // 2, top, gate_net, stubs)
             gate_nets.append(gate_net)
             x += length
@@ -224,6 +251,7 @@ def draw_upright(canvas, strip, x0, y0, stubs):
     top = y0 + strip.height
     gate_top = y0 + CONTACT_COLUMN + length
     canvas.box("diff", left, y0, right, top)
+    strip.record(canvas, 0, (left, y0 + CONTACT_COLUMN, right, gate_top))
 
     # gate, contacted on field poly left of the diffusion
     contact_right = left - GATE_CONTACT
@@ -258,19 +286,28 @@ def draw_tap(canvas, kind, x0, y0, height, net, stubs):
 # Strips from netlist devices
 # ----------------------------------------------------------------------------
 
+def checked(device):
+    if device.model != model(device.kind, device.lvt):
+        raise ValueError(f"{device.name}: model {device.model} cannot be drawn")
+    return device
+
+
 def single(device, flip=False, upright=False):
     """One device; flip puts the drain on the left, or at the bottom of an upright strip."""
+    checked(device)
     ends = [device.drain, device.source] if flip else [device.source, device.drain]
     return Strip(device.kind, device.lvt, nm(device.w), ends, [(device.gate, nm(device.l))],
-                 upright=upright)
+                 upright=upright, names=(device.name,))
 
 
 def fingers(device, count, flip=False):
     """A wide device as count parallel fingers of w/count, sources and drains alternating."""
+    checked(device)
     first, second = (device.drain, device.source) if flip else (device.source, device.drain)
     columns = [first if index % 2 == 0 else second for index in range(count + 1)]
     return Strip(device.kind, device.lvt, nm(device.w / count), columns,
-                 [(device.gate, nm(device.l))] * count)
+                 [(device.gate, nm(device.l))] * count,
+                 names=tuple(f"{device.name}.{finger}" for finger in range(1, count + 1)))
 
 
 def stack(devices, used_elsewhere=()):
@@ -283,7 +320,7 @@ def stack(devices, used_elsewhere=()):
         raise ValueError("empty stack")
     if len({(device.kind, device.lvt, device.w) for device in devices}) != 1:
         raise ValueError("stacked devices differ in kind or width")
-    first = devices[0]
+    first = checked(devices[0])
     if len(devices) == 1:
         return single(first)
     shared = {first.drain, first.source} & {devices[1].drain, devices[1].source}
@@ -297,7 +334,8 @@ def stack(devices, used_elsewhere=()):
         nodes.append(ends[1] if ends[0] == nodes[-1] else ends[0])
     shown = [nodes[0]] + [node if node in used_elsewhere else None for node in nodes[1:-1]] + [nodes[-1]]
     return Strip(first.kind, first.lvt, nm(first.w), shown,
-                 [(device.gate, nm(device.l)) for device in devices])
+                 [(device.gate, nm(device.l)) for device in devices],
+                 names=tuple(device.name for device in devices), nodes=tuple(nodes))
 
 
 def dummy(kind, w, l, rail, lvt=False, upright=False):
