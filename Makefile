@@ -25,7 +25,7 @@ gds:
 # Magic's extraction of the core with each device's drawn SA and SB, the
 # netlist that every row signs off on
 extracted: gds
-	signoff extract signoff/core.toml tumref_core
+	signoff extract -D annotated= signoff/core.toml tumref_core
 	python3 -m layout.annotate build/extracted/tumref_core.spice $(DEVICES) $(EXTRACTED)
 
 # DRC, LVS and extraction of the core, then the locked rows on its extraction
@@ -68,7 +68,7 @@ op:
 
 # Datasheet curves on the extracted core (needs matplotlib)
 plots: extracted
-	signoff extract signoff/core.toml tumref_core
+	signoff extract -D annotated= signoff/core.toml tumref_core
 	python3 -m tumref.plots doc
 
 test:
