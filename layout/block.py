@@ -20,11 +20,18 @@ TRACK_PITCH = 500
 TRACK_MARGIN = 400        # row's gate contacts to the first track centre
 TRACK_GAP = 300           # end to end on one track
 SPINE_PITCH = 600
-SPINE_MARGIN = 1000       # last spine to the row's left tap
+SPINE_MARGIN = 2000       # last spine to the row's left tap
 RAIL_WIDTH = 1000
+RAIL_TRACK = TRACK_PITCH + STUB   # a supply rail takes two track slots
 VIA_PAD = 160             # via centre to the metal's edge
+VIA_ARRAY = 160           # via centre to centre across a via array, half
 PIN_LENGTH = 1000
 TAP_REACH = 14000         # tap centre to the farthest diffusion it may serve (LU.2, LU.3 15 um)
+RING_WIDTH = 500          # guard ring tap
+RING_GAP = 650            # ring's inner edge to the rows and channels it holds, past nsdm.1 and psdm.1
+REGION_GAP = 2000         # one region's ring to the next, past the n-well's enclosure
+WELL_RING = 180           # n-well around the n+ ring
+STRAP = 900               # ring to spine strap in met2, and its met1 pads
 
 
 class Row(NamedTuple):
@@ -32,6 +39,8 @@ class Row(NamedTuple):
     strips: list
     name:   str = ""
     taps:   bool = False  # taps between strips wherever the end taps do not reach
+    group:  str = ""      # rows of one group get one channel height, so one pitch
+    fresh:  bool = False  # starts a region of its own, with its own ring
 
     @property
     def lvt(self):
@@ -48,6 +57,15 @@ class Placed(NamedTuple):
     bottom: int
     top:    int
     right:  int
+
+
+class Region(NamedTuple):
+    """Rows inside one guard ring; the ring's inner edges."""
+    kind:   str
+    left:   int
+    bottom: int
+    right:  int
+    top:    int
 
 
 def renamed(subcircuit, mapping, prefix):
@@ -97,23 +115,54 @@ class Block:
     def draw(self, layout):
         canvas = devices.Canvas(layout, self.name)
         scratch = devices.Canvas(devices.db.Layout(), "scratch")
-        spine_x = self._spines([self._draw_row(scratch, row, 0)[1] for row in self.rows])
+        row_stubs = [self._draw_row(scratch, row, 0)[1] for row in self.rows]
+        spine_x = self._spines(row_stubs)
+
+        # channel heights, one per group
+        counts = [self._channel(stubs, spine_x)[1] for stubs in row_stubs]
+        for group in {row.group for row in self.rows if row.group}:
+            members = [index for index, row in enumerate(self.rows) if row.group == group]
+            widest = max(counts[index] for index in members)
+            for index in members:
+                counts[index] = widest
+
+        # rows bottom up, a ring around each run of one kind
         placed = []
         channels = []
-        y = 0
-        for row in self.rows:
-            bottom = y + ROW_MARGIN
+        regions = []
+        y = RING_WIDTH
+        first = 0
+        for index, row in enumerate(self.rows):
+            if index and (row.fresh or row.kind != self.rows[index - 1].kind):
+                regions.append(self._region(placed[first:], y))
+                y = regions[-1].top + 2 * RING_WIDTH + REGION_GAP
+                first = index
+            bottom = y + (RING_GAP if index == first else ROW_MARGIN)
             where, stubs = self._draw_row(canvas, row, bottom)
             placed.append(where)
-            tracks, count = pack(self._spans(stubs, spine_x))
+            tracks, _ = self._channel(stubs, spine_x)
             base = where.top + devices.HEAD + TRACK_MARGIN
             channels.append((base, stubs, tracks))
-            y = base + max(count - 1, 0) * TRACK_PITCH + VIA_PAD
-        self.height = y
-        self._draw_wells(canvas, placed)
-        self._draw_routes(canvas, channels, placed, spine_x)
+            y = base + max(counts[index] - 1, 0) * TRACK_PITCH + VIA_PAD
+        regions.append(self._region(placed[first:], y))
+        self.height = regions[-1].top + RING_WIDTH
+        self.regions = regions
+
+        spine_y = self._draw_routes(canvas, channels, spine_x)
+        for region in regions:
+            self._draw_ring(canvas, region, spine_x, spine_y)
+        self._draw_spines(canvas, spine_x, spine_y)
+        self.width = max(region.right for region in regions) + RING_WIDTH - self.left
         self.gates = canvas.gates
         return canvas.cell
+
+    def _region(self, rows, channel_top):
+        """The ring's inner box around rows whose last channel ends at channel_top."""
+        kinds = {row.kind for row in rows}
+        if len(kinds) != 1:
+            raise ValueError(f"{self.name}: a ring holds rows of {sorted(kinds)}")
+        return Region(kinds.pop(), min(row.x for row in rows) - RING_GAP, rows[0].bottom - RING_GAP,
+                      max(row.right for row in rows) + RING_GAP, channel_top + RING_GAP)
 
     # ------------------------------------------------------------------------
     # Rows
@@ -122,26 +171,50 @@ class Block:
     def _draw_row(self, canvas, row, bottom):
         rail = self.rails[row.kind]
         height = max(strip.height for strip in row.strips)
-        stubs = []
-        first_gate = len(canvas.gates)
         for strip in row.strips:
             if strip.kind != row.kind:
                 raise ValueError(f"row {row.name} mixes nfet and pfet strips")
-        x = devices.draw_tap(canvas, row.kind, 0, bottom, height, rail, stubs) + ITEM_GAP
-        runs = [[x, x]]
-        for item in self._with_taps(row) if row.taps else row.strips:
-            if item is None or item.tap:
-                if item is None:
-                    x = devices.draw_tap(canvas, row.kind, x, bottom, height, rail, stubs)
-                else:
-                    x = devices.draw_strip(canvas, item, x, bottom, stubs)
-                x += ITEM_GAP
-                runs.append([x, x])
+        items = self._with_taps(row) if row.taps else list(row.strips)
+        items = [None if item is None or item.tap else item for item in items]
+        items = [None] + items + [None]
+        items = [item for index, item in enumerate(items)
+                 if item is not None or index == 0 or items[index - 1] is not None]
+
+        stubs = []
+        first_gate = len(canvas.gates)
+        taps = []
+        runs = []
+        x = 0
+        for item in items:
+            if item is None:
+                devices.draw_tap(canvas, row.kind, x, bottom, height, rail, stubs)
+                taps.append(x + devices.TAP_WIDTH // 2)
+                x += devices.TAP_WIDTH + ITEM_GAP
+                runs.append([])
                 continue
-            x = devices.draw_strip(canvas, item, x, bottom, stubs)
-            runs[-1][1] = x
-            x += ITEM_GAP
-        right = devices.draw_tap(canvas, row.kind, x, bottom, height, rail, stubs)
+            end = devices.draw_strip(canvas, item, x, bottom, stubs)
+            runs[-1].append((x, end))
+            x = end + ITEM_GAP
+        right = x - ITEM_GAP
+
+        # every diffusion within a tap's reach
+        middles = [(one + two) / 2 for one, two in zip(taps, taps[1:])]
+        for left, end in (span for run in runs for span in run):
+            points = [left, end] + [x for x in middles if left < x < end]
+            if max(min(abs(point - tap) for tap in taps) for point in points) > TAP_REACH:
+                raise ValueError(f"row {row.name}: a strip at {left} nm is out of any tap's reach")
+
+        # implants per run of strips between taps
+        implant = "nsdm" if row.kind == "nfet" else "psdm"
+        for run in runs:
+            if not run:
+                continue
+            first, last = run[0][0], run[-1][1]
+            canvas.box(implant, first - devices.IMPLANT, bottom - devices.IMPLANT,
+                       last + devices.IMPLANT, bottom + height + devices.IMPLANT)
+            if row.lvt:
+                canvas.box("lvtn", first - devices.LVT_ENCLOSURE, bottom - devices.LVT_ENCLOSURE,
+                           last + devices.LVT_ENCLOSURE, bottom + height + devices.LVT_ENCLOSURE)
 
         # dummies named by row and place
         spares = 0
@@ -149,17 +222,6 @@ class Block:
             if canvas.gates[index].name is None:
                 spares += 1
                 canvas.gates[index] = canvas.gates[index]._replace(name=f"dummy.{row.name}.{spares}")
-
-        # implants per run of strips between taps
-        implant = "nsdm" if row.kind == "nfet" else "psdm"
-        for first, last in runs:
-            if last == first:
-                continue
-            canvas.box(implant, first - devices.IMPLANT, bottom - devices.IMPLANT,
-                       last + devices.IMPLANT, bottom + height + devices.IMPLANT)
-            if row.lvt:
-                canvas.box("lvtn", first - devices.LVT_ENCLOSURE, bottom - devices.LVT_ENCLOSURE,
-                           last + devices.LVT_ENCLOSURE, bottom + height + devices.LVT_ENCLOSURE)
         return Placed(row.name, row.kind, 0, bottom, bottom + height, right), stubs
 
     @staticmethod
@@ -193,20 +255,22 @@ class Block:
         for index, stubs in enumerate(row_stubs):
             for stub in stubs:
                 seen.setdefault(stub.net, set()).add(index)
-        spined = list(self.ports) + sorted(
-            net for net, rows in seen.items() if len(rows) > 1 and net not in self.ports)
-        spined += [net for net in self.labels if net not in spined]
-        missing = [net for net in spined if net not in seen]
+        inner = sorted(net for net, rows in seen.items() if len(rows) > 1 and net not in self.ports)
+        inner += [net for net in self.labels if net not in inner and net not in self.ports]
+        missing = [net for net in self.ports + inner if net not in seen]
         if missing:
             raise ValueError(f"{self.name}: nets {missing} reach no device")
+
+        # inner nets next to the rows, ports outside them at the core's edge
         spine_x = {}
         x = -SPINE_MARGIN
-        for net in spined:
+        for net in inner + list(self.ports):
             width = self._spine_width(net)
             x -= width // 2
             spine_x[net] = x
             x -= width // 2 + SPINE_PITCH - STUB
         self.left = x
+        self.spine_x = spine_x
         return spine_x
 
     def _spine_width(self, net):
@@ -219,49 +283,103 @@ class Block:
             nets[stub.net] = (min(left, stub.x), max(right, stub.x))
         spans = []
         for net, (left, right) in nets.items():
+            pad = VIA_PAD
             if spine_left is not None and net in spine_left:
                 left = spine_left[net]
-            spans.append((net, left - VIA_PAD, right + VIA_PAD))
+                if net in self.rails.values():
+                    pad += VIA_ARRAY
+            spans.append((net, left - pad, right + VIA_PAD))
         return spans
 
-    def _draw_wells(self, canvas, placed):
-        run = []
-        for row in placed + [None]:
-            if row is not None and row.kind == "pfet":
-                run.append(row)
-                continue
-            if run:
-                canvas.box("nwell", min(r.x for r in run) - devices.WELL, run[0].bottom - devices.WELL,
-                           max(r.right for r in run) + devices.WELL, run[-1].top + devices.WELL)
-            run = []
+    def _channel(self, stubs, spine_x):
+        """Track slot of each net above a row, supply rails first, and the slot count."""
+        present = {stub.net for stub in stubs}
+        rails = [net for net in dict.fromkeys(self.rails.values()) if net in present]
+        spans = [span for span in self._spans(stubs, spine_x) if span[0] not in rails]
+        tracks, count = pack(spans)
+        offset = 2 * len(rails)
+        tracks = {net: index + offset for net, index in tracks.items()}
+        tracks.update({net: 2 * index for index, net in enumerate(rails)})
+        return tracks, count + offset
 
     # ------------------------------------------------------------------------
-    # Tracks, spines and ports
+    # Tracks, rails, rings, spines and ports
     # ------------------------------------------------------------------------
 
-    def _draw_routes(self, canvas, channels, placed, spine_x):
+    def _draw_routes(self, canvas, channels, spine_x):
+        """Tracks and stubs of every channel; returns the y span each spine must cover."""
+        rails = set(self.rails.values())
         spine_y = {}
+
+        def reach(net, *ys):
+            low, high = spine_y.get(net, (ys[0], ys[0]))
+            spine_y[net] = (min(low, *ys), max(high, *ys))
+
         for base, stubs, tracks in channels:
-            track_y = {net: base + index * TRACK_PITCH for net, index in tracks.items()}
+            track_y = {net: base + slot * TRACK_PITCH + (TRACK_PITCH // 2 if net in rails else 0)
+                       for net, slot in tracks.items()}
             for net, left, right in self._spans(stubs, spine_x):
                 y = track_y[net]
-                canvas.box("met2", left, y - STUB // 2, right, y + STUB // 2)
+                half = RAIL_TRACK // 2 if net in rails else STUB // 2
+                canvas.box("met2", left, y - half, right, y + half)
             for stub in stubs:
                 y = track_y[stub.net]
+                if stub.net in rails:
+                    canvas.box("met1", stub.x - STUB // 2, stub.bottom, stub.x + STUB // 2, y + RAIL_TRACK // 2)
+                    via1(canvas, stub.x, y - TRACK_PITCH // 2)
+                    via1(canvas, stub.x, y + TRACK_PITCH // 2)
+                    continue
                 canvas.box("met1", stub.x - STUB // 2, stub.bottom, stub.x + STUB // 2, y + VIA_PAD)
                 via1(canvas, stub.x, y)
             for net in tracks:
-                if net in spine_x:
-                    via1(canvas, spine_x[net], track_y[net])
-                    low, high = spine_y.get(net, (track_y[net], track_y[net]))
-                    spine_y[net] = (min(low, track_y[net]), max(high, track_y[net]))
+                if net not in spine_x:
+                    continue
+                x, y = spine_x[net], track_y[net]
+                if net in rails:
+                    via_array(canvas, x, y, TRACK_PITCH // 2)
+                    reach(net, y - TRACK_PITCH // 2, y + TRACK_PITCH // 2)
+                else:
+                    via1(canvas, x, y)
+                    reach(net, y)
+        return spine_y
 
+    def _draw_ring(self, canvas, region, spine_x, spine_y):
+        """Contacted tap ring, with an n-well around an n+ ring, strapped to its rail's spine."""
+        devices.ring(canvas, region.kind, region.left, region.bottom, region.right, region.top, RING_WIDTH)
+        if region.kind == "pfet":
+            grow = RING_WIDTH + WELL_RING
+            canvas.box("nwell", region.left - grow, region.bottom - grow,
+                       region.right + grow, region.top + grow)
+        rail = self.rails[region.kind]
+        if rail not in spine_x:
+            raise ValueError(f"{self.name}: the {rail} ring has no spine to reach")
+        x = region.left - RING_WIDTH // 2
+        y = region.bottom - RING_WIDTH // 2
+        canvas.box("met1", x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, y + STRAP // 2)
+        canvas.box("met2", spine_x[rail] - VIA_ARRAY - VIA_PAD, y - STRAP // 2, x + STRAP // 2, y + STRAP // 2)
+        via_array(canvas, x, y, VIA_ARRAY)
+        via_array(canvas, spine_x[rail], y, VIA_ARRAY)
+        low, high = spine_y.get(rail, (y, y))
+        spine_y[rail] = (min(low, y - VIA_ARRAY), max(high, y + VIA_ARRAY))
+
+    def _draw_spines(self, canvas, spine_x, spine_y):
+        """Each spine from its lowest to its last track; ports run on to their pins at the top edge."""
         top = self.height
         for net, x in spine_x.items():
-            width = self._spine_width(net)
-            low, _ = spine_y[net]
-            canvas.box("met1", x - width // 2, low - VIA_PAD, x + width // 2, top + PIN_LENGTH)
-            if net in self.ports or net in self.labels:
-                canvas.pin("met1", net, x - width // 2, top, x + width // 2, top + PIN_LENGTH)
+            half = self._spine_width(net) // 2
+            low, high = spine_y[net]
+            if net in self.ports:
+                canvas.box("met1", x - half, low - VIA_PAD, x + half, top + PIN_LENGTH)
+                canvas.pin("met1", net, x - half, top, x + half, top + PIN_LENGTH)
+                continue
+            canvas.box("met1", x - half, low - VIA_PAD, x + half, high + VIA_PAD)
+            if net in self.labels:
+                canvas.label("met1", net, x, high)
         self.height = top + PIN_LENGTH
-        self.width = max(row.right for row in placed) - self.left
+
+
+def via_array(canvas, x, y, half_pitch):
+    """Two by two vias about (x, y), half_pitch apart vertically and VIA_ARRAY horizontally."""
+    for dx in (-VIA_ARRAY, VIA_ARRAY):
+        for dy in (-half_pitch, half_pitch):
+            via1(canvas, x + dx, y + dy)

@@ -346,3 +346,40 @@ def dummy(kind, w, l, rail, lvt=False, upright=False):
 def tap(kind, w, rail, lvt=False):
     """A substrate tap or n-well tie w high, for long rows that need one inside."""
     return Strip(kind, lvt, nm(w), [rail], [], True)
+
+
+# ----------------------------------------------------------------------------
+# Guard ring
+# ----------------------------------------------------------------------------
+
+def ring(canvas, kind, left, bottom, right, top, width):
+    """Contacted tap ring of the given width outside the inner box.
+
+    A substrate ring (kind nfet) is p+, a well ring (kind pfet) n+.
+    """
+    outer = (left - width, bottom - width, right + width, top + width)
+    sides = [(outer[0], outer[1], outer[2], bottom), (outer[0], top, outer[2], outer[3]),
+             (outer[0], bottom, left, top), (right, bottom, outer[2], top)]
+    implant = "psdm" if kind == "nfet" else "nsdm"
+    for x1, y1, x2, y2 in sides:
+        canvas.box("tap", x1, y1, x2, y2)
+        canvas.box(implant, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+
+    # contacts along each side, clear of the corners
+    half = width // 2
+    lines = [(left, right, bottom - half, False), (left, right, top + half, False),
+             (bottom, top, left - half, True), (bottom, top, right + half, True)]
+    for start, end, centre, upright in lines:
+        for pitch, layer in ((LICON_PITCH, "licon"), (MCON_PITCH, "mcon")):
+            span = end - start - 2 * DIFF_ENCLOSURE
+            count = max(1, (span - CONTACT) // pitch + 1)
+            first = snap(start + (end - start - (count - 1) * pitch - CONTACT) // 2)
+            for index in range(count):
+                along = first + index * pitch
+                box = (along, centre - CONTACT // 2, along + CONTACT, centre + CONTACT // 2)
+                canvas.box(layer, *(box[1::-1] + box[:1:-1] if upright else box))
+    for layer, band in (("li1", CONTACT // 2 + LI_ENCLOSURE), ("met1", STUB // 2)):
+        for start, end, centre, upright in lines:
+            low, high = (outer[1], outer[3]) if upright else (outer[0], outer[2])
+            box = (low, centre - band, high, centre + band)
+            canvas.box(layer, *(box[1::-1] + box[:1:-1] if upright else box))

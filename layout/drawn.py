@@ -69,6 +69,10 @@ def boundary_distance(polygons, box):
     return min(edge_distance(edge, box) for edge in edges)
 
 
+def nearest(distance):
+    return distance if math.isinf(distance) else round(distance)
+
+
 def devices(cell, gates):
     """The recorded gates of a drawn cell as Device rows."""
     diffusions = merged(cell, "diff")
@@ -95,7 +99,7 @@ def devices(cell, gates):
             distance = boundary_distance(wells, area)
         centre = channel.center()
         result.append(Device(gate.name, gate.model, w / 1000, l / 1000, gate.drain, gate.gate,
-                             gate.source, sa / 1000, sb / 1000, distance / 1000,
+                             gate.source, sa / 1000, sb / 1000, nearest(distance) / 1000,
                              centre.x / 1000, centre.y / 1000))
     names = [device.name for device in result]
     if len(set(names)) != len(names):

@@ -6,23 +6,29 @@ import re
 from typing import NamedTuple
 
 from layout.block import Row
-from layout.devices import dummy, single
+from layout.devices import dummy, single, tap
 
 # Array sites of the eight ratio units, around the centre of the 5 by 5 grid
 RING = [(1, 1), (1, 2), (1, 3), (2, 3), (3, 3), (3, 2), (3, 1), (2, 1)]
 CENTRE = (2, 2)
 GRID = 5
 
+# Taps of every array row, T a tap and a dot a site: one between each pair
+# of sites, so that the column pitch is one
+ARRAY_TAPS = "T.T.T.T.T.T"
+
 
 class Arranged(NamedTuple):
-    """A row of strips with one index letter per strip."""
+    """A row of strips with one index letter per strip (taps carry none)."""
     name:    str
     kind:    str
     letters: str
     strips:  list
+    taps:    bool = True  # taps added for reach; False where the strips hold them
+    group:   str = ""
 
     def row(self):
-        return Row(self.kind, self.strips, self.name, taps=True)
+        return Row(self.kind, self.strips, self.name, taps=self.taps, group=self.group)
 
     def index(self):
         return " ".join(self.letters)
@@ -51,17 +57,27 @@ def plain(name, kind, strips):
 # Common-centroid array
 # ----------------------------------------------------------------------------
 
-def array(name, centre, ratio):
+def planned(cells, plan, tap_strip):
+    """Strips of the cells with a tap wherever plan has a T."""
+    if plan.count(".") != len(cells):
+        raise ValueError(f"tap plan {plan} holds {plan.count('.')} sites for {len(cells)} strips")
+    queue = list(cells)
+    return [tap_strip if mark == "T" else queue.pop(0) for mark in plan]
+
+
+def array(name, centre, ratio, plan=ARRAY_TAPS):
     """5 by 5 rows, bottom first: centre device, eight ratio units, dummy ring."""
     if len(ratio) != len(RING):
         raise ValueError(f"{name}: {len(ratio)} ratio units for {len(RING)} sites")
     sites = {CENTRE: ("1", single(centre))}
     sites.update({site: ("3", single(unit)) for site, unit in zip(RING, ratio)})
+    rail_tap = tap(centre.kind, centre.w, centre.bulk, centre.lvt)
     placed = []
     for y in range(GRID):
         cells = [sites.get((x, y), ("D", spare(centre))) for x in range(GRID)]
         letters = "".join(letter for letter, _ in cells)
-        placed.append(Arranged(f"{name}_{y}", centre.kind, letters, [strip for _, strip in cells]))
+        strips = planned([strip for _, strip in cells], plan, rail_tap)
+        placed.append(Arranged(f"{name}_{y}", centre.kind, letters, strips, taps=False, group=name))
     return placed
 
 
@@ -69,13 +85,21 @@ def array(name, centre, ratio):
 # Interdigitated mirror
 # ----------------------------------------------------------------------------
 
-def interdigitated(name, first, second):
-    """ABBA pairs of two equal unit groups, with an end dummy on each side."""
+def interdigitated(name, first, second, feeds=(), copies=()):
+    """ABBA pairs of two equal unit groups, the feed units split about them,
+    the copy strips after them and an end dummy on each side.
+
+    copies are (letter, strip) pairs.
+    """
     if len(first) != len(second) or len(first) % 2:
         raise ValueError(f"{name}: groups of {len(first)} and {len(second)} units")
     letters = "ABBA" * (len(first) // 2)
     queues = {"A": list(first), "B": list(second)}
     strips = [single(queues[letter].pop(0)) for letter in letters]
+    half = len(feeds) // 2
+    feed_strips = [single(device) for device in feeds]
+    strips = feed_strips[:half] + strips + feed_strips[half:] + [strip for _, strip in copies]
+    letters = "F" * half + letters + "F" * (len(feeds) - half) + "".join(letter for letter, _ in copies)
     edge = spare(first[0])
     return Arranged(name, first[0].kind, "D" + letters + "D", [edge] + strips + [edge])
 
@@ -131,8 +155,11 @@ def cascode_row(devices):
     return plain("cascode", devices["XM1C"].kind, m3c[:half] + [single(devices["XM1C"])] + m3c[half:])
 
 
-def mirror_row(devices):
-    return interdigitated("mirror", units(devices, "XP1_"), units(devices, "XP2_"))
+def mirror_row(devices, copies):
+    """P1 and P2 interdigitated, the MB feed units about them, then the VCN
+    feed and the ISUM copy units, so that every unit has one geometry."""
+    return interdigitated("mirror", units(devices, "XP1_"), units(devices, "XP2_"),
+                          units(devices, "XPB_"), [("N", single(devices["XPN"]))] + copies)
 
 
 def assembled(devices, bias, resistor, pmos_cascode, copies):
@@ -141,7 +168,7 @@ def assembled(devices, bias, resistor, pmos_cascode, copies):
     pmos = devices["XP1_1"]
     diode = plain("vcp_diode", pmos.kind, chain_strips(units(devices, "XPD_"), upright=True))
     return ([bias, resistor] + array("array", nmos, units(devices, "XM3_"))
-            + [cascode_row(devices), mirror_row(devices), pmos_cascode, copies, diode])
+            + [cascode_row(devices), mirror_row(devices, copies), pmos_cascode, diode])
 
 
 def index_lines(placed, legend):

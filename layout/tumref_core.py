@@ -33,7 +33,7 @@ def core():
         mapping = dict(zip(child.ports, instance.nets))
         prefix = instance.name + "_"
         module = importlib.import_module(f"layout.{instance.master}")
-        rows = [row._replace(name=prefix + row.name)
+        rows = [row._replace(name=prefix + row.name, group=row.group and prefix + row.group)
                 for row in module.rows(block.renamed(child, mapping, prefix))]
         if instance.name == "XTRIM":
             for row in rows:
@@ -44,8 +44,21 @@ def core():
         drawn.index_map += [f"{instance.master}:"] + [
             "    " + line for line in module.index_map(block.renamed(child, mapping, prefix))]
 
-    # Loops side by side, row by row
-    for rows in zip_longest(*loops):
+    # NMOS rows of the loops side by side, row by row
+    for rows in zip_longest(*[[row for row in rows if row.kind == "nfet"] for rows in loops]):
         for row in side_by_side([row for row in rows if row]):
             drawn.add(row)
+
+    # Each loop's mirror row at the foot of an n-well of its own, so that
+    # all its units lie one distance from the well's edge; the other PMOS
+    # rows side by side above them
+    pmos = [[row for row in rows if row.kind == "pfet"] for rows in loops]
+    others = [side_by_side([row for row in rows if row])
+              for rows in zip_longest(*[rows[1:] for rows in pmos])]
+    share = -(-len(others) // len(pmos))
+    for index, rows in enumerate(pmos):
+        drawn.add(rows[0]._replace(fresh=True))
+        for joined in others[index * share:(index + 1) * share]:
+            for row in joined:
+                drawn.add(row)
     return drawn

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from layout import loops
-from layout.devices import fingers, single, stack
+from layout.devices import fingers, single
 from layout.loops import plain, units
 
 
@@ -30,9 +30,8 @@ def placed(devices):
         fingers(devices["XP1C"], 4), fingers(devices["XP2C"], 4),
         fingers(devices["XPBC"], 8), single(devices["XPSC"])])
 
-    # MB2 feed, VCN feed and the ISUM copy
-    copies = plain("copies", pmos.kind, [single(device) for device in units(devices, "XPB_")]
-                   + [single(devices["XPN"]), stack(units(devices, "XPS_"))])
+    # ISUM copy, a chain of four
+    copies = [("C", strip) for strip in loops.chain_strips(units(devices, "XPS_"))]
 
     return loops.assembled(devices, bias, resistor, pmos_cascode, copies)
 
@@ -42,4 +41,4 @@ def rows(devices):
 
 
 def index_map(devices):
-    return loops.index_lines(placed(devices), "D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, R MR2 segment, M MB2 segment, X MB3")
+    return loops.index_lines(placed(devices), "D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, F MB2 feed unit, N VCN feed, C ISUM copy unit, R MR2 segment, M MB2 segment, X MB3")

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from layout import loops
-from layout.devices import fingers, single, stack
+from layout.devices import fingers, single
 from layout.loops import plain, units
 
 
@@ -26,10 +26,9 @@ def placed(devices):
         fingers(devices["XP1C"], 2), fingers(devices["XP2C"], 2),
         fingers(devices["XPBC"], 3), single(devices["XPIC"])])
 
-    # MB1 feed, VCN feed and the ISUM copy
+    # ISUM copy, one unit beside a chain of three
     copy = units(devices, "XPI_")
-    copies = plain("copies", pmos.kind, [single(device) for device in units(devices, "XPB_")]
-                   + [single(devices["XPN"]), single(copy[0]), stack(copy[1:])])
+    copies = [("C", strip) for strip in [single(copy[0])] + loops.chain_strips(copy[1:])]
 
     return loops.assembled(devices, bias, resistor, pmos_cascode, copies)
 
@@ -39,4 +38,4 @@ def rows(devices):
 
 
 def index_map(devices):
-    return loops.index_lines(placed(devices), "D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, R MR1 segment, M MB1 segment")
+    return loops.index_lines(placed(devices), "D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, F MB1 feed unit, N VCN feed, C ISUM copy unit, R MR1 segment, M MB1 segment")

@@ -33,10 +33,10 @@ LEGEND = {
 
 DUMMY = "x"
 
-# Substrate taps split every array row into runs of at most two units,
-# because no n-diffusion may lie 15 um or more from a p-tap (LU.2) and a
-# unit is 10.7 um long. The runs are symmetric about the centre column.
-RUNS = (1, 2, 2, 1, 2, 2, 1)
+# Taps of every array row, T a tap and a dot a unit. A tap between each
+# pair of columns keeps one column pitch, so every group's centroid falls
+# on the array's centre in the drawn coordinates, not in the index alone.
+TAPS = "T.T.T.T.T.T.T.T.T.T.T.T"
 
 
 def pattern():
@@ -93,14 +93,12 @@ def placement(devices):
 # Rows
 # ----------------------------------------------------------------------------
 
-def tapped(items, tap):
-    if sum(RUNS) != len(items):
-        raise ValueError(f"taps are placed for {sum(RUNS)} strips, the row has {len(items)}")
-    result = []
-    for index, size in enumerate(RUNS):
-        start = sum(RUNS[:index])
-        result += ([tap] if index else []) + items[start:start + size]
-    return result
+def tapped(items, tap, plan=None):
+    plan = plan or TAPS
+    if plan.count(".") != len(items):
+        raise ValueError(f"taps are placed for {plan.count('.')} strips, the row has {len(items)}")
+    queue = list(items)
+    return [tap if mark == "T" else queue.pop(0) for mark in plan]
 
 
 def rows(devices):
@@ -113,7 +111,7 @@ def rows(devices):
         return spare if name is None else strips.single(devices[name])
 
     array = placement(devices)
-    ring = Row(unit.kind, tapped([spare] * (len(array[0]) + 2), tap), "ring")
+    ring = Row(unit.kind, tapped([spare] * (len(array[0]) + 2), tap), "ring", group="array")
 
     # Cascode and switches
     switches = [strips.fingers(devices["XCASDIODE"], 2)]
@@ -123,7 +121,7 @@ def rows(devices):
     # Array, bottom row first
     for index, line in reversed(list(enumerate(array))):
         units = [spare] + [strip(name) for name in line] + [spare]
-        result.append(Row(unit.kind, tapped(units, tap), f"array{index}"))
+        result.append(Row(unit.kind, tapped(units, tap), f"array{index}", group="array"))
     result.append(ring._replace(name="ring_top"))
     return result
 
