@@ -6,7 +6,12 @@
 Every stub of a row rises in met1 to its net's met2 track in the channel.
 A net found in more than one channel, and every port, also gets a vertical
 met1 spine left of the rows, where its tracks end. Tracks are packed by a
-left-edge scan, so nets whose spans do not overlap share a track.
+left-edge scan, so nets whose spans do not overlap share a track. A supply
+rail takes two track slots and meets its stubs and spine with via arrays.
+
+Each run of rows of one kind sits inside a contacted guard ring: p+ at VSS
+around NMOS rows, n+ at VDD in an n-well of its own around PMOS rows. A row
+marked fresh starts a new ring, so that it lies at the foot of its well.
 """
 
 from typing import NamedTuple
