@@ -13,8 +13,8 @@ RING = [(1, 1), (1, 2), (1, 3), (2, 3), (3, 3), (3, 2), (3, 1), (2, 1)]
 CENTRE = (2, 2)
 GRID = 5
 
-# Taps of every array row, T a tap and a dot a site: one between each pair
-# of sites, so that the column pitch is one
+# Tap plan of each array row (T a tap, a dot a site). A tap between every
+# pair of sites keeps a single column pitch.
 ARRAY_TAPS = "T.T.T.T.T.T"
 
 

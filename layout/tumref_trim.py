@@ -33,9 +33,10 @@ LEGEND = {
 
 DUMMY = "x"
 
-# Taps of every array row, T a tap and a dot a unit. A tap between each
-# pair of columns keeps one column pitch, so every group's centroid falls
-# on the array's centre in the drawn coordinates, not in the index alone.
+# Tap plan of each array row (T a tap, a dot a unit). A tap between every
+# pair of columns keeps a single column pitch, so each group's centroid
+# falls on the array's centre in the drawn coordinates, not only in the
+# index map.
 TAPS = "T.T.T.T.T.T.T.T.T.T.T.T"
 
 
