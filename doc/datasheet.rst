@@ -178,13 +178,29 @@ trimmed to within -1.09% and +1.26% of 100 nA, and none was flagged.
 7.1 Next stage
 --------------
 
-IOUT sinks I_REF from a PMOS diode to VDD. Every bench loads it with four
-pfet_01v8 units of 8 um by 8 um in parallel as a diode, the mirror input of
-the next stage. The output cascode holds the sink within 0.1% from 0.4 V to
-1.4 V, so the next stage's diode may take up to 1.4 V of VSG at 1.6 V. Below
-about 0.3 V the sink leaves saturation.
+IOUT sinks I_REF from a PMOS diode to VDD. Every bench except the
+compliance bench loads it with four pfet_01v8 units of 8 um by 8 um in
+parallel as a diode, the mirror input of the next stage. The compliance
+bench forces the output node with a voltage source from 0.4 V to 1.4 V in
+place of that diode. The output cascode holds the sink within 0.1% over that
+range, so at 1.6 V the next stage's diode may take up to 1.2 V of VSG, which
+leaves IOUT at the 0.4 V end of its compliance. Below about 0.3 V the sink
+leaves saturation.
 
-7.2 Power-up
+7.2 Supply and trim inputs
+--------------------------
+
+Every bench feeds VDD from its source through 100 ohm with 10 pF of
+decoupling at the macro, and ramps the source from 0 V to VDD in 10 us. The
+trim inputs are driven by two-inverter buffers from the same supply, the
+outputs of the fuse register, so they rise with VDD at power-up. The macro
+has no reset and no latch on its trim inputs: I_REF = I_SUM (32 + code)/16
+follows the code that the pins carry at any time. A fuse register that reads
+00000 until it is loaded gives 32/48 of the mid-code current, about 67 nA,
+and I_REF moves to its trimmed value once the code arrives. The benches hold
+the mid code 10000 from power-up.
+
+7.3 Power-up
 ------------
 
 After a 10 us supply ramp I_REF overshoots before it settles, because the
@@ -203,7 +219,7 @@ ff, 2.0 V         923 nA     822 nA      122.9 us      134.5 us
 The consumer must tolerate the peak for a few tens of microseconds, or be
 enabled after 200 us.
 
-7.3 Supply dips
+7.4 Supply dips
 ---------------
 
 A loop that stops in a supply dip is restarted by an off NMOS leaker on its

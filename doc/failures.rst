@@ -187,3 +187,37 @@ table gives the cause found and the fix that was made.
        added to it, and the held value is put back. The bench checks that
        each group moved by 2 mV. At ss the yield is 100% and the untrimmed
        spread 4.2% sigma.
+   * - On Magic's extraction with each device's drawn SA and SB added, the
+       untrimmed mid-code current fell by 9.56% (91.42 nA against 101.08 nA
+       without SA and SB) and the drift after trim rose to 1.72% at tt, by
+       9.66% and 1.80% at ss and 9.44% and 1.66% at ff (lod bench, one run a
+       corner before the repair). iref_typical read 91.45 nA, below its
+       95 nA limit, in the same drawing.
+     - The series copies XPI_2 to XPI_4 and XPS_1 to XPS_4 were drawn as one
+       diffusion with uncontacted inner nodes, so their SA and SB ran from
+       0.36 um to 13.26 um, while every mirror unit had 0.36 um on both
+       sides. The kit's stress term then weighted the copies less than the
+       mirror. The copies also lay in a row of their own, 27 um farther from
+       the n-well edge than the mirror units.
+     - Every series unit is its own contacted strip, joined in metal, and
+       the copies stand in their mirror's row, so all 44 PMOS 8/4 units of
+       the loops read SA = SB = 0.36 um and lie 1.33 um from the n-well edge.
+       The lod bench then reads -0.11% and 0.28% at tt.
+   * - signoff extract stopped with "there is no file
+       build/lod/tumref_core.spice" once the core's configuration pointed its
+       extracted key at the annotated netlist, which is built from that
+       extraction.
+     - The configuration is read whole before the extraction, and the
+       annotated netlist does not exist on a clean clone.
+     - The key reads a variable, and make extracted sets it empty for
+       Magic's own extraction (signoff extract -D annotated=), then writes
+       the annotated netlist.
+   * - KLayout's and Magic's decks found nsdm.1 and psdm.1 (0.38 um implant
+       spacing) at the new guard rings.
+     - The ring was placed at the row gap of 0.6 um, which left the ring's
+       implant 0.35 um from the implant of each row's end tap.
+     - The ring stands 0.65 um from the rows.
+   * - psdm.1 where the two loops' M1 and M3 array rows join.
+     - Each loop's tap plan ends in a tap, so the PTC row's closing tap and
+       the NTC row's opening tap stood 0.6 um apart.
+     - Adjacent taps in a joined row are drawn as one.
