@@ -303,3 +303,167 @@ says.
        unit wired to the bit-1 node.
      - The fault bit2_unit_on_bit1 in signoff/core.toml, which must fail
        LVS.
+
+5. Review of the third release and of the next plan
+===================================================
+
+The third release was run again from a clean clone and read as netlists,
+drawn geometry, benches, model and datasheet. The length-of-diffusion case
+was simulated on a copy of the schematic with each PMOS unit given its drawn
+SA and SB. The plan for the fourth and fifth releases was then read against
+the netlists and the drawn core. The findings below were fixed without
+easing a limit, or are covered as the table says. RV18 and RV19 belong to
+the whole drawn macro and stay open until it is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV9
+     - serious
+     - The series copies XPI_2 to XPI_4 and XPS_1 to XPS_4 were one
+       diffusion with uncontacted inner nodes, while every mirror unit was
+       a contacted strip, and Magic's extraction carries no SA or SB, so no
+       row saw the kit's stress term. With the drawn SA and SB the
+       untrimmed current fell by 9.6% and the drift after trim rose to
+       1.72% at tt.
+     - Every series unit is its own contacted strip joined in metal, and
+       the copies stand in their mirror's row. The layout scripts measure
+       every drawn gate's SA, SB and distance to the n-well edge and write
+       them beside the GDS. One table (layout/matching.py) names the
+       ratioed groups.
+     - Tests of the drawn geometry (equal SA, SB and well distance in every
+       group, and a stack drawn as one diffusion must fail); rows
+       lod_iref_shift and lod_drift at every corner.
+   * - RV10
+     - serious
+     - The model's weights were fitted to I_SUM over the same sweep on
+       which its drift was then judged, and its code curve stored every
+       code's transistor result, so the agreement held by construction.
+     - a and b come from each copy's current over its loop's current with a
+       linear temperature coefficient. The trim gain and bounded bit
+       corrections come from the codes of even parity and predict the odd
+       ones, and a second temperature fit predicts 70 C. The bench prints
+       each held-out error and fails beyond its bound. The fitted
+       parameters are saved and ``python3 -m tumref.model`` evaluates them.
+     - Model tests (a wrong m_P and a wrong fixed-unit count fail);
+       row model_drift_agreement; the held-out errors that the model bench
+       prints.
+   * - RV11
+     - serious
+     - The re-arm leaker carries 0.5 pA at ss and 0 C, below ngspice's
+       default gmin, so the dip recovery at 0 C rested on gmin, and the
+       dead-start deck was not kept.
+     - The dip bench and the committed dead-start bench set gmin to
+       1e-15, or print the lowest value at which they converge.
+     - Dip and dead-start benches in make corners, recorded in the
+       datasheet.
+   * - RV12
+     - minor
+     - The transient benches printed their figures without the loop guard,
+       so supply_current and startup_idle would pass with a loop dead.
+     - Every transient bench prints no figure for its rows unless both loops
+       carry more than 5 nA at its settled point.
+     - Bench tests with a dead loop's printed current.
+   * - RV13
+     - minor
+     - The datasheet allowed 1.4 V of VSG in the next stage, claimed drift
+       under 0.4% from the corners alone, said that every bench loads IOUT
+       with the diode, and quoted the planted fault's figure two ways.
+     - The sentences are corrected, the supply's source impedance, the
+       power-up code and the PSRR are stated, and both configurations are
+       rerun with --release at the final commit.
+     - Release runs at the final commit, recorded in the README.
+   * - RV14
+     - minor
+     - The core had no guard ring, its taps reached the rails through single
+       vias on thin tracks, every met1 spine ran to the top edge and the
+       model's probes were pins.
+     - A contacted p+ ring at VSS around the NMOS region, an n+ ring at VDD
+       around each PMOS well, 0.82 um met2 supply rails with via pairs and
+       via arrays, inner spines ending at their last track, and the probes
+       as text labels.
+     - DRC in both decks and LVS of signoff/core.toml; layout tests that
+       only port pins reach the edge and that no probe is a pin.
+   * - RV15
+     - minor
+     - Taps inserted for reach put M1 0.41 um off the mean of its M3 units,
+       and the array rows stood 9.86 um to 13.86 um apart.
+     - A tap between every pair of columns in every array, and one channel
+       height for all rows of an array.
+     - Layout tests of each array group's centroid from the drawn
+       coordinates and of equal pitch, with a one-sided and an uneven tap
+       plan that must fail.
+   * - RV16
+     - minor
+     - tumref/benches.py and tumref/model_bench.py imported each other.
+     - The netlist probes, deck heads and the ngspice runner are in
+       tumref/deck.py, below both.
+     - The package's imports.
+   * - RV17
+     - minor
+     - The trim procedure took "1_00" and full-width digits as readings.
+     - Readings must be plain ASCII decimal numbers.
+     - Procedure tests of both.
+   * - RV18
+     - serious
+     - A netlist-only start-up fault would leave the drawn macro, and so
+       the signed-off netlist, unchanged once the start-up is drawn.
+     - Each planted fault changes the netlist and the layout script alike
+       and rebuilds through make extracted.
+     - Open until the whole macro is drawn. Today trim_units_minimum
+       rebuilds through make extracted, and detector_without_reference
+       acts on the start-up's schematic, which is what the rows simulate.
+   * - RV19
+     - serious
+     - An area goal taken from the core alone would fail the whole macro.
+     - The macro is floorplanned first and its goal set from the floorplan.
+     - Open until the whole macro is drawn.
+   * - RV20
+     - serious
+     - A cross-corner prediction read from the tt run's file would be
+       missing or stale in a clean clone or a fault copy.
+     - The model bench prints only its own corner's fit. make model-corners
+       runs the three corners in turn and then prints the prediction.
+     - make model-corners, recorded in the datasheet.
+   * - RV21
+     - serious
+     - A free gain with five free bit weights absorbs any fixed-unit count.
+     - The unit counts are read from the trim netlist's groups, and the
+       bit corrections are bounded.
+     - A model test with 28 fixed units against data made with 32.
+   * - RV22
+     - serious
+     - The plan held that no row could see the stress term.
+     - make extracted adds each device's drawn SA and SB to Magic's
+       netlist, matching each device by model, W, L and nets, and both
+       configurations sign off on it through the cell's extracted key.
+     - Annotation tests (a device with no drawn entry and a parallel set of
+       the wrong count stop the build); every locked row and own row.
+   * - RV23
+     - minor
+     - Fitted without 70 C, the loop equations would read I_REF low at
+       70 C and inflate the model's drift.
+     - The published figures come from the fit to every temperature; the
+       fit without 70 C is only the check.
+     - The held-out errors that the model bench prints.
+   * - RV24
+     - minor
+     - The layout fault's patch would stop applying once the trim script's
+       taps were rewritten.
+     - The patch of bit2_unit_on_bit1 was made again against the new trim
+       script, and LVS still fails under it.
+     - The faults check of signoff/core.toml.
+   * - RV25
+     - serious
+     - With the core annotated and the start-up without SA and SB, a sense
+       copy would carry about 1/1.55 of the P1 unit that it copies.
+     - Every device of the schematic start-up and sink carries the SA and
+       SB of a contacted strip, 0.36 um.
+     - Rows startup_time, startup_loops and startup_idle and the start-up
+       mismatch rows on the annotated core.
