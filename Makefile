@@ -54,6 +54,17 @@ model: gds
 	  --out build/signoff/model.$(CORNER)
 	@cat build/signoff/model.$(CORNER)/spec/model/*/command.log
 
+# Model bench at each corner in turn, then the tt fit's mid-code prediction
+# at ss and ff beside their own readings. Old parameter files go first, so a
+# corner whose run fails leaves none behind to be read.
+.PHONY: model-corners
+model-corners: gds
+	rm -f build/model/*.json
+	@set -e; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --at temp=27 --at vdd=1.8 \
+	    --out build/signoff/model.$${corner%%_*}; done
+	python3 -m tumref.model --across tt ss ff
+
 # Operating-point table of every device
 op:
 	python3 -m tumref.oppoint doc/operating_point.rst

@@ -91,3 +91,34 @@ def test_multiplier_fails():
     text = schematic().replace("w=10    l=10", "w=10    l=10 m=2")
     with pytest.raises(groups.NetlistError):
         groups.read(text)
+
+
+def test_unit_counts_known_answer():
+    counts = groups.unit_counts(groups.read(schematic())["trim"])
+    assert counts == {"diode": 16, "fixed": 32, "bit4": 16, "bit3": 8, "bit2": 4, "bit1": 2, "bit0": 1}
+
+
+def test_unit_counts_follow_the_netlist():
+    devices = groups.core_devices(schematic())
+    drawn = []
+    for device in devices:
+        if device.name in ("XTRIM_XFIXED30", "XTRIM_XFIXED31", "XTRIM_XFIXED29", "XTRIM_XFIXED28"):
+            continue
+        if device.name == "XTRIM_XBIT0_00":
+            # two fingers of one unit
+            drawn += [device._replace(w=device.w / 2)] * 2
+        else:
+            drawn.append(device)
+    counts = groups.unit_counts(groups.read(flat(drawn, PORTS))["trim"])
+    assert (counts["fixed"], counts["bit0"], counts["diode"]) == (28, 1, 16)
+
+
+def test_fractional_or_missing_unit_group_fails():
+    found = groups.read(schematic())["trim"]
+    odd = dict(found, bit0=[found["bit0"][0]._replace(w=3.5)])
+    with pytest.raises(groups.NetlistError):
+        groups.unit_counts(odd)
+    with pytest.raises(groups.NetlistError):
+        groups.unit_counts(dict(found, bit2=[]))
+    with pytest.raises(groups.NetlistError):
+        groups.unit_counts({})

@@ -2,6 +2,7 @@
 # test_model.py    tests of the error and noise model
 # ----------------------------------------------------------------------------
 
+import json
 import math
 import os
 
@@ -12,16 +13,20 @@ from tumref import groups as matched
 from tumref import model_bench
 from tumref.model import Model, ModelError
 
-# Fitted at tt on the extracted core (model bench, make model CORNER=tt)
-E_MID = 0.00171
-TT = Model(i_p0=76.378e-9, m_p=1.6398, i_n0=71.992e-9, m_n=1.5375, vth0=0.67042, kappa=905.44e-6,
-           a=0.33767, b=0.10911, lam=0.0036846, e_code=tuple(E_MID if code == 16 else 0.0 for code in range(32)))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COUNTS = {"diode": 16, "fixed": 32, "bit4": 16, "bit3": 8, "bit2": 4, "bit1": 2, "bit0": 1}
 IREF_TYPICAL = (95.0, 105.0)
 
+# Fitted at tt on the extracted core (model bench, make model CORNER=tt)
+TT = Model(i_p0=76.3778e-9, m_p=1.63984, i_n0=71.9918e-9, m_n=1.53752, vth0=0.670416, kappa=905.437e-6,
+           a0=0.359702, alpha_a=-157.333e-6, b0=0.0857686, alpha_b=-748.422e-6, gain=1.00374,
+           fixed=32.0, diode=16.0, weights=(0.993806, 1.98751, 3.97492, 7.94965, 15.8986), lam=0.00368463)
 
-def made_up(m_p=1.5, m_n=1.9):
-    return Model(i_p0=70e-9, m_p=m_p, i_n0=80e-9, m_n=m_n, vth0=0.7, kappa=1.0e-3, a=0.35, b=0.09,
-                 lam=0.004, e_code=tuple(0.001 * (code % 5) - 0.002 for code in range(32)))
+
+def made_up(m_p=1.5, m_n=1.9, fixed=32.0):
+    return Model(i_p0=70e-9, m_p=m_p, i_n0=80e-9, m_n=m_n, vth0=0.7, kappa=1.0e-3, a0=0.35, alpha_a=-2e-4,
+                 b0=0.09, alpha_b=-8e-4, gain=1.004, fixed=fixed, diode=16.0,
+                 weights=(1.005, 1.99, 4.0, 8.03, 15.95), lam=0.004)
 
 
 def curves_of(truth):
@@ -29,8 +34,9 @@ def curves_of(truth):
     temps = list(model.DRIFT_TEMPS)
     iptc = [model.i_ptc(truth, t) for t in temps]
     intc = [model.i_ntc(truth, t) for t in temps]
-    copies = ([truth.a * i for i in iptc], [truth.b * i for i in intc])
-    isum = truth.a * model.i_ptc(truth, 27) + truth.b * model.i_ntc(truth, 27)
+    copies = ([model.weight_a(truth, t) * i for t, i in zip(temps, iptc)],
+              [model.weight_b(truth, t) * i for t, i in zip(temps, intc)])
+    isum = model.i_sum(truth, 27)
     codes = list(trim.CODES)
     vdds = [1.6, 1.7, 1.8, 1.9, 2.0]
     return {
@@ -48,8 +54,9 @@ def curves_of(truth):
 
 def test_mid_code_at_fitted_tt_values_gives_100_na():
     iref_na = model.i_ref(TT, 27, 1.8, trim.MID_CODE) * 1e9
+    isum_na = 0.359702 * 76.3778 + 0.0857686 * 71.9918
     assert IREF_TYPICAL[0] <= iref_na <= IREF_TYPICAL[1]
-    assert iref_na == pytest.approx(3 * (1 + E_MID) * (0.33767 * 76.378 + 0.10911 * 71.992), rel=1e-9)
+    assert iref_na == pytest.approx(1.00374 * (32 + 15.8986) / 16 * isum_na, rel=1e-9)
     assert iref_na == pytest.approx(101.11, abs=0.05)
 
 
@@ -64,6 +71,16 @@ def test_loops_have_opposite_slopes_and_codes_add_units():
 def test_equations_at_t0_give_the_prefactors():
     assert model.i_ptc(TT, 27) == pytest.approx(TT.i_p0)
     assert model.i_ntc(TT, 27) == pytest.approx(TT.i_n0)
+    assert model.weight_a(TT, 27) == pytest.approx(TT.a0)
+    assert model.weight_b(TT, 37) == pytest.approx(TT.b0 * (1 - 748.422e-6 * 10))
+
+
+def test_bits_add_their_own_weights():
+    bare = TT._replace(gain=1.0, weights=(1.0, 2.0, 4.0, 8.0, 16.0))
+    assert model.mirror_ratio(bare, 0) == pytest.approx(2.0)
+    assert model.mirror_ratio(bare, 1) == pytest.approx(33 / 16)
+    assert model.mirror_ratio(bare, 16) == pytest.approx(3.0)
+    assert model.mirror_ratio(bare._replace(weights=(1.5, 2.0, 4.0, 8.0, 16.0)), 1) == pytest.approx(33.5 / 16)
 
 
 def test_code_outside_range_fails():
@@ -76,12 +93,13 @@ def test_code_outside_range_fails():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("m_p, m_n", [(1.5, 1.9), (1.9, 1.5)])
-def test_fit_recovers_two_different_mobility_exponents(m_p, m_n):
+def test_fit_recovers_every_parameter(m_p, m_n):
     truth = made_up(m_p, m_n)
-    fitted = model.fit(curves_of(truth))
-    for field in ("i_p0", "m_p", "i_n0", "m_n", "vth0", "kappa", "a", "b", "lam"):
-        assert getattr(fitted, field) == pytest.approx(getattr(truth, field), rel=1e-6), field
-    assert fitted.e_code == pytest.approx(truth.e_code, abs=1e-9)
+    fitted = model.fit(curves_of(truth), COUNTS)
+    for field in Model._fields:
+        if field != "weights":
+            assert getattr(fitted, field) == pytest.approx(getattr(truth, field), rel=1e-6), field
+    assert fitted.weights == pytest.approx(truth.weights, rel=1e-6)
 
 
 def test_ntc_curve_made_with_the_ptc_exponent_fits_back_to_it():
@@ -92,14 +110,36 @@ def test_ntc_curve_made_with_the_ptc_exponent_fits_back_to_it():
     # An NTC curve made with m_P must fit back to m_P, not to m_N
     shared = truth._replace(m_n=truth.m_p)
     curves["temp"] = (temps, iref, iptc, [model.i_ntc(shared, t) for t in temps], vgate)
-    assert model.fit(curves).m_n == pytest.approx(1.5, rel=1e-6)
+    curves["copies"] = (curves["copies"][0], [model.weight_b(truth, t) * model.i_ntc(shared, t) for t in temps])
+    assert model.fit(curves, COUNTS).m_n == pytest.approx(1.5, rel=1e-6)
 
 
-def test_trim_step_known_answer():
+def test_copy_weights_come_from_the_copies_not_from_i_sum():
+    truth = made_up()
+    curves = curves_of(truth)
+    temps, iref, iptc, intc, vgate = curves["temp"]
+
+    # I_REF over temperature says nothing about a and b
+    curves["temp"] = (temps, [value * 1.05 for value in iref], iptc, intc, vgate)
+    fitted = model.fit(curves, COUNTS)
+    assert (fitted.a0, fitted.b0) == pytest.approx((truth.a0, truth.b0), rel=1e-9)
+    assert (fitted.alpha_a, fitted.alpha_b) == pytest.approx((-2e-4, -8e-4), rel=1e-6)
+
+
+def test_code_fit_known_answer():
     irefs = [(32 + code) / 48 * 100e-9 for code in trim.CODES]
-    e_code, step_pct = model.fit_codes(irefs, [100e-9 / 3] * 32)
-    assert step_pct == pytest.approx(100 / 48)
-    assert max(abs(e) for e in e_code) < 1e-12
+    gain, weights = model.fit_codes(irefs, [100e-9 / 3] * 32, COUNTS)
+    assert gain == pytest.approx(1.0)
+    assert weights == pytest.approx((1, 2, 4, 8, 16))
+    assert model.trim_step_pct(irefs) == pytest.approx(100 / 48)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bit_correction_stops_at_its_bound(sign):
+    truth = TT._replace(gain=1.0, weights=(1.0, 2.0, 4.0 * (1 + sign * 0.05), 8.0, 16.0))
+    irefs = [model.mirror_ratio(truth, code) for code in trim.CODES]
+    _, weights = model.fit_codes(irefs, [1.0] * 32, COUNTS)
+    assert weights[2] == pytest.approx(4.0 * (1 + sign * model.BIT_BOUND))
 
 
 def test_lambda_known_answer():
@@ -112,14 +152,76 @@ def test_fit_garbled_curve_fails(bad):
     temps, iref, iptc, intc, vgate = curves["temp"]
     curves["temp"] = (temps, iref, iptc[:3] + [bad] + iptc[4:], intc, vgate)
     with pytest.raises(ModelError):
-        model.fit(curves)
+        model.fit(curves, COUNTS)
 
 
 def test_fit_short_curve_fails():
     curves = curves_of(made_up())
     curves["code"] = (curves["code"][0][:31], curves["code"][1][:31])
     with pytest.raises(ModelError):
-        model.fit(curves)
+        model.fit(curves, COUNTS)
+    with pytest.raises(ModelError):
+        model.fit(curves_of(made_up()), COUNTS, leave=(0, 10, 20, 30, 40, 50))
+
+
+# ----------------------------------------------------------------------------
+# Held-out points and the drift agreement
+# ----------------------------------------------------------------------------
+
+def test_model_curves_pass_every_held_out_point():
+    truth = made_up()
+    partial, errors = model.held_out(curves_of(truth), COUNTS)
+    assert len(errors) == 16 + 3
+    assert max(abs(error.error_pct) for error in errors) < 1e-6
+    model.check_held_out(errors)
+
+
+@pytest.mark.parametrize("bump, fails", [(1.02, True), (0.98, True), (1.005, False)])
+def test_a_bent_70c_point_fails_its_bound(bump, fails):
+    curves = curves_of(made_up())
+    temps, iref, iptc, intc, vgate = curves["temp"]
+    curves["temp"] = (temps, iref, iptc[:-1] + [iptc[-1] * bump], intc, vgate)
+    _, errors = model.held_out(curves, COUNTS)
+    ptc = next(error for error in errors if error.name == "PTC loop at 70 C")
+    assert ptc.error_pct == pytest.approx((1 / bump - 1) * 100, rel=1e-6)
+    if fails:
+        with pytest.raises(ModelError, match="PTC loop at 70 C"):
+            model.check_held_out(errors)
+    else:
+        model.check_held_out(errors)
+
+
+def test_shared_mobility_exponent_fails_the_agreement_and_the_held_out_bound():
+    curves = curves_of(TT)
+    fitted = model.fit(curves, COUNTS)
+    transistors = [model.i_ref(TT, t, 1.8, 15) for t in model.DRIFT_TEMPS]
+    assert model.drift_error_pp(fitted, 15, transistors) < 1e-6
+
+    wrong = fitted._replace(m_p=fitted.m_n)
+    assert model.drift_error_pp(wrong, 15, transistors) > 0.5
+    partial, _ = model.held_out(curves, COUNTS)
+    with pytest.raises(ModelError, match="PTC loop at 70 C"):
+        model.check_held_out(model.held_temps(partial._replace(m_p=partial.m_n), curves))
+
+
+def test_28_fixed_units_against_32_fail_the_held_out_codes():
+    curves = curves_of(TT)
+    wrong = dict(COUNTS, fixed=28)
+    _, errors = model.held_out(curves, wrong)
+    worst = max(abs(error.error_pct) for error in errors if error.name.startswith("code"))
+    assert worst > 3.0
+    with pytest.raises(ModelError, match="code 1 "):
+        model.check_held_out(errors)
+
+    # A free gain with free weights would have absorbed it
+    gain, weights = model.fit_codes(*curves["code"], wrong, bound=1.0)
+    loose = TT._replace(gain=gain, fixed=28.0, weights=weights)
+    assert max(abs(error.error_pct) for error in model.held_codes(loose, *curves["code"])) < 1e-6
+
+
+def test_no_held_out_error_fails():
+    with pytest.raises(ModelError):
+        model.check_held_out([])
 
 
 # ----------------------------------------------------------------------------
@@ -179,37 +281,8 @@ def test_unknown_device_type_fails():
 # Samples on the schematic's groups
 # ----------------------------------------------------------------------------
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNIT_SLOPE = 24.9
-
-# Shifted operating points of the model bench at tt on the extracted core
-SHIFT_LOG = """\
-shift base 0 1.01081E-07 7.62624E-08 7.18256E-08 2.74499E-08 6.18589E-09 end
-shift ptc_m1 0.002 1.06413E-07 8.12139E-08 7.18256E-08 2.92257E-08 6.18589E-09 end
-shift ptc_m3 0.002 9.58483E-08 7.14152E-08 7.18256E-08 2.57072E-08 6.18589E-09 end
-shift ptc_p1 0.002 8.73373E-08 6.3541E-08 7.18256E-08 2.28728E-08 6.18589E-09 end
-shift ptc_p2 0.002 1.05094E-07 8.28463E-08 7.18256E-08 2.87864E-08 6.18589E-09 end
-shift ptc_copy 0.002 1.04031E-07 7.62624E-08 7.18256E-08 2.84316E-08 6.18589E-09 end
-shift ptc_feed 0.002 1.08624E-07 8.32577E-08 7.18256E-08 2.9962E-08 6.18589E-09 end
-shift ptc_mr 0.002 9.7087E-08 7.25621E-08 7.18256E-08 2.61197E-08 6.18589E-09 end
-shift ptc_mb 0.002 1.04883E-07 7.9787E-08 7.18256E-08 2.87161E-08 6.18589E-09 end
-shift ntc_m1 0.002 1.01638E-07 7.62624E-08 7.39914E-08 2.74499E-08 6.37127E-09 end
-shift ntc_m3 0.002 1.00522E-07 7.62624E-08 6.96692E-08 2.74499E-08 5.99989E-09 end
-shift ntc_p1 0.002 9.98306E-08 7.62624E-08 6.70041E-08 2.74499E-08 5.76964E-09 end
-shift ntc_p2 0.002 1.01501E-07 7.62624E-08 7.60885E-08 2.74499E-08 6.32548E-09 end
-shift ntc_copy 0.002 1.0175E-07 7.62624E-08 7.18256E-08 2.74499E-08 6.40856E-09 end
-shift ntc_feed 0.002 1.01293E-07 7.62624E-08 7.26457E-08 2.74499E-08 6.25655E-09 end
-shift ntc_mr 0.002 1.0099E-07 7.62624E-08 7.14717E-08 2.74499E-08 6.15538E-09 end
-shift ntc_mb 0.002 1.01155E-07 7.62624E-08 7.21104E-08 2.74499E-08 6.21043E-09 end
-shift ntc_mb_low 0.002 1.01165E-07 7.62624E-08 7.21485E-08 2.74499E-08 6.21372E-09 end
-"""
-LABELS = [line.split()[1] for line in SHIFT_LOG.splitlines()]
-
-
-def tt_sensitivities():
-    rows = model_bench.read_shifts(SHIFT_LOG, LABELS)
-    base = rows.pop("base")
-    return model_bench.sensitivities(base, rows)
+MID_CODE_LOG = open(os.path.join(ROOT, "tests", "cases", "model_tt", "mid_code.log")).read()
 
 
 def schematic_groups(unit="w=2.5 l=10"):
@@ -218,30 +291,48 @@ def schematic_groups(unit="w=2.5 l=10"):
     return matched.read(text.replace("w=2.5 l=10", unit))
 
 
+def shifts_of(found):
+    return {model_bench.group_label(*key): sigma for key, sigma in model.spread(found).loops.items()}
+
+
+def tt_sensitivities():
+    shifts = shifts_of(schematic_groups())
+    return model_bench.sensitivities(model_bench.read_shifts(MID_CODE_LOG, shifts), shifts)
+
+
 def test_sensitivity_known_answer():
     sensitivity = tt_sensitivities()
-    assert sensitivity[("PTC", "m1")].iptc == pytest.approx(math.log(8.12139 / 7.62624) / 0.002)
+    assert sensitivity[("PTC", "m1")].iptc == pytest.approx(math.log(7.72922 / 7.52373) / (2 * 0.0004195),
+                                                            rel=1e-4)
     assert sensitivity[("PTC", "p1")].iptc < 0 < sensitivity[("PTC", "p2")].iptc
     assert sensitivity[("NTC", "copy")].copy_ntc > 0 and sensitivity[("NTC", "copy")].intc == 0
     assert len(sensitivity) == 17
 
 
+def test_shifts_are_one_sigma_of_each_group():
+    found = schematic_groups()
+    shifts = shifts_of(found)
+    assert shifts["ptc_m1"] == pytest.approx(3.356e-3 / 8)
+    assert shifts["ptc_m3"] == pytest.approx(3.356e-3 / math.sqrt(512))
+    assert shifts["ntc_p1"] == pytest.approx(5.856e-3 / math.sqrt(matched.area(found["NTC"]["p1"])))
+
+
 def test_yield_is_high_at_design_size_and_falls_with_small_units():
     found, shifts = schematic_groups(), tt_sensitivities()
-    good = model.yield_pct(model.population(TT, model.spread(found), shifts, UNIT_SLOPE, found, count=300))
+    good = model.yield_pct(model.population(TT, model.spread(found), shifts, UNIT_SLOPE, count=300))
     small = schematic_groups("w=0.42 l=1")
-    bad = model.yield_pct(model.population(TT, model.spread(small), shifts, UNIT_SLOPE, small, count=300))
+    bad = model.yield_pct(model.population(TT, model.spread(small), shifts, UNIT_SLOPE, count=300))
     assert good >= 99.0
     assert bad < 99.0
 
 
 def test_untrimmed_spread_follows_the_sensitivities():
     found, shifts = schematic_groups(), tt_sensitivities()
-    parts = model.population(TT, model.spread(found), shifts, UNIT_SLOPE, found, count=300)
+    parts = model.population(TT, model.spread(found), shifts, UNIT_SLOPE, count=300)
     mean, sigma = model.mean_sigma(part.reading_na for part in parts)
     assert 3.0 < sigma / mean * 100 < 6.0
     halved = {key: model.Sensitivity(*(value / 2 for value in row)) for key, row in shifts.items()}
-    parts = model.population(TT, model.spread(found), halved, UNIT_SLOPE, found, count=300)
+    parts = model.population(TT, model.spread(found), halved, UNIT_SLOPE, count=300)
     mean, smaller = model.mean_sigma(part.reading_na for part in parts)
     assert smaller < 0.7 * sigma
 
@@ -250,26 +341,105 @@ def test_missing_sensitivity_fails():
     found, shifts = schematic_groups(), tt_sensitivities()
     del shifts[("NTC", "mb_low")]
     with pytest.raises(ModelError):
-        model.population(TT, model.spread(found), shifts, UNIT_SLOPE, found, count=5)
+        model.population(TT, model.spread(found), shifts, UNIT_SLOPE, count=5)
 
 
 def test_samples_repeat_with_the_seed():
     found, shifts = schematic_groups(), tt_sensitivities()
-    first = model.population(TT, model.spread(found), shifts, UNIT_SLOPE, found, count=20)
-    again = model.population(TT, model.spread(found), shifts, UNIT_SLOPE, found, count=20)
+    first = model.population(TT, model.spread(found), shifts, UNIT_SLOPE, count=20)
+    again = model.population(TT, model.spread(found), shifts, UNIT_SLOPE, count=20)
     assert first == again
     assert len({part.reading_na for part in first}) == 20
 
 
-def test_nominal_units_give_no_step_error():
+def test_unit_mismatch_moves_only_the_mirror():
     found = schematic_groups()
-    units = model.nominal_units(found)
-    for code in trim.CODES:
-        assert model.unit_ratio(units, code) == pytest.approx((32 + code) / 16)
+    spread = model.spread(found)
+    quiet = model.Spread(loops={key: 0.0 for key in spread.loops}, units=spread.units)
+    shifts = {key: model.Sensitivity(0, 0, 0, 0, 0) for key in spread.loops}
+    part = model.sample(TT, quiet, shifts, UNIT_SLOPE, model.random.Random(3))
+    assert (part.i_p0, part.a0, part.b0) == (TT.i_p0, TT.a0, TT.b0)
+    assert part.fixed != TT.fixed and part.diode != TT.diode and part.weights != TT.weights
 
 
 # ----------------------------------------------------------------------------
-# Noise
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def record(vth_shift=0.0):
+    return {"reading_na": 101.08,
+            "thresholds": {"ptc_m1": 0.526 + vth_shift, "ntc_mr": 0.449 + 2 * vth_shift},
+            "sensitivities": {"ptc_m1": {"iref": 26.1}, "ntc_mr": {"iref": -2.0}}}
+
+
+def test_parameter_file_known_answer(tmp_path, capsys):
+    model.save(model.parameter_path("tt", tmp_path), TT, record())
+    assert model.main(["model", "--corner", "tt", "27", "1.8", "16"], folder=tmp_path) == 0
+    assert capsys.readouterr().out.strip() == "I_REF = 101.107 nA"
+    assert model.main(["model", "--corner", "tt", "70", "1.8", "15"], folder=tmp_path) == 0
+    assert capsys.readouterr().out.strip() == f"I_REF = {model.i_ref(TT, 70, 1.8, 15) * 1e9:.3f} nA"
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:40],
+    lambda text: text.replace('"gain"', '"gian"'),
+    lambda text: text.replace('"lam": 0.00368463', '"lam": "0.0037"'),
+    lambda text: text.replace('"lam": 0.00368463', '"lam": NaN'),
+    lambda text: text.replace('15.8986', '15.8986, 32'),
+    lambda text: text.replace('"i_p0": 7.63778e-08', '"i_p0": -7.63778e-08'),
+    lambda text: "[]",
+])
+def test_garbled_parameter_file_fails(tmp_path, garble):
+    path = model.parameter_path("tt", tmp_path)
+    model.save(path, TT, record())
+    text = open(path).read()
+    changed = garble(text)
+    assert changed != text
+    open(path, "w").write(changed)
+    with pytest.raises(ModelError):
+        model.load(path)
+    assert model.main(["model", "--corner", "tt", "27", "1.8", "16"], folder=tmp_path) == 1
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    assert model.main(["model", "--corner", "tt", "27", "1.8", "16"], folder=tmp_path) == 1
+    assert model.main(["model", "--across", "tt", "ss"], folder=tmp_path) == 1
+
+
+def test_prediction_moves_with_each_group_threshold(tmp_path):
+    model.save(model.parameter_path("tt", tmp_path), TT, record())
+    model.save(model.parameter_path("ss", tmp_path), TT, record(0.010))
+    lines = model.across(["tt", "ss"], tmp_path)
+    mid = model.i_ref(TT, 27, 1.8, 16) * 1e9
+    predicted = mid * math.exp(26.1 * 0.010 - 2.0 * 0.020)
+    assert f"predicted from the tt fit {predicted:.2f} nA" in lines[1]
+    assert "ntc_mr" in lines[2] and "+20.00 mV" in lines[2]
+    assert "ptc_m1" in lines[3] and "+10.00 mV" in lines[3]
+
+    # Lower thresholds raise the current
+    model.save(model.parameter_path("ff", tmp_path), TT, record(-0.010))
+    assert f"{mid * math.exp(-26.1 * 0.010 + 2.0 * 0.020):.2f} nA" in model.across(["tt", "ff"], tmp_path)[1]
+
+
+def test_prediction_with_other_groups_fails(tmp_path):
+    model.save(model.parameter_path("tt", tmp_path), TT, record())
+    other = record(0.01)
+    del other["thresholds"]["ntc_mr"]
+    model.save(model.parameter_path("ss", tmp_path), TT, other)
+    with pytest.raises(ModelError):
+        model.across(["tt", "ss"], tmp_path)
+
+
+def test_saved_file_reads_back_exactly(tmp_path):
+    path = model.parameter_path("ff", tmp_path)
+    model.save(path, TT, record())
+    loaded, extra = model.load(path)
+    assert loaded == TT
+    assert extra["thresholds"] == json.loads(json.dumps(record()["thresholds"]))
+
+
+# ----------------------------------------------------------------------------
+# Noise and supply rejection
 # ----------------------------------------------------------------------------
 
 def test_shot_noise_of_100_na():
@@ -288,6 +458,28 @@ def test_integrated_flat_and_flicker_noise():
 def test_density_outside_the_analysis_fails():
     with pytest.raises(ModelError):
         model.density_at([1, 10, 100], [1e-12] * 3, 1000)
+
+
+def test_noise_figures_known_answer():
+    freqs = [0.1 * 10 ** (k / 10) for k in range(61)]
+    density = [1e-12] * len(freqs)
+    figures = model_bench.noise_figures(freqs, density, 100e-9)
+    assert figures["noise_1khz_pa"] == pytest.approx(1.0)
+    assert figures["noise_0p1_10hz_pa_rms"] == pytest.approx(math.sqrt(9.9))
+    assert figures["shot_noise_pa"] == pytest.approx(0.179, abs=0.001)
+
+
+def test_psrr_figures_known_answer():
+    freqs = [10 ** (k / 10) for k in range(51)]
+    gain = [0.36e-9 * math.sqrt(1 + (f / 100.0) ** 2) for f in freqs]
+    figures = model_bench.psrr_figures(freqs, gain)
+    assert figures["psrr_1hz_na_per_v"] == pytest.approx(0.36, rel=1e-3)
+    assert figures["psrr_1khz_na_per_v"] == pytest.approx(0.36 * math.sqrt(101), rel=1e-3)
+    assert figures["psrr_100khz_na_per_v"] == pytest.approx(360, rel=1e-3)
+    with pytest.raises(deck.BenchError):
+        model_bench.psrr_figures(freqs[:40], gain[:40])
+    with pytest.raises(deck.BenchError):
+        model_bench.psrr_figures(freqs, gain[:20] + [0.0] + gain[21:])
 
 
 # ----------------------------------------------------------------------------
@@ -321,22 +513,33 @@ def test_dead_loop_in_a_sweep_fails(tmp_path, monkeypatch):
         deck.read_columns("code", ("iref", "iptc", "intc"), (0, 1))
 
 
-def test_shift_lines_missing_garbled_or_unshifted_fail():
+def test_shift_lines_missing_garbled_unshifted_or_repeated_fail():
+    shifts = shifts_of(schematic_groups())
     with pytest.raises(deck.BenchError):
-        model_bench.read_shifts(SHIFT_LOG, LABELS + ["ntc_extra"])
+        model_bench.read_shifts(MID_CODE_LOG, dict(shifts, ntc_extra=1e-3))
     with pytest.raises(deck.BenchError):
-        model_bench.read_shifts(SHIFT_LOG.replace("7.14152E-08", "x"), LABELS)
+        model_bench.read_shifts(MID_CODE_LOG.replace("7.58993E-08", "x"), shifts)
     with pytest.raises(deck.BenchError):
-        model_bench.read_shifts(SHIFT_LOG.replace("ptc_m3 0.002", "ptc_m3 0"), LABELS)
+        model_bench.read_shifts(MID_CODE_LOG.replace("ptc_m3 down -0.000148316", "ptc_m3 down 0"), shifts)
     with pytest.raises(deck.BenchError):
-        model_bench.read_shifts(SHIFT_LOG.replace("6.18589E-09 end\nshift ptc_m1", "6.18589E-09\nshift ptc_m1"),
-                                LABELS)
+        model_bench.read_shifts(MID_CODE_LOG.replace("ptc_m3 down -0.000148316", "ptc_m3 down 0.000148316"),
+                                shifts)
+    line = next(line for line in MID_CODE_LOG.splitlines() if line.startswith("shift ptc_m1 up"))
+    with pytest.raises(deck.BenchError):
+        model_bench.read_shifts(MID_CODE_LOG + line + "\n", shifts)
+    with pytest.raises(deck.BenchError):
+        model_bench.read_shifts(MID_CODE_LOG.replace(line, line[:-4]), shifts)
 
 
-def test_noise_figures_known_answer():
-    freqs = [0.1 * 10 ** (k / 10) for k in range(61)]
-    density = [1e-12] * len(freqs)
-    figures = model_bench.noise_figures(freqs, density, 100e-9)
-    assert figures["noise_1khz_pa"] == pytest.approx(1.0)
-    assert figures["noise_0p1_10hz_pa_rms"] == pytest.approx(math.sqrt(9.9))
-    assert figures["shot_noise_pa"] == pytest.approx(0.179, abs=0.001)
+def test_thresholds_known_missing_or_garbled():
+    labels = list(shifts_of(schematic_groups()))
+    thresholds = model_bench.read_thresholds(MID_CODE_LOG, labels)
+    assert thresholds["ptc_m1"] == pytest.approx(0.526119)
+    assert thresholds["ntc_mb_low"] == pytest.approx(0.426043)
+    assert thresholds["ntc_mr"] < thresholds["ptc_mr"]
+    with pytest.raises(deck.BenchError):
+        model_bench.read_thresholds(MID_CODE_LOG.replace("vth ntc_mr", "vth ntc_mx"), labels)
+    with pytest.raises(deck.BenchError):
+        model_bench.read_thresholds(MID_CODE_LOG.replace("0.426043", "nan"), labels)
+    with pytest.raises(deck.BenchError):
+        model_bench.read_thresholds(MID_CODE_LOG.replace("vth ptc_m1 0.526119 end", ""), labels)

@@ -231,3 +231,26 @@ def read(text):
 
 def area(group):
     return sum(device.area for device in group)
+
+
+def unit_counts(trim):
+    """Units of each trim group, as its gate area over the unit's.
+
+    The unit is the commonest device area of the trim groups, so that a
+    group drawn as fingers still counts whole units.
+    """
+    names = ("diode", "fixed") + tuple(f"bit{bit}" for bit in BITS)
+    devices = [device for name in names for device in trim.get(name, [])]
+    if not devices:
+        raise NetlistError("the trim groups hold no device")
+    sizes = [round(device.area, 6) for device in devices]
+    unit = max(sorted(set(sizes)), key=sizes.count)
+    counts = {}
+    for name in names:
+        if not trim.get(name):
+            raise NetlistError(f"the trim group {name} holds no device")
+        units = area(trim[name]) / unit
+        if abs(units - round(units)) > 0.01 or round(units) < 1:
+            raise NetlistError(f"the trim group {name} holds {units:.3f} units of {unit} um2")
+        counts[name] = round(units)
+    return counts

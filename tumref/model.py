@@ -5,14 +5,23 @@
 
     I_PTC(T)          = I_P0 (T/T0)^(2 - m_P)
     I_NTC(T)          = I_N0 (T/T0)^(1 - m_N) (V_TH0 - kappa T) / (V_TH0 - kappa T0)
-    I_REF(T, V, code) = (32 + code)/16 (1 + e_code) (a I_PTC + b I_NTC) (1 + lambda (V - 1.8))
+    a(T)              = a0 (1 + alpha_a (T - T0))
+    b(T)              = b0 (1 + alpha_b (T - T0))
+    I_SUM(T)          = a(T) I_PTC(T) + b(T) I_NTC(T)
+    I_REF(T, V, code) = G (N + sum of w_k bit_k) / D I_SUM(T) (1 + lambda (V - 1.8))
 
-The mismatch of every matched group is drawn from the kit's coefficients
-and the group's gate area, and moves the parameters that the group sets.
+N and D are the fixed and sum diode unit counts of the trim netlist, and
+each w_k lies within BIT_BOUND of its group's unit count. The mismatch of
+every matched group is drawn from the kit's coefficients and the group's
+gate area, and moves the parameters that the group sets.
 """
 
+import itertools
+import json
 import math
+import os
 import random
+import sys
 from typing import NamedTuple
 
 from tumref import groups as matched
@@ -26,14 +35,30 @@ KELVIN       = 273.15
 T0           = KELVIN + 27.0
 V0           = 1.8
 CHARGE       = 1.602176634e-19
-DIODE_UNITS  = 16
 TEST_TEMP    = 27.0
 TEST_VDD     = 1.8
 DRIFT_TEMPS  = (0, 10, 20, 30, 40, 50, 60, 70)
+HELD_TEMP    = 70
 LIMIT_PCT    = 3.0
 SAMPLES      = 1000
 SEED         = 1
 TRIM_GROUPS  = ("diode", "fixed", "bit4", "bit3", "bit2", "bit1", "bit0")
+BITS         = range(5)
+ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARAMETERS   = os.path.join(ROOT, "build", "model")
+
+# Each bit's weight may leave its unit count only by the switch drop and the
+# output node's shift between codes (0.2% in the accuracy budget), so the
+# bound is 1%. One fixed unit more or less would need 3.1% (1/32) on every
+# bit, which the bound refuses, so a wrong unit count shows in the odd codes.
+BIT_BOUND = 0.01
+
+# Held-out bounds (%). A held-out code may miss by a quarter of the 2.08%
+# trim step. A loop equation or I_REF may miss 70 C by the 1.0% that the
+# drift budget gives to curvature, while a mobility exponent 0.1 off moves
+# the loop's current at 70 C by 1.3%.
+HELD_CODE_PCT = 0.5
+HELD_TEMP_PCT = 1.0
 
 # Threshold mismatch coefficients of the kit (V um)
 MISMATCH = {
@@ -48,20 +73,26 @@ class ModelError(ValueError):
 
 
 class Model(NamedTuple):
-    i_p0:   float          # A at T0
-    m_p:    float
-    i_n0:   float          # A at T0
-    m_n:    float
-    vth0:   float          # V
-    kappa:  float          # V/K
-    a:      float
-    b:      float
-    lam:    float          # 1/V
-    e_code: tuple          # 32 errors of the trim mirror against (32 + code)/16
+    i_p0:    float         # A at T0
+    m_p:     float
+    i_n0:    float         # A at T0
+    m_n:     float
+    vth0:    float         # V
+    kappa:   float         # V/K
+    a0:      float
+    alpha_a: float         # 1/K
+    b0:      float
+    alpha_b: float         # 1/K
+    gain:    float
+    fixed:   float         # units
+    diode:   float         # units
+    weights: tuple         # units of bits 0 to 4
+    lam:     float         # 1/V
 
 
 class Sensitivity(NamedTuple):
     """d ln(current)/d V_TH (1/V) of one matched group, from the bench's shifted operating points."""
+    iref:     float
     iptc:     float
     intc:     float
     copy_ptc: float
@@ -86,12 +117,32 @@ def i_ntc(model, temp_c):
             * (model.vth0 - model.kappa * t) / (model.vth0 - model.kappa * T0))
 
 
-def i_ref(model, temp_c, vdd, code):
+def weight_a(model, temp_c):
+    return model.a0 * (1 + model.alpha_a * (kelvin(temp_c) - T0))
+
+
+def weight_b(model, temp_c):
+    return model.b0 * (1 + model.alpha_b * (kelvin(temp_c) - T0))
+
+
+def i_sum(model, temp_c):
+    return weight_a(model, temp_c) * i_ptc(model, temp_c) + weight_b(model, temp_c) * i_ntc(model, temp_c)
+
+
+def bits(code):
+    return [code >> bit & 1 for bit in BITS]
+
+
+def mirror_ratio(model, code):
+    """I_REF over I_SUM at a code."""
     if code not in trim.CODES:
         raise ModelError(f"code {code!r} is outside {trim.CODES.start} to {trim.CODES.stop - 1}")
-    return ((trim.FIXED_UNITS + code) / DIODE_UNITS * (1 + model.e_code[code])
-            * (model.a * i_ptc(model, temp_c) + model.b * i_ntc(model, temp_c))
-            * (1 + model.lam * (vdd - V0)))
+    units = model.fixed + sum(weight * bit for weight, bit in zip(model.weights, bits(code)))
+    return model.gain * units / model.diode
+
+
+def i_ref(model, temp_c, vdd, code):
+    return mirror_ratio(model, code) * i_sum(model, temp_c) * (1 + model.lam * (vdd - V0))
 
 
 def drift_pct(currents):
@@ -107,6 +158,45 @@ def drift_pct(currents):
 
 def model_drift_pct(model, code, temps=DRIFT_TEMPS):
     return drift_pct(i_ref(model, temp, TEST_VDD, code) for temp in temps)
+
+
+def drift_error_pp(model, code, transistor_currents):
+    """Model drift less the transistors' drift at one code, absolute."""
+    return abs(model_drift_pct(model, code) - drift_pct(transistor_currents))
+
+
+# ----------------------------------------------------------------------------
+# Linear algebra
+# ----------------------------------------------------------------------------
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting; a singular system fails."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    scale = max(abs(value) for row in matrix for value in row) or 1.0
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda index: abs(rows[index][col]))
+        if abs(rows[pivot][col]) <= 1e-12 * scale:
+            raise ModelError("the fit's equations are singular")
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        for index in range(col + 1, size):
+            factor = rows[index][col] / rows[col][col]
+            rows[index] = [a - factor * b for a, b in zip(rows[index], rows[col])]
+    result = [0.0] * size
+    for col in reversed(range(size)):
+        result[col] = (rows[col][size] - sum(rows[col][k] * result[k]
+                                             for k in range(col + 1, size))) / rows[col][col]
+    return result
+
+
+def least_squares(columns, ys):
+    """Coefficients and residual sum of squares of ys against the columns."""
+    matrix = [[sum(a * b for a, b in zip(first, second)) for second in columns] for first in columns]
+    vector = [sum(a * y for a, y in zip(column, ys)) for column in columns]
+    coefficients = solve(matrix, vector)
+    residual = sum((y - sum(c * column[index] for c, column in zip(coefficients, columns))) ** 2
+                   for index, y in enumerate(ys))
+    return coefficients, residual
 
 
 # ----------------------------------------------------------------------------
@@ -161,55 +251,65 @@ def fit_ntc(temps, currents, vth0, kappa):
     return math.exp(intercept), 1 - slope
 
 
-def fit_copies(iptc, intc, isum):
-    """a and b, the weights that best give I_SUM from both loop currents over temperature.
+def fit_copy(temps, loop, copies):
+    """Weight at T0 and its temperature coefficient, from a copy's current over its loop's."""
+    loop, copies = finite(loop, "loop current"), finite(copies, "copy current")
+    if len(loop) != len(copies) or not all(value > 0 for value in loop + copies):
+        raise ModelError("each temperature needs a positive loop and copy current")
+    slope, weight = fit_line([kelvin(t) - T0 for t in temps], [c / i for c, i in zip(copies, loop)])
+    return weight, slope / weight
 
-    Each copy's own ratio moves with temperature (the NTC copy's series
-    stack by about 5% over 0 C to 70 C), which constant weights cannot
-    follow, so they are fitted by least squares rather than read at T0.
+
+def parity(code):
+    return bin(code).count("1") % 2
+
+
+def fit_codes(irefs, isums, counts, bound=BIT_BOUND):
+    """Gain and bit weights from the codes of even parity, each weight within bound of its count.
+
+    I_REF/I_SUM = g (N + sum n_k bit_k) + sum d_k bit_k with g = G/D and
+    |d_k| <= bound n_k g. Every bit is either free or held at one of its
+    bounds, and the best fit that keeps its free bits inside their bounds
+    is the constrained optimum, because the problem is convex.
     """
-    iptc, intc = finite(iptc, "PTC current"), finite(intc, "NTC current")
-    isum = finite(isum, "I_SUM")
-    if not len(isum) == len(iptc) == len(intc) or len(isum) < 2:
-        raise ModelError("a, b need two temperatures or more, each with three currents")
-    pp = sum(p * p for p in iptc)
-    nn = sum(n * n for n in intc)
-    pn = sum(p * n for p, n in zip(iptc, intc))
-    ps = sum(p * s for p, s in zip(iptc, isum))
-    ns = sum(n * s for n, s in zip(intc, isum))
-    det = pp * nn - pn * pn
-    if abs(det) <= 1e-9 * pp * nn:
-        raise ModelError("the loop currents keep one ratio, so a and b cannot be told apart")
-    return (ps * nn - ns * pn) / det, (ns * pp - ps * pn) / det
-
-
-def copy_ratios(temps, iptc, intc, copy_ptc, copy_ntc, temp_c=TEST_TEMP):
-    """Each copy's current over its loop's current, at one temperature of the sweep."""
-    return tuple(interpolate(temps, [c / i for c, i in zip(finite(copies, "copy"), finite(loop, "loop"))], temp_c)
-                 for copies, loop in ((copy_ptc, iptc), (copy_ntc, intc)))
-
-
-def interpolate(xs, ys, x):
-    """Linear interpolation inside a sweep."""
-    points = sorted(zip(finite(xs, "abscissa"), finite(ys, "ordinate")))
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        if x1 <= x <= x2 and x2 > x1:
-            return y1 + (y2 - y1) * (x - x1) / (x2 - x1)
-    raise ModelError(f"{x} lies outside the sweep")
-
-
-def fit_codes(irefs, isums):
-    """e_code of all 32 codes against I_SUM, and the trim step in percent of the mid-code current."""
     irefs, isums = finite(irefs, "I_REF against code"), finite(isums, "I_SUM against code")
     if len(irefs) != len(trim.CODES) or len(isums) != len(trim.CODES):
         raise ModelError(f"{len(irefs)} and {len(isums)} codes, {len(trim.CODES)} expected")
     if not all(value > 0 for value in irefs + isums):
         raise ModelError("I_REF and I_SUM must be positive at every code")
-    e_code = tuple(iref * DIODE_UNITS / ((trim.FIXED_UNITS + code) * isum) - 1
-                   for code, iref, isum in zip(trim.CODES, irefs, isums))
-    mid = irefs[trim.MID_CODE]
-    slope, _ = fit_line(list(trim.CODES), [value / mid for value in irefs])
-    return e_code, slope * 100
+    codes = [code for code in trim.CODES if parity(code) == 0]
+    ratios = [irefs[code] / isums[code] for code in codes]
+    units = [counts[f"bit{bit}"] for bit in BITS]
+
+    best = None
+    for states in itertools.product((0, 1, -1), repeat=len(units)):
+        base = [counts["fixed"] + sum(n * bit * (1 + state * bound)
+                                      for n, bit, state in zip(units, bits(code), states))
+                for code in codes]
+        free = [bit for bit, state in zip(BITS, states) if state == 0]
+        columns = [base] + [[code >> bit & 1 for code in codes] for bit in free]
+        coefficients, residual = least_squares(columns, ratios)
+        g = coefficients[0]
+        if not g > 0:
+            continue
+        shares = dict(zip(free, (d / (g * units[bit]) for bit, d in zip(free, coefficients[1:]))))
+        if any(abs(share) > bound * (1 + 1e-9) for share in shares.values()):
+            continue
+        if best is None or residual < best[0]:
+            corrections = [shares.get(bit, state * bound) for bit, state in zip(BITS, states)]
+            best = (residual, g, corrections)
+    if best is None:
+        raise ModelError("no positive gain fits the codes of even parity")
+    _, g, corrections = best
+    weights = tuple(n * (1 + c) for n, c in zip(units, corrections))
+    return g * counts["diode"], weights
+
+
+def trim_step_pct(irefs):
+    """Mean step over the mid-code current, in percent."""
+    irefs = finite(irefs, "I_REF against code")
+    slope, _ = fit_line(list(trim.CODES), [value / irefs[trim.MID_CODE] for value in irefs])
+    return slope * 100
 
 
 def fit_supply(vdds, irefs):
@@ -221,23 +321,90 @@ def fit_supply(vdds, irefs):
     return slope / at_v0
 
 
-def fit(curves):
-    """The model from the bench's curves.
+def fit(curves, counts, leave=()):
+    """The model from the bench's curves and the trim netlist's unit counts.
 
     curves holds 'temp' (temps, iref, iptc, intc, vgate) and 'copies' (each
     loop's current into ISUM) at the mid code and 1.8 V, 'code' (iref and
     isum of every code) at 27 C and 1.8 V, and 'supply' (vdds, iref) at the
-    mid code and 27 C.
+    mid code and 27 C. The temperatures in leave are not fitted.
     """
-    temps, iref, iptc, intc, vgate = curves["temp"]
+    sweep, _, iptc, intc, vgate = curves["temp"]
+    copy_ptc, copy_ntc = curves["copies"]
+    kept = [index for index, temp in enumerate(sweep) if temp not in leave]
+    if len(kept) < 3:
+        raise ModelError(f"{len(kept)} temperatures are left to fit")
+
+    def pick(values):
+        values = list(values)
+        if len(values) != len(sweep):
+            raise ModelError(f"{len(values)} values over {len(sweep)} temperatures")
+        return [values[index] for index in kept]
+
+    temps, iptc, intc, vgate = pick(sweep), pick(iptc), pick(intc), pick(vgate)
+    copy_ptc, copy_ntc = pick(copy_ptc), pick(copy_ntc)
     i_p0, m_p = fit_ptc(temps, iptc)
     vth0, kappa = fit_gate(temps, vgate)
     i_n0, m_n = fit_ntc(temps, intc, vth0, kappa)
-    copy_ptc, copy_ntc = curves["copies"]
-    a, b = fit_copies(iptc, intc, [p + n for p, n in zip(copy_ptc, copy_ntc)])
-    e_code, _ = fit_codes(*curves["code"])
+    a0, alpha_a = fit_copy(temps, iptc, copy_ptc)
+    b0, alpha_b = fit_copy(temps, intc, copy_ntc)
+    gain, weights = fit_codes(*curves["code"], counts)
     lam = fit_supply(*curves["supply"])
-    return Model(i_p0, m_p, i_n0, m_n, vth0, kappa, a, b, lam, e_code)
+    return Model(i_p0, m_p, i_n0, m_n, vth0, kappa, a0, alpha_a, b0, alpha_b,
+                 gain, float(counts["fixed"]), float(counts["diode"]), weights, lam)
+
+
+# ----------------------------------------------------------------------------
+# Held-out checks
+# ----------------------------------------------------------------------------
+
+class HeldOut(NamedTuple):
+    name:      str
+    error_pct: float       # model less simulation, over the simulation
+    bound_pct: float
+
+    @property
+    def passed(self):
+        return abs(self.error_pct) <= self.bound_pct
+
+
+def error_pct(predicted, simulated):
+    return (predicted - simulated) / simulated * 100
+
+
+def held_codes(model, irefs, isums):
+    """Error of the mirror ratio at every code of odd parity."""
+    return [HeldOut(f"code {code}", error_pct(mirror_ratio(model, code), irefs[code] / isums[code]),
+                    HELD_CODE_PCT)
+            for code in trim.CODES if parity(code) == 1]
+
+
+def held_temps(model, curves, temp=HELD_TEMP):
+    """Error of each loop current and of the mid-code I_REF at the held-out temperature."""
+    temps, iref, iptc, intc, _ = curves["temp"]
+    if temp not in temps:
+        raise ModelError(f"the sweep holds no {temp} C")
+    index = list(temps).index(temp)
+    predicted = (i_ptc(model, temp), i_ntc(model, temp), i_ref(model, temp, TEST_VDD, trim.MID_CODE))
+    return [HeldOut(f"{name} at {temp} C", error_pct(value, simulated[index]), HELD_TEMP_PCT)
+            for name, value, simulated in zip(("PTC loop", "NTC loop", "I_REF"), predicted, (iptc, intc, iref))]
+
+
+def held_out(curves, counts):
+    """The fit without the held-out temperature, and every held-out error."""
+    partial = fit(curves, counts, leave=(HELD_TEMP,))
+    return partial, held_codes(partial, *curves["code"]) + held_temps(partial, curves)
+
+
+def check_held_out(errors):
+    """Fails with every held-out error that exceeds its bound."""
+    errors = list(errors)
+    if not errors:
+        raise ModelError("no held-out error to check")
+    failed = [error for error in errors if not error.passed]
+    if failed:
+        raise ModelError("held-out errors beyond their bounds: " + ", ".join(
+            f"{error.name} {error.error_pct:+.3f}% (bound {error.bound_pct:g}%)" for error in failed))
 
 
 # ----------------------------------------------------------------------------
@@ -283,27 +450,15 @@ def spread(found):
     )
 
 
-def unit_ratio(units, code):
-    """Output units of a code over the diode's units, each unit's current given."""
-    total = sum(units["fixed"])
-    for bit in matched.BITS:
-        if code >> bit & 1:
-            total += sum(units[f"bit{bit}"])
-    return total / sum(units["diode"])
-
-
-def nominal_units(found):
-    return {name: [1.0] * len(found["trim"][name]) for name in TRIM_GROUPS}
-
-
-def sample(model, spread_, sensitivities, unit_slope, units_nominal, rng):
+def sample(model, spread_, sensitivities, unit_slope, rng):
     """One mismatch sample of the model.
 
     Every loop group's threshold shift moves both loop currents and both
     copies by its sensitivity. The loop currents scale I_P0 and I_N0, the
-    copies over their loops scale a and b, and the NTC overdrive groups also
-    shift V_TH0 by the same share of V_TH0 - kappa T0. A trim unit in weak
-    inversion carries exp(gm/Id dV_TH) of its nominal current.
+    copies over their loops scale a0 and b0, and the NTC overdrive groups
+    also shift V_TH0 by the same share of V_TH0 - kappa T0. A trim unit in
+    weak inversion carries exp(gm/Id dV_TH) of its nominal current, and each
+    trim group's count scales with the mean of its units.
     """
     shift = {"iptc": 0.0, "intc": 0.0, "copy_ptc": 0.0, "copy_ntc": 0.0, "overdrive": 0.0}
     for key, sigma in spread_.loops.items():
@@ -313,17 +468,20 @@ def sample(model, spread_, sensitivities, unit_slope, units_nominal, rng):
         if key[0] == "NTC" and key[1] in OVERDRIVE:
             shift["overdrive"] += sensitivities[key].intc * dv
 
-    units = {name: [math.exp(unit_slope * rng.gauss(0, sigma)) for sigma in sigmas]
-             for name, sigmas in spread_.units.items()}
-    e_code = tuple((1 + e) * unit_ratio(units, code) / unit_ratio(units_nominal, code) - 1
-                   for code, e in zip(trim.CODES, model.e_code))
+    scale = {}
+    for name, sigmas in spread_.units.items():
+        if not sigmas:
+            raise ModelError(f"the trim group {name} has no unit")
+        scale[name] = sum(math.exp(unit_slope * rng.gauss(0, sigma)) for sigma in sigmas) / len(sigmas)
     return model._replace(
         i_p0=model.i_p0 * math.exp(shift["iptc"]),
         i_n0=model.i_n0 * math.exp(shift["intc"]),
-        a=model.a * math.exp(shift["copy_ptc"] - shift["iptc"]),
-        b=model.b * math.exp(shift["copy_ntc"] - shift["intc"]),
+        a0=model.a0 * math.exp(shift["copy_ptc"] - shift["iptc"]),
+        b0=model.b0 * math.exp(shift["copy_ntc"] - shift["intc"]),
         vth0=model.vth0 + (model.vth0 - model.kappa * T0) * shift["overdrive"],
-        e_code=e_code,
+        fixed=model.fixed * scale["fixed"],
+        diode=model.diode * scale["diode"],
+        weights=tuple(weight * scale[f"bit{bit}"] for weight, bit in zip(model.weights, BITS)),
     )
 
 
@@ -346,18 +504,17 @@ def trimmed(model):
         choice = trim.choose_code(reading_na)
     except trim.ReadingError:
         return Outcome(reading_na, -1, math.inf, math.inf, False)
-    error_pct = (i_ref(model, TEST_TEMP, TEST_VDD, choice.code) * 1e9 - trim.TARGET_NA) / trim.TARGET_NA * 100
-    return Outcome(reading_na, choice.code, error_pct, model_drift_pct(model, choice.code),
-                   abs(error_pct) <= LIMIT_PCT)
+    error = error_pct(i_ref(model, TEST_TEMP, TEST_VDD, choice.code) * 1e9, trim.TARGET_NA)
+    return Outcome(reading_na, choice.code, error, model_drift_pct(model, choice.code),
+                   abs(error) <= LIMIT_PCT)
 
 
-def population(model, spread_, sensitivities, unit_slope, found, count=SAMPLES, seed=SEED):
+def population(model, spread_, sensitivities, unit_slope, count=SAMPLES, seed=SEED):
     rng = random.Random(seed)
-    units = nominal_units(found)
     missing = set(spread_.loops) - set(sensitivities)
     if missing:
         raise ModelError(f"no sensitivity for {sorted(missing)}")
-    return [trimmed(sample(model, spread_, sensitivities, unit_slope, units, rng)) for _ in range(count)]
+    return [trimmed(sample(model, spread_, sensitivities, unit_slope, rng)) for _ in range(count)]
 
 
 def yield_pct(outcomes):
@@ -390,7 +547,7 @@ def mean_sigma(values):
 
 
 # ----------------------------------------------------------------------------
-# Noise
+# Noise and supply rejection
 # ----------------------------------------------------------------------------
 
 def shot_noise(current):
@@ -399,17 +556,19 @@ def shot_noise(current):
 
 
 def density_at(freqs, density, freq):
-    """Noise density at one frequency, interpolated in log-log."""
-    points = sorted(zip(finite(freqs, "frequency"), finite(density, "noise density")))
+    """A positive spectrum at one frequency, interpolated in log-log."""
+    points = sorted(zip(finite(freqs, "frequency"), finite(density, "spectrum")))
     if len(points) < 2 or not points[0][0] <= freq <= points[-1][0]:
-        raise ModelError(f"{freq} Hz lies outside the noise analysis")
+        raise ModelError(f"{freq} Hz lies outside the analysis")
+    if not all(f > 0 and d > 0 for f, d in points):
+        raise ModelError("a spectrum must be positive")
     for (f1, d1), (f2, d2) in zip(points, points[1:]):
         if f1 <= freq <= f2:
             if f1 == f2:
                 return d1
             share = math.log(freq / f1) / math.log(f2 / f1)
             return math.exp(math.log(d1) + share * (math.log(d2) - math.log(d1)))
-    raise ModelError(f"no noise point brackets {freq} Hz")
+    raise ModelError(f"no point brackets {freq} Hz")
 
 
 def segment_power(f1, s1, f2, s2):
@@ -429,3 +588,119 @@ def integrated(freqs, density, low, high):
     points = [(low, density_at(freqs, density, low))] + inside + [(high, density_at(freqs, density, high))]
     power = sum(segment_power(f1, d1 * d1, f2, d2 * d2) for (f1, d1), (f2, d2) in zip(points, points[1:]))
     return math.sqrt(power)
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def parameter_path(corner, folder=PARAMETERS):
+    return os.path.join(folder, f"{corner}.json")
+
+
+def save(path, model, extra):
+    """The fitted model and the bench's extra figures as JSON."""
+    record = dict(extra, model=model._asdict())
+    record["model"]["weights"] = list(model.weights)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path + ".part", "w") as handle:
+        json.dump(record, handle, indent=1, sort_keys=True)
+    os.replace(path + ".part", path)
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{what} is {value!r}, not a finite number")
+    return float(value)
+
+
+def load(path):
+    """(Model, record) from a parameter file; a missing or garbled file fails."""
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {path}: {error}")
+    fields = record.get("model") if isinstance(record, dict) else None
+    if not isinstance(fields, dict):
+        raise ModelError(f"{path} holds no model")
+    missing = [name for name in Model._fields if name not in fields]
+    if missing:
+        raise ModelError(f"{path} lacks {', '.join(missing)}")
+    values = {}
+    for name in Model._fields:
+        if name == "weights":
+            weights = fields[name]
+            if not isinstance(weights, list) or len(weights) != len(BITS):
+                raise ModelError(f"{path} needs {len(BITS)} bit weights")
+            values[name] = tuple(number(weight, f"{path} weight") for weight in weights)
+        else:
+            values[name] = number(fields[name], f"{path} {name}")
+    model = Model(**values)
+    if not (model.i_p0 > 0 and model.i_n0 > 0 and model.gain > 0 and model.diode > 0):
+        raise ModelError(f"{path} holds a current, gain or count that is not positive")
+    return model, record
+
+
+def threshold_shifts(typical, corner):
+    """Each loop group's threshold at a corner less its threshold at tt (V)."""
+    try:
+        low, high = typical["thresholds"], corner["thresholds"]
+        shifts = {name: number(high[name], name) - number(low[name], name) for name in low}
+    except (KeyError, TypeError, AttributeError) as error:
+        raise ModelError(f"a parameter file lacks a threshold: {error}")
+    if not shifts or set(high) != set(low):
+        raise ModelError("the corners' parameter files hold different groups")
+    return shifts
+
+
+def predicted_mid(model, record, shifts):
+    """Mid-code I_REF (A) at 27 C and 1.8 V from the tt fit, moved by each group's threshold shift."""
+    try:
+        exponent = sum(number(record["sensitivities"][name]["iref"], name) * shift
+                       for name, shift in shifts.items())
+    except (KeyError, TypeError) as error:
+        raise ModelError(f"the tt parameter file lacks a sensitivity: {error}")
+    return i_ref(model, TEST_TEMP, TEST_VDD, trim.MID_CODE) * math.exp(exponent)
+
+
+def across(corners, folder=PARAMETERS):
+    """Printed lines of the mid-code prediction at each other corner from the first one's fit."""
+    model, typical = load(parameter_path(corners[0], folder))
+    lines = [f"{corners[0]} fit: mid code {i_ref(model, TEST_TEMP, TEST_VDD, trim.MID_CODE) * 1e9:.2f} nA, "
+             f"reading {number(typical.get('reading_na'), 'reading'):.2f} nA (27 C, 1.8 V)"]
+    for corner in corners[1:]:
+        _, record = load(parameter_path(corner, folder))
+        shifts = threshold_shifts(typical, record)
+        predicted = predicted_mid(model, typical, shifts) * 1e9
+        reading = number(record.get("reading_na"), f"{corner} reading")
+        lines.append(f"{corner}: predicted from the {corners[0]} fit {predicted:.2f} nA, "
+                     f"own reading {reading:.2f} nA, error {error_pct(predicted, reading):+.2f}%")
+        lines += [f"  {name:<14} {shift * 1e3:+8.2f} mV" for name, shift in sorted(shifts.items())]
+    return lines
+
+
+def main(argv, folder=PARAMETERS):
+    usage = "usage: python3 -m tumref.model --corner CORNER TEMP VDD CODE | --across CORNER CORNER..."
+    try:
+        if len(argv) == 6 and argv[1] == "--corner":
+            model, _ = load(parameter_path(argv[2], folder))
+            try:
+                temp, vdd, code = float(argv[3]), float(argv[4]), int(argv[5])
+            except ValueError:
+                print(usage, file=sys.stderr)
+                return 2
+            print(f"I_REF = {i_ref(model, temp, vdd, code) * 1e9:.3f} nA")
+            return 0
+        if len(argv) >= 4 and argv[1] == "--across":
+            print("\n".join(across(argv[2:], folder)))
+            return 0
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(usage, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -8,8 +8,8 @@ extracted netlist (build/extracted/tumref_core.spice, from signoff extract)
 and the schematics of the start-up and the sink. At each corner the code is
 the procedure's choice from that corner's mid-code reading at 27 C and 1.8 V.
 The trim errors of the mismatch samples come from signoff sim of the trim
-bench, on the same views, and the model's samples and the output noise from
-the model bench run here at each corner.
+bench, on the same views, and the model's samples, the output noise and the
+supply rejection from the model bench run here at each corner.
 """
 
 import concurrent.futures
@@ -301,14 +301,14 @@ def plot_trim_histogram(model_errors, transistor_errors, path):
 
 
 def model_run(corner):
-    """The model bench at one corner: trimmed errors of its samples and the noise density."""
+    """The model bench at one corner: trimmed errors of its samples, noise density and PSRR."""
     with tempfile.TemporaryDirectory() as folder:
         use_inputs(folder, corner, model.TEST_TEMP, model.TEST_VDD)
-        figures, outcomes, noise = model_bench.run_model()
+        figures, outcomes, noise, psrr = model_bench.run_model()
     errors = [outcome.error_pct for outcome in outcomes if outcome.code >= 0]
     if len(errors) != len(outcomes):
         raise deck.BenchError(f"the procedure stopped on {len(outcomes) - len(errors)} model samples")
-    return errors, noise, figures
+    return errors, noise, figures, psrr
 
 
 def plot_noise(freqs, density, iref, path):
@@ -319,6 +319,24 @@ def plot_noise(freqs, density, iref, path):
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Noise current (pA/sqrt(Hz))")
     axes.set_title("Output noise at tt, 27 C, 1.8 V, procedure's code, extracted core", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_psrr(curves, path):
+    """Output current per volt of supply at each corner's procedure code, 27 C and 1.8 V."""
+    figure, axes = plt.subplots(**FIGURE)
+    for corner, (freqs, gain) in curves.items():
+        axes.loglog(freqs, [value * 1e9 for value in gain], label=corner)
+    axes.axhline(trim.TARGET_NA / 100, color="black", linestyle="--", linewidth=1,
+                 label="1% of 100 nA per volt")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("I_REF change per supply volt (nA/V)")
+    axes.set_title("Supply rejection at 27 C, 1.8 V, procedure's code, .ac estimate, extracted core",
+                   fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -362,6 +380,7 @@ def main(argv):
                         os.path.join(folder, "trim_error.png"))
     freqs, density = models["tt"][1]
     plot_noise(freqs, density, trim.TARGET_NA * 1e-9, os.path.join(folder, "noise.png"))
+    plot_psrr({corner: run[3] for corner, run in models.items()}, os.path.join(folder, "psrr.png"))
 
     for corner, run in corners.items():
         print(f"{corner}: reading {run['reading_na']:.2f} nA, code {run['code']}, "
@@ -371,7 +390,7 @@ def main(argv):
     for corner, values in errors.items():
         print(f"{corner}: trim error {min(values):+.3f}% to {max(values):+.3f}% "
               f"over {len(values)} samples")
-    for corner, (values, _, figures) in models.items():
+    for corner, (values, _, figures, _) in models.items():
         print(f"{corner}: model trim error {min(values):+.3f}% to {max(values):+.3f}% over "
               f"{len(values)} samples, trim yield {figures['trim_yield_pct']:g}%")
     return 0
