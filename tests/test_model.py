@@ -476,6 +476,10 @@ def test_psrr_figures_known_answer():
     assert figures["psrr_1hz_na_per_v"] == pytest.approx(0.36, rel=1e-3)
     assert figures["psrr_1khz_na_per_v"] == pytest.approx(0.36 * math.sqrt(101), rel=1e-3)
     assert figures["psrr_100khz_na_per_v"] == pytest.approx(360, rel=1e-3)
+    assert (figures["psrr_peak_na_per_v"], figures["psrr_peak_hz"]) == pytest.approx((360, 100e3), rel=1e-3)
+    bump = [0.36e-9 * (3 if 900 < f < 1100 else 1) for f in freqs]
+    assert model_bench.psrr_figures(freqs, bump)["psrr_peak_hz"] == pytest.approx(1000)
+    assert model_bench.psrr_figures(freqs[::-1], bump[::-1])["psrr_peak_hz"] == pytest.approx(1000)
     with pytest.raises(deck.BenchError):
         model_bench.psrr_figures(freqs[:40], gain[:40])
     with pytest.raises(deck.BenchError):
@@ -543,3 +547,33 @@ def test_thresholds_known_missing_or_garbled():
         model_bench.read_thresholds(MID_CODE_LOG.replace("0.426043", "nan"), labels)
     with pytest.raises(deck.BenchError):
         model_bench.read_thresholds(MID_CODE_LOG.replace("vth ptc_m1 0.526119 end", ""), labels)
+
+
+def test_bench_with_a_held_out_point_beyond_its_bound_prints_it_and_gives_no_figure(tmp_path, monkeypatch,
+                                                                                   capsys):
+    from tumref import benches
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(open(os.path.join(ROOT, "macro", name + ".spice")).read()
+                                 for name in ("tumref_core", "tumref_ptc", "tumref_ntc", "tumref_trim")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_27C_1v80")
+    monkeypatch.setattr(model, "PARAMETERS", str(tmp_path / "model"))
+
+    curves = curves_of(TT)
+    temps, iref, iptc, intc, vgate = curves["temp"]
+    curves["temp"] = (temps, iref[:-1] + [iref[-1] * 1.02], iptc, intc, vgate)
+
+    def mid_code_run(found, groups_, gate, copies, shifts):
+        return (iref[3], iptc[3], intc[3]), curves, {}, {}
+
+    def never(*args):
+        raise AssertionError("the bench went on past a failed held-out point")
+
+    monkeypatch.setattr(model_bench, "mid_code_run", mid_code_run)
+    monkeypatch.setattr(model_bench, "code_run", never)
+    assert benches.main(["benches", "model"]) == 1
+    printed = capsys.readouterr()
+    assert "held out I_REF at 70 C" in printed.out and "FAILED" in printed.out
+    assert "trim_yield_pct" not in printed.out and "I_REF at 70 C" in printed.err
+    assert not (tmp_path / "model").exists()

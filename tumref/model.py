@@ -594,8 +594,8 @@ def integrated(freqs, density, low, high):
 # Parameter file
 # ----------------------------------------------------------------------------
 
-def parameter_path(corner, folder=PARAMETERS):
-    return os.path.join(folder, f"{corner}.json")
+def parameter_path(corner, folder=None):
+    return os.path.join(folder or PARAMETERS, f"{corner}.json")
 
 
 def save(path, model, extra):
@@ -664,7 +664,7 @@ def predicted_mid(model, record, shifts):
     return i_ref(model, TEST_TEMP, TEST_VDD, trim.MID_CODE) * math.exp(exponent)
 
 
-def across(corners, folder=PARAMETERS):
+def across(corners, folder=None):
     """Printed lines of the mid-code prediction at each other corner from the first one's fit."""
     model, typical = load(parameter_path(corners[0], folder))
     lines = [f"{corners[0]} fit: mid code {i_ref(model, TEST_TEMP, TEST_VDD, trim.MID_CODE) * 1e9:.2f} nA, "
@@ -680,7 +680,7 @@ def across(corners, folder=PARAMETERS):
     return lines
 
 
-def main(argv, folder=PARAMETERS):
+def main(argv, folder=None):
     usage = "usage: python3 -m tumref.model --corner CORNER TEMP VDD CODE | --across CORNER CORNER..."
     try:
         if len(argv) == 6 and argv[1] == "--corner":

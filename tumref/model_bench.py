@@ -26,8 +26,8 @@ NOISE_SWEEP  = ("dec", 10, 0.1, 100e3)
 NOISE_POINTS = (1.0, 10.0, 1e3, 100e3)
 NOISE_BAND   = (0.1, 10.0)
 PSRR_SWEEP   = ("dec", 10, 1.0, 100e3)
-PSRR_POINTS  = (1.0, 1e3, 100e3)
-FREQ_NAMES   = {1.0: "1hz", 10.0: "10hz", 1e3: "1khz", 100e3: "100khz"}
+PSRR_POINTS  = (1.0, 1e3, 10e3, 100e3)
+FREQ_NAMES   = {1.0: "1hz", 10.0: "10hz", 1e3: "1khz", 10e3: "10khz", 100e3: "100khz"}
 SLOPE_STEP   = 0.02
 DIRECTIONS   = {"up": 1, "down": -1}
 SHIFTED      = re.compile(r"^shift (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
@@ -308,12 +308,15 @@ def noise_figures(freqs, density, iref=trim.TARGET_NA * 1e-9):
 
 
 def psrr_figures(freqs, gain):
-    """Output current per volt of supply (nA/V) at the listed frequencies."""
+    """Output current per volt of supply (nA/V) at the listed frequencies and at its peak."""
     try:
-        return {f"psrr_{FREQ_NAMES[freq]}_na_per_v": model.density_at(freqs, gain, freq) * 1e9
-                for freq in PSRR_POINTS}
+        figures = {f"psrr_{FREQ_NAMES[freq]}_na_per_v": model.density_at(freqs, gain, freq) * 1e9
+                   for freq in PSRR_POINTS}
     except model.ModelError as error:
         raise BenchError(str(error))
+    peak, at = max(zip(gain, freqs))
+    figures.update(psrr_peak_na_per_v=peak * 1e9, psrr_peak_hz=at)
+    return figures
 
 
 def held_out_lines(errors):
