@@ -577,3 +577,14 @@ def test_bench_with_a_held_out_point_beyond_its_bound_prints_it_and_gives_no_fig
     assert "held out I_REF at 70 C" in printed.out and "FAILED" in printed.out
     assert "trim_yield_pct" not in printed.out and "I_REF at 70 C" in printed.err
     assert not (tmp_path / "model").exists()
+
+
+def test_pfet_threshold_reads_in_the_sense_of_delvto():
+    found = schematic_groups()
+    text = "\n".join(open(os.path.join(ROOT, "macro", name + ".spice")).read()
+                     for name in ("tumref_core", "tumref_ptc", "tumref_ntc", "tumref_trim"))
+    subcircuits = deck.subcircuits(text)
+    pfet = model_bench.threshold_lines(subcircuits, "ptc_p1", found["PTC"]["p1"])[0]
+    nfet = model_bench.threshold_lines(subcircuits, "ptc_m1", found["PTC"]["m1"])[0]
+    assert pfet.startswith("let vth = -@m.xdut.xcore.xptc.") and pfet.endswith("msky130_fd_pr__pfet_01v8[vth]")
+    assert nfet.startswith("let vth = @m.xdut.xcore.xptc.") and nfet.endswith("msky130_fd_pr__nfet_01v8[vth]")

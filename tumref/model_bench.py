@@ -87,9 +87,14 @@ def shift_lines(found, copies, label, group, shift):
 
 
 def threshold_lines(found, label, group):
-    """Control lines that echo the threshold of a group's first device at the operating point."""
+    """Control lines that echo the threshold of a group's first device at the operating point.
+
+    ngspice gives a pfet's threshold as a magnitude, while a positive delvto
+    lowers it, so the pfet's value is negated to read in delvto's sense.
+    """
     device = group[0]
-    return [f"let vth = @m.{device_path(found, device)}.m{device.model}[vth]",
+    sign = "-" if "pfet" in device.model else ""
+    return [f"let vth = {sign}@m.{device_path(found, device)}.m{device.model}[vth]",
             f'echo "vth {label} $&vth end"']
 
 
