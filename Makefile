@@ -16,7 +16,7 @@ GDS       := build/gds/tumref_core.gds
 DEVICES   := build/gds/tumref_core.devices.tsv
 EXTRACTED := build/lod/tumref_core.spice
 
-.PHONY: typical corners trim model op plots test check gds extracted layout
+.PHONY: typical corners trim model model-corners op plots test check gds extracted layout
 
 # Drawn core from the layout scripts and the block netlists
 gds:
@@ -65,8 +65,7 @@ model: extracted
 # Model bench at each corner in turn, then the tt fit's mid-code prediction
 # at ss and ff beside their own readings. Old parameter files go first, so a
 # corner whose run fails leaves none behind to be read.
-.PHONY: model-corners
-model-corners: gds
+model-corners: extracted
 	rm -f build/model/*.json
 	@set -e; for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --at temp=27 --at vdd=1.8 \
@@ -79,7 +78,6 @@ op:
 
 # Datasheet curves on the extracted core (needs matplotlib)
 plots: extracted
-	signoff extract -D annotated= signoff/core.toml tumref_core
 	python3 -m tumref.plots doc
 
 test:

@@ -4,8 +4,9 @@
 """Datasheet curves of the macro (make plots), written as PNGs under doc/.
 
 The curves are simulated here with the kit's corner models, the core's
-extracted netlist (build/extracted/tumref_core.spice, from signoff extract)
-and the schematics of the start-up and the sink. At each corner the code is
+extracted netlist with its drawn SA and SB (build/lod/tumref_core.spice, from
+make extracted) and the schematics of the start-up and the sink. At each
+corner the code is
 the procedure's choice from that corner's mid-code reading at 27 C and 1.8 V.
 The trim errors of the mismatch samples come from signoff sim of the trim
 bench, on the same views, and the model's samples, the output noise and the
@@ -28,7 +29,7 @@ from tumref import benches, deck, measure, model, model_bench, samples, trim  # 
 
 ROOT = deck.ROOT
 MACRO = os.path.join(ROOT, "macro")
-EXTRACTED = os.path.join(ROOT, "build", "extracted", "tumref_core.spice")
+EXTRACTED = os.path.join(ROOT, "build", "lod", "tumref_core.spice")
 SCHEMATICS = ("tumref_startup", "tumref_sink")
 CORNERS = ("tt", "ss", "ff")
 STARTUP_TEMPS = (0, 70)
@@ -347,7 +348,7 @@ def plot_psrr(curves, path):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.path.join(ROOT, "doc")
     if not os.path.exists(EXTRACTED):
-        print(f"{EXTRACTED} is missing: run signoff extract signoff/core.toml tumref_core",
+        print(f"{EXTRACTED} is missing: run make extracted",
               file=sys.stderr)
         return 1
 
