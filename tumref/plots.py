@@ -6,9 +6,8 @@
 The curves are simulated here with the kit's corner models, the core's
 extracted netlist with its drawn SA and SB (build/lod/tumref_core.spice, from
 make extracted) and the schematics of the start-up and the sink. At each
-corner the code is
-the procedure's choice from that corner's mid-code reading at 27 C and 1.8 V.
-The trim errors of the mismatch samples come from signoff sim of the trim
+corner the code is the procedure's choice from that corner's mid-code reading
+at 27 C and 1.8 V. The trim errors of the mismatch samples come from signoff sim of the trim
 bench, on the same views, and the model's samples, the output noise and the
 supply rejection from the model bench run here at each corner.
 """
