@@ -97,6 +97,27 @@ def test_bad_reading(reading, words):
         trim.choose_code(reading)
 
 
+# float() takes these, the procedure must not
+@pytest.mark.parametrize("reading", [
+    "1_00",
+    "9_6.0",
+    "\uff11\uff10\uff10",
+    "\uff19\uff16.\uff10",
+    "\u0669\u0666",
+    "\u00a0100",
+    "100\u2003",
+    b"100",
+])
+def test_reading_not_plain_ascii_decimal(reading):
+    with pytest.raises(trim.ReadingError, match="not a"):
+        trim.choose_code(reading)
+
+
+@pytest.mark.parametrize("reading, code", [("96", 18), ("+96.", 18), ("1e2", 16), ("\t125.0\n", 6)])
+def test_plain_decimal_forms(reading, code):
+    assert trim.choose_code(reading).code == code
+
+
 def test_reading_error_is_value_error():
     assert issubclass(trim.ReadingError, ValueError)
 
@@ -146,7 +167,7 @@ def test_command_flagged():
     assert "flagged = 1" in result.stdout.splitlines()
 
 
-@pytest.mark.parametrize("arguments", [("abc",), ("1e-7",), ("nan",), ()])
+@pytest.mark.parametrize("arguments", [("abc",), ("1e-7",), ("nan",), (), ("1_00",), ("\uff11\uff10\uff10",)])
 def test_command_bad(arguments):
     result = command(*arguments)
     assert result.returncode != 0

@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
+import numbers
+import re
+import string
 import sys
 from typing import NamedTuple
 
@@ -16,6 +19,7 @@ READING_MIN_NA = 30.0
 READING_MAX_NA = 300.0
 FLAG_PCT       = 3.0
 TIE_NA         = 1e-9
+PLAIN_DECIMAL  = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 
 
 class ReadingError(ValueError):
@@ -32,7 +36,7 @@ class Trim(NamedTuple):
 def reading_value(reading):
     if reading is None:
         raise ReadingError("reading is missing")
-    if isinstance(reading, bool):
+    if isinstance(reading, bool) or not isinstance(reading, (str, numbers.Real)):
         raise ReadingError(f"reading {reading!r} is not a number")
     try:
         value = float(reading)
@@ -42,6 +46,10 @@ def reading_value(reading):
         raise ReadingError(f"reading {reading!r} is not a number")
     if math.isinf(value):
         raise ReadingError(f"reading {reading!r} is not finite")
+
+    # float() also takes digit separators and digits of other scripts.
+    if isinstance(reading, str) and not PLAIN_DECIMAL.fullmatch(reading.strip(string.whitespace)):
+        raise ReadingError(f"reading {reading!r} is not a plain ASCII decimal number")
 
     # A reading in amperes (1e-7) lands far below the window.
     if not READING_MIN_NA <= value <= READING_MAX_NA:
