@@ -2,6 +2,8 @@
 # test_benches.py    tests of the loop probes and printed figures
 # ----------------------------------------------------------------------------
 
+import os
+
 import pytest
 
 from tumref import benches, deck
@@ -170,3 +172,130 @@ def test_read_netlist_missing_include_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(".include missing.spice\n")
     with pytest.raises(BenchError, match="cannot read"):
         deck.read_netlist(str(tmp_path / "cells.spice"))
+
+
+# ----------------------------------------------------------------------------
+# Loop guard of the transient decks
+# ----------------------------------------------------------------------------
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case_log(name):
+    with open(os.path.join(CASES, name, "run.log")) as handle:
+        return handle.read()
+
+
+@pytest.fixture
+def fake_run(monkeypatch, tmp_path):
+    """Runs a bench with a recorded log in place of ngspice."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(benches, "deck_lines", lambda name: [f"tumref {name} bench", ".end"])
+
+    def use(log):
+        monkeypatch.setattr(benches, "run_ngspice", lambda lines, name: log)
+    return use
+
+
+@pytest.mark.parametrize("bench", ["supply", "iref"])
+def test_live_loops_give_the_figures(fake_run, capsys, bench):
+    fake_run(case_log("supply_live"))
+    assert benches.main(["benches", bench]) == 0
+    out = capsys.readouterr().out
+    assert "iref_na = 101.112\n" in out
+    if bench == "supply":
+        assert "iq_ua = 0.696118\n" in out
+        assert "startup_na = 0.0606505\n" in out
+
+
+@pytest.mark.parametrize("bench", ["supply", "iref"])
+def test_dead_loop_gives_no_figure(fake_run, capsys, bench):
+    # Recorded at ss, 0 C with the detectors' pull-downs removed: the NTC
+    # loop is at 0.14 nA at 400 us, and the supply current (0.026 uA) and the
+    # start-up's own current (0.085 nA) would meet their maximum-only rows
+    fake_run(case_log("supply_ntc_dead"))
+    assert benches.main(["benches", bench]) == 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "not both above 5 nA" in captured.err
+
+
+@pytest.mark.parametrize("ptc, ntc", [(76.0, 5.0), (5.0, 72.0), (5.001, 5.001)])
+def test_guard_edge_at_the_floor(ptc, ntc):
+    log = f"iq_ua = 0.5\niref_na = 100\nstartup_na = 0.1\niptc_na = {ptc}\nintc_na = {ntc}\n"
+    figures, failure = benches.guarded_figures(log, benches.PRINTED["supply"])
+    if min(ptc, ntc) <= 5.0:
+        assert figures == {} and failure
+    else:
+        assert figures["iq_ua"] == 0.5 and failure is None
+
+
+# ----------------------------------------------------------------------------
+# Lowest gmin
+# ----------------------------------------------------------------------------
+
+GMIN_DECK = ["tumref dip bench", ".option gmin=1e-15", ".control", "tran 1u 1m", ".endc", ".end"]
+
+
+def ladder(monkeypatch, tmp_path, fails):
+    """run_ngspice that fails with the log of fails[gmin] at those gmins."""
+    tried = []
+
+    def run(lines, name):
+        gmin = float([line for line in lines if "gmin" in line][0].split("=")[1])
+        tried.append(gmin)
+        log = fails.get(gmin, "Note: Simulation executed from .control section\n")
+        (tmp_path / "run.log").write_text(log)
+        if gmin in fails:
+            raise BenchError("ngspice exited with 1")
+        return log
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(benches, "run_ngspice", run)
+    return tried
+
+
+TOO_SMALL = "doAnalyses: TRAN:  Timestep too small; time = 0.00215, timestep = 1.25e-19\n"
+
+
+def test_gmin_first_step_that_converges(monkeypatch, tmp_path):
+    tried = ladder(monkeypatch, tmp_path, {1e-15: TOO_SMALL, 1e-14: TOO_SMALL})
+    assert benches.run_lowest_gmin(GMIN_DECK, "dip") == 1e-13
+    assert tried == [1e-15, 1e-14, 1e-13]
+    assert (tmp_path / "run.gmin_1e-15.log").exists()
+
+
+def test_gmin_stays_at_1e_15(monkeypatch, tmp_path):
+    tried = ladder(monkeypatch, tmp_path, {1e-14: TOO_SMALL})
+    assert benches.run_lowest_gmin(GMIN_DECK, "dip") == 1e-15
+    assert tried == [1e-15]
+
+
+def test_gmin_never_converging_fails(monkeypatch, tmp_path):
+    ladder(monkeypatch, tmp_path, {gmin: TOO_SMALL for gmin in benches.GMIN_STEPS})
+    with pytest.raises(BenchError, match="converged at no gmin"):
+        benches.run_lowest_gmin(GMIN_DECK, "dip")
+
+
+def test_gmin_other_error_is_not_retried(monkeypatch, tmp_path):
+    tried = ladder(monkeypatch, tmp_path, {1e-15: "Error: no such vector iptc\n"})
+    with pytest.raises(BenchError):
+        benches.run_lowest_gmin(GMIN_DECK, "dip")
+    assert tried == [1e-15]
+
+
+@pytest.mark.parametrize("deck", [GMIN_DECK[:1] + GMIN_DECK[2:], GMIN_DECK[:2] + GMIN_DECK[1:]])
+def test_gmin_set_once(monkeypatch, tmp_path, deck):
+    ladder(monkeypatch, tmp_path, {})
+    with pytest.raises(BenchError, match="exactly once"):
+        benches.run_lowest_gmin(deck, "dip")
+
+
+def test_deadstart_prints_its_gmin(monkeypatch, tmp_path, capsys):
+    ladder(monkeypatch, tmp_path, {1e-15: TOO_SMALL})
+    monkeypatch.setattr(benches, "deck_lines", lambda name: list(GMIN_DECK))
+    monkeypatch.setattr(benches.measure, "deadstart_figures",
+                        lambda folder: ({"recover_ms": 26.4, "iptc_na": 76.0, "intc_na": 72.0}, None))
+    assert benches.main(["benches", "deadstart"]) == 0
+    out = capsys.readouterr().out
+    assert "recover_ms = 26.4\n" in out
+    assert "gmin = 1e-14\n" in out

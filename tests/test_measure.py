@@ -202,11 +202,46 @@ def test_startup_keeps_the_loop_figure_when_unsettled(tmp_path, monkeypatch, cap
     assert "still moves" in captured.err
 
 
+@pytest.mark.parametrize("ntc_end", [5e-9, 0.2e-9])
+def test_startup_dead_loop_at_the_end_prints_nothing(tmp_path, monkeypatch, capsys, ntc_end):
+    # Settled I_REF and both loops live at 200 us, one loop down by the end
+    rows = []
+    for k in range(601):
+        t = k * 1e-6
+        intc = 30e-9 if k < 500 else ntc_end
+        rows.append(f"{t:e} {1e-7 if k > 20 else 0.0:e} {t:e} 4e-08 {t:e} {intc:e}")
+    (tmp_path / "startup.dat").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    figures, failure = measure.post_figures("startup", str(tmp_path))
+    assert figures == {}
+    assert isinstance(failure, measure.DeadLoop)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "startup"]) == 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "not both above 5 nA" in captured.err
+
+
+def test_check_loops_floor_is_excluded():
+    with pytest.raises(measure.DeadLoop):
+        measure.check_loops([5e-9], [40e-9])
+    measure.check_loops([5.01e-9], [5.01e-9])
+
+
+def test_nonconvergence():
+    assert measure.nonconvergence("doAnalyses: TRAN:  Timestep too small; time = 0.00215\n")
+    assert measure.nonconvergence("Warning: Dynamic gmin stepping failed\n")
+    assert not measure.nonconvergence("Note: Simulation executed from .control section\n")
+
+
 # ----------------------------------------------------------------------------
 # Supply dips
 # ----------------------------------------------------------------------------
 
-def _dip_rows(recover_us, dips=measure.DIPS, final=100e-9):
+SHORT_DIPS = (("dip09", 300e-6, 1320e-6, 2000e-6), ("dip05", 2500e-6, 3520e-6, 5000e-6))
+
+
+def _dip_rows(recover_us, dips=SHORT_DIPS, final=100e-9, ntc=60e-9):
     # 100 nA, 40 nA while the supply is down, back within 1% recover_us later
     rows = []
     for k in range(0, round(dips[-1][3] * 1e6) + 1):
@@ -215,8 +250,13 @@ def _dip_rows(recover_us, dips=measure.DIPS, final=100e-9):
         for _, down, back, _ in dips:
             if down < t <= back + recover_us * 1e-6:
                 value = 40e-9
-        rows.append(f"{t:e} {value:e} {t:e} 7e-08 {t:e} 6e-08")
+        rows.append(f"{t:e} {value:e} {t:e} 7e-08 {t:e} {ntc:e}")
     return "\n".join(rows) + "\n"
+
+
+def _write_case(folder, name, text):
+    (folder / name).write_text(text)
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
 
 
 def test_recovery_known_answer():
@@ -232,27 +272,133 @@ def test_recovery_never_fails():
 
 
 def test_dip_case(tmp_path):
-    (tmp_path / "dip.dat").write_text(_dip_rows(25))
-    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
-    figures = measure.dip_figures(str(tmp_path))
+    _write_case(tmp_path, "dip.dat", _dip_rows(25))
+    figures, failure = measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
+    assert failure is None
     assert figures["dip09_recover_us"] == pytest.approx(26.0, abs=1e-6)
     assert figures["dip05_recover_us"] == pytest.approx(26.0, abs=1e-6)
     assert figures["iref_na"] == pytest.approx(100.0)
+    assert figures["intc_na"] == pytest.approx(60.0)
+
+
+def test_dip_beyond_its_window_prints_no_recovery(tmp_path):
+    # Back 1000 us after the supply: past dip09's window of 680 us but
+    # before dip05, and inside dip05's window of 1480 us
+    _write_case(tmp_path, "dip.dat", _dip_rows(1000))
+    figures, failure = measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
+    assert figures["dip09_beyond_us"] == pytest.approx(680.0)
+    assert "dip09_recover_us" not in figures
+    assert figures["dip05_recover_us"] == pytest.approx(1001.0, abs=1e-6)
+    assert "dip09 not recovered" in str(failure)
+
+
+def test_dip_after_an_unrecovered_one_prints_nothing(tmp_path):
+    # dip09 still low when dip05 starts, so dip05 has no settled reference
+    _write_case(tmp_path, "dip.dat", _dip_rows(1600))
+    figures, failure = measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
+    assert figures["dip09_beyond_us"] == pytest.approx(680.0)
+    assert not [name for name in figures if name.startswith("dip05")]
+    assert "dip05 starts from 40 nA" in str(failure)
+
+
+def test_dip_recovery_needs_both_loops(tmp_path):
+    # I_REF back in its band while the NTC loop is at 4 nA is no recovery
+    rows = _dip_rows(25).splitlines()
+    rows = [row if float(row.split()[0]) < 3000e-6 else " ".join(row.split()[:5] + ["4e-09"])
+            for row in rows]
+    _write_case(tmp_path, "dip.dat", "\n".join(rows) + "\n")
+    figures, _ = measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
+    assert figures["dip09_recover_us"] == pytest.approx(26.0, abs=1e-6)
+    assert "dip05_recover_us" not in figures
+    assert figures["dip05_beyond_us"] == pytest.approx(1480.0)
+
+
+@pytest.mark.parametrize("ntc", [5e-9, 0.2e-9])
+def test_dip_dead_loop_before_the_dip_gives_no_figure(tmp_path, monkeypatch, capsys, ntc):
+    _write_case(tmp_path, "dip.dat", _dip_rows(25, ntc=ntc))
+    with pytest.raises(measure.DeadLoop):
+        measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
+    monkeypatch.setattr(measure, "DIPS", SHORT_DIPS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "dip"]) == 0
+    captured = capsys.readouterr()
+    assert "recover" not in captured.out
+    assert "not both above 5 nA" in captured.err
 
 
 def test_dip_short_run_fails(tmp_path):
-    rows = _dip_rows(25).splitlines()[:2500]
-    (tmp_path / "dip.dat").write_text("\n".join(rows) + "\n")
-    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    rows = _dip_rows(25).splitlines()[:4000]
+    _write_case(tmp_path, "dip.dat", "\n".join(rows) + "\n")
     with pytest.raises(MeasurementError):
-        measure.dip_figures(str(tmp_path))
+        measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
 
 
 def test_dip_garbled_data_fails(tmp_path):
-    (tmp_path / "dip.dat").write_text("0 1e-7 0 7e-8 0 six\n")
-    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    _write_case(tmp_path, "dip.dat", "0 1e-7 0 7e-8 0 six\n")
     with pytest.raises(MeasurementError, match="not numeric"):
         measure.dip_figures(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Dead start
+# ----------------------------------------------------------------------------
+
+def _deadstart_rows(start_ms, end_ms=40.0, ntc=60e-9, final=100e-9):
+    # A glitch at t = 0, dead loops until start_ms, then 1 - exp(-t / 100 us)
+    rows = []
+    for k in range(0, round(end_ms * 10) + 1):
+        t = k * 1e-4
+        if t < start_ms * 1e-3:
+            iref, ptc, intc = (600e-9 if k == 0 else 1e-12), 1e-12, 1e-12
+        else:
+            share = 1 - math.exp(-(t - start_ms * 1e-3) / 100e-6)
+            iref, ptc, intc = final * share, 70e-9 * share, ntc * share
+        rows.append(f"{t:e} {iref:e} {t:e} {ptc:e} {t:e} {intc:e}")
+    return "\n".join(rows) + "\n"
+
+
+def test_deadstart_known_answer(tmp_path):
+    # exp(-t / 100 us) falls below 1% after 460.5 us, so the 0.5 ms sample
+    _write_case(tmp_path, "deadstart.dat", _deadstart_rows(12.0))
+    figures, failure = measure.deadstart_figures(str(tmp_path), end=40e-3)
+    assert failure is None
+    assert figures["recover_ms"] == pytest.approx(12.5, abs=1e-9)
+    assert figures["iref_na"] == pytest.approx(100.0)
+    assert "beyond_ms" not in figures
+
+
+@pytest.mark.parametrize("start_ms, ntc", [(39.0, 60e-9), (12.0, 5e-9), (12.0, 0.0)])
+def test_deadstart_beyond_its_window(tmp_path, start_ms, ntc):
+    # Still rising at the end, or settled with the NTC loop at or below 5 nA
+    _write_case(tmp_path, "deadstart.dat", _deadstart_rows(start_ms, ntc=ntc))
+    figures, failure = measure.deadstart_figures(str(tmp_path), end=40e-3)
+    assert "not recovered" in str(failure)
+    assert "recover_ms" not in figures
+    assert "iref_na" not in figures
+    assert figures["beyond_ms"] == pytest.approx(40.0)
+
+
+def test_deadstart_command_line_says_so(tmp_path, monkeypatch, capsys):
+    _write_case(tmp_path, "deadstart.dat", _deadstart_rows(12.0, ntc=1e-9))
+    monkeypatch.setattr(measure, "DEADSTART_END", 40e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "deadstart"]) == 0
+    captured = capsys.readouterr()
+    assert "recover_ms" not in captured.out
+    assert "beyond_ms = 40\n" in captured.out
+    assert "not recovered" in captured.err
+
+
+def test_deadstart_short_run_fails(tmp_path):
+    _write_case(tmp_path, "deadstart.dat", _deadstart_rows(12.0, end_ms=30.0))
+    with pytest.raises(MeasurementError, match="before"):
+        measure.deadstart_figures(str(tmp_path), end=40e-3)
+
+
+def test_deadstart_missing_data_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    with pytest.raises(MeasurementError, match="missing"):
+        measure.deadstart_figures(str(tmp_path), end=40e-3)
 
 
 def test_startup_peak_is_the_overshoot_not_the_final_value(tmp_path):

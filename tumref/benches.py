@@ -114,6 +114,9 @@ PRINTED = {
     "iref":   ("iref_na", "iptc_na", "intc_na"),
     "supply": ("iq_ua", "iref_na", "startup_na", "iptc_na", "intc_na"),
 }
+GMIN_BENCHES = ("dip", "deadstart")
+GMIN_STEPS = (1e-15, 1e-14, 1e-13, 1e-12)
+GMIN_LINE = re.compile(r"^\.option\s+gmin\s*=\s*\S+$", re.IGNORECASE)
 
 
 def deck_lines(name):
@@ -150,15 +153,58 @@ def printed_figures(log, names):
     return figures
 
 
+def guarded_figures(log, names):
+    """Printed figures of a transient deck, or none when a loop is down at its settled point."""
+    figures = printed_figures(log, names)
+    try:
+        measure.check_loops([figures["iptc_na"] * 1e-9], [figures["intc_na"] * 1e-9])
+    except measure.DeadLoop as error:
+        return {}, error
+    return figures, None
+
+
+def run_lowest_gmin(lines, name):
+    """Runs the deck at the lowest of GMIN_STEPS at which it converges, and returns that gmin.
+
+    The deck sets gmin once, and the line is rewritten for each step. The
+    log of a step that did not converge is kept beside the run's own.
+    """
+    lines = list(lines)
+    found = [index for index, line in enumerate(lines) if GMIN_LINE.match(line.strip())]
+    if len(found) != 1:
+        raise BenchError(f"bench/{name}.spice must set gmin exactly once, not {len(found)} times")
+    folder = os.environ.get("SIGNOFF_DIR") or "."
+    for gmin in GMIN_STEPS:
+        lines[found[0]] = f".option gmin={gmin:g}"
+        try:
+            run_ngspice(lines, "run")
+            return gmin
+        except BenchError:
+            log = os.path.join(folder, "run.log")
+            with open(log) as handle:
+                if not measure.nonconvergence(handle.read()):
+                    raise
+            os.replace(log, os.path.join(folder, f"run.gmin_{gmin:g}.log"))
+    raise BenchError(f"the run converged at no gmin up to {GMIN_STEPS[-1]:g}")
+
+
 def deck_bench(name):
     """Runs bench/NAME.spice; returns its figures and a failure that leaves them standing."""
-    log = run_ngspice(deck_lines(name), "run")
+    lines = deck_lines(name)
     if name in PRINTED:
-        return printed_figures(log, PRINTED[name]), None
+        return guarded_figures(run_ngspice(lines, "run"), PRINTED[name])
+    gmin = None
+    if name in GMIN_BENCHES:
+        gmin = run_lowest_gmin(lines, name)
+    else:
+        run_ngspice(lines, "run")
     try:
-        return measure.post_figures(name, os.environ.get("SIGNOFF_DIR") or ".")
+        figures, failure = measure.post_figures(name, os.environ.get("SIGNOFF_DIR") or ".")
     except measure.MeasurementError as error:
         raise BenchError(str(error))
+    if gmin is not None:
+        figures["gmin"] = gmin
+    return figures, failure
 
 
 def main(argv):

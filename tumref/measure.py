@@ -5,6 +5,7 @@
 
 A DC figure is printed only when both loop currents exceed LOOP_FLOOR at
 every point and the log shows no transient fallback of the operating point,
+and a transient figure only when both exceed it at the run's settled point,
 so that a zero-current or one-loop state fails instead of passing.
 """
 
@@ -20,13 +21,25 @@ FINAL_DRIFT = 0.002        # share, largest move allowed inside that window
 LOOP_CHECK_TIME = 200e-6   # s, weaker loop read here
 DIPS = (                   # s, supply down, supply back, next event (bench/dip.spice)
     ("dip09", 300e-6, 1320e-6, 5000e-6),
-    ("dip05", 5000e-6, 6020e-6, 100e-3),
+    ("dip05", 5000e-6, 6020e-6, 600e-3),
 )
 PRE_WINDOW = 50e-6         # s, averaged before a dip
+DEADSTART_END = 600e-3     # s, end of bench/deadstart.spice
+DEADSTART_WINDOW = 2e-3    # s, averaged for its settled value
+NO_CONVERGENCE = re.compile(r"timestep too small|stepping failed|singular matrix|iteration limit"
+                            r"|transient solution failed", re.IGNORECASE)
 
 
 class MeasurementError(ValueError):
     """A bench output that cannot give a trustworthy figure."""
+
+
+class DeadLoop(MeasurementError):
+    """A loop current at or below the floor."""
+
+
+class NotSettled(MeasurementError):
+    """A current that has not settled by the end of its window."""
 
 
 # ----------------------------------------------------------------------------
@@ -81,10 +94,22 @@ def check_loops(ptc, ntc, floor=LOOP_FLOOR):
     """Both loop currents above the floor at every point."""
     if not ptc or len(ptc) != len(ntc):
         raise MeasurementError("loop currents are missing")
-    for name, values in (("PTC", ptc), ("NTC", ntc)):
-        weakest = min(values)
-        if not math.isfinite(weakest) or weakest < floor:
-            raise MeasurementError(f"{name} loop current {weakest:.3g} A is below {floor:.3g} A")
+    least = (min(ptc), min(ntc))
+    if not all(math.isfinite(value) and value > floor for value in least):
+        raise DeadLoop(f"loop currents down to {least[0] * 1e9:.3g} nA (PTC) and "
+                       f"{least[1] * 1e9:.3g} nA (NTC), not both above {floor * 1e9:g} nA")
+
+
+def settled_loops(time, vectors, start, end=math.inf):
+    """Loop guard of a transient run over its samples from start to end."""
+    inside = [index for index, t in enumerate(time) if start <= t <= end]
+    check_loops([vectors["iptc"][index] for index in inside],
+                [vectors["intc"][index] for index in inside])
+
+
+def nonconvergence(text):
+    """True when an ngspice log shows that the analysis did not converge."""
+    return bool(NO_CONVERGENCE.search(text))
 
 
 # ----------------------------------------------------------------------------
@@ -134,7 +159,7 @@ def final_value(time, values, window=FINAL_WINDOW, drift=FINAL_DRIFT):
     if mean <= 0:
         raise MeasurementError("the final current is not positive")
     if (max(tail) - min(tail)) > drift * mean:
-        raise MeasurementError("the current still moves at the end of the run")
+        raise NotSettled("the current still moves at the end of the run")
     return mean
 
 
@@ -147,7 +172,7 @@ def recovery_time(time, values, reference, start, end, band=SETTLE_BAND):
     for index, (t, value) in enumerate(window):
         if abs(value - reference) > band * reference:
             if index + 1 == len(window):
-                raise MeasurementError(f"the current never settles: not recovered by {end} s")
+                raise NotSettled(f"the current never settles: not recovered by {end} s")
             recovered = window[index + 1][0]
     return recovered - start
 
@@ -189,11 +214,13 @@ def sweep_figure(folder, data, reference_point):
 def startup_figures(folder, data="startup.dat"):
     """Weaker loop at 200 us, power-up peak, and the settling time from the start of the ramp.
 
+    Nothing is returned unless both loops conduct over the final window.
     The loop figure stands on its own, so it is returned even when the
     current has not settled; the settling failure is returned beside it.
     """
     check_log(_log_text(folder))
     time, vectors = read_vectors(os.path.join(folder, data), ("iref", "iptc", "intc"))
+    settled_loops(time, vectors, time[-1] - FINAL_WINDOW)
     ptc = interpolate(time, vectors["iptc"], LOOP_CHECK_TIME)
     ntc = interpolate(time, vectors["intc"], LOOP_CHECK_TIME)
     figures = {"weaker_loop_na": min(ptc, ntc) * 1e9, "iptc_na": ptc * 1e9,
@@ -207,37 +234,109 @@ def startup_figures(folder, data="startup.dat"):
     return figures, None
 
 
-def dip_figures(folder, data="dip.dat", dips=DIPS):
-    """Recovery after each supply dip, against the current before it."""
+def recovery(time, vectors, reference, start, end):
+    """Recovery time after start, or None when the run holds none up to end.
+
+    A recovery keeps I_REF inside the band of reference and both loops
+    above the floor from then until end.
+    """
+    try:
+        taken = recovery_time(time, vectors["iref"], reference, start, end)
+        settled_loops(time, vectors, start + taken, end)
+    except (NotSettled, DeadLoop):
+        return None
+    return taken
+
+
+def dip_figures(folder, data="dip.dat", dips=None):
+    """Recovery after each supply dip against the current before it, and a failure note.
+
+    The loop guard holds before every dip, where the reference is taken.
+    A dip that is not recovered by the next event prints the time that it
+    exceeded, never a recovery time. A later dip that starts away from the
+    first one's reference prints nothing.
+    """
+    dips = dips or DIPS
     check_log(_log_text(folder))
     time, vectors = read_vectors(os.path.join(folder, data), ("iref", "iptc", "intc"))
+    if time[-1] < dips[-1][3] * (1 - 1e-6):
+        raise MeasurementError(f"the run ends at {time[-1]:g} s, before {dips[-1][3]:g} s")
     figures = {}
+    notes = []
+    first = None
     for name, down, back, until in dips:
         before = [value for t, value in zip(time, vectors["iref"]) if down - PRE_WINDOW <= t <= down]
         if len(before) < 2:
             raise MeasurementError(f"the run holds no samples before the dip at {down} s")
+        settled_loops(time, vectors, down - PRE_WINDOW, down)
         reference = sum(before) / len(before)
         if reference <= 0:
             raise MeasurementError(f"the current before the dip at {down} s is not positive")
-        figures[f"{name}_recover_us"] = recovery_time(
-            time, vectors["iref"], reference, back, until) * 1e6
-    figures["iref_na"] = vectors["iref"][-1] * 1e9
+        if first is None:
+            first = reference
+            figures["iref_na"] = reference * 1e9
+        elif abs(reference - first) > SETTLE_BAND * first:
+            notes.append(f"{name} starts from {reference * 1e9:.4g} nA, not from the settled current")
+            continue
+        taken = recovery(time, vectors, reference, back, until)
+        if taken is None:
+            figures[f"{name}_beyond_us"] = (until - back) * 1e6
+            notes.append(f"{name} not recovered {(until - back) * 1e6:g} us after the supply's return")
+        else:
+            figures[f"{name}_recover_us"] = taken * 1e6
     figures["iptc_na"] = vectors["iptc"][-1] * 1e9
     figures["intc_na"] = vectors["intc"][-1] * 1e9
-    return figures
+    return figures, (MeasurementError("; ".join(notes)) if notes else None)
 
 
-POSTS = ("line", "compliance", "startup", "dip")
+def deadstart_figures(folder, data="deadstart.dat", end=None, window=DEADSTART_WINDOW):
+    """Time from t = 0 until I_REF stays within the band of its settled value, and a failure note.
+
+    A run that has not settled by its end, or whose loops are not both
+    above the floor there, prints the window that the recovery exceeded.
+    """
+    end = end or DEADSTART_END
+    check_log(_log_text(folder))
+    time, vectors = read_vectors(os.path.join(folder, data), ("iref", "iptc", "intc"))
+    if time[-1] < end * (1 - 1e-6):
+        raise MeasurementError(f"the run ends at {time[-1]:g} s, before {end:g} s")
+    figures = {"iptc_na": vectors["iptc"][-1] * 1e9, "intc_na": vectors["intc"][-1] * 1e9}
+    beyond = f"not recovered by the end of the run at {time[-1] * 1e3:g} ms"
+    try:
+        settled_loops(time, vectors, time[-1] - window)
+        final = final_value(time, vectors["iref"], window)
+    except (NotSettled, DeadLoop) as error:
+        figures["beyond_ms"] = time[-1] * 1e3
+        return figures, MeasurementError(f"{beyond}: {error}")
+    taken = recovery(time, vectors, final, time[0], time[-1])
+    if taken is None:
+        figures["beyond_ms"] = time[-1] * 1e3
+        return figures, MeasurementError(beyond)
+    figures["recover_ms"] = taken * 1e3
+    figures["iref_na"] = final * 1e9
+    return figures, None
+
+
+POSTS = ("line", "compliance", "startup", "dip", "deadstart")
 
 
 def post_figures(kind, folder):
-    """Figures of one bench run's folder, and a failure that leaves them standing."""
-    if kind == "startup":
-        return startup_figures(folder)
-    if kind == "dip":
-        return dip_figures(folder), None
+    """Figures of one bench run's folder, and a failure that leaves them standing.
+
+    A transient bench whose loops are down at its settled point returns no
+    figure, only the failure.
+    """
     if kind not in POSTS:
         raise MeasurementError(f"no figures are known for bench {kind}")
+    try:
+        if kind == "startup":
+            return startup_figures(folder)
+        if kind == "dip":
+            return dip_figures(folder)
+        if kind == "deadstart":
+            return deadstart_figures(folder)
+    except DeadLoop as error:
+        return {}, error
     point = 1.8 if kind == "line" else 1.0
     figures = sweep_figure(folder, kind + ".dat", point)
     figures[kind + "_pct"] = figures.pop("spread_pct")
