@@ -30,12 +30,20 @@ layout: gds
 typical: gds
 	signoff sim $(CONFIG) $(BENCHES) --corner tt_27C_1v80 --samples 0
 
-# Every corner with the supply dips, the crossings that the ranges allow
+# Every corner with the supply dips and the dead start, whose recovery times
+# are kept in build/corners/recovery.txt, the crossings that the ranges allow
 # (ss at 2.0 V, ff at 1.6 V), then the fixed-seed mismatch runs of the trim
 # bench and of the start-up at ff and 70 C, where its release margin is least
 corners: gds
-	@set -e; for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) $(BENCHES) dip --corner $$corner --samples 0; done
+	@set -e; mkdir -p build/corners; : > build/corners/recovery.txt; \
+	for corner in $(CORNERS); do \
+	  log=build/corners/$$corner.log; \
+	  signoff sim $(CONFIG) $(BENCHES) dip deadstart --corner $$corner --samples 0 > $$log \
+	    || { cat $$log; exit 1; }; \
+	  cat $$log; \
+	  grep '^dip ' $$log >> build/corners/recovery.txt; \
+	  grep '^deadstart ' $$log >> build/corners/recovery.txt; done; \
+	echo "--- recovery times"; cat build/corners/recovery.txt
 	signoff sim $(CONFIG) $(BENCHES) --corner ss_0C_1v60 --samples 0 --at vdd=2.0
 	signoff sim $(CONFIG) $(BENCHES) --corner ff_70C_2v00 --samples 0 --at vdd=1.6
 	@set -e; for corner in $(CORNERS); do \

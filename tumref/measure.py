@@ -300,21 +300,18 @@ def deadstart_figures(folder, data="deadstart.dat", end=None, window=DEADSTART_W
     time, vectors = read_vectors(os.path.join(folder, data), ("iref", "iptc", "intc"))
     if time[-1] < end * (1 - 1e-6):
         raise MeasurementError(f"the run ends at {time[-1]:g} s, before {end:g} s")
-    figures = {"iptc_na": vectors["iptc"][-1] * 1e9, "intc_na": vectors["intc"][-1] * 1e9}
-    beyond = f"not recovered by the end of the run at {time[-1] * 1e3:g} ms"
+    loops = {"iptc_na": vectors["iptc"][-1] * 1e9, "intc_na": vectors["intc"][-1] * 1e9}
+    beyond = {"beyond_ms": time[-1] * 1e3, **loops}
+    note = f"not recovered by the end of the run at {time[-1] * 1e3:g} ms"
     try:
         settled_loops(time, vectors, time[-1] - window)
         final = final_value(time, vectors["iref"], window)
     except (NotSettled, DeadLoop) as error:
-        figures["beyond_ms"] = time[-1] * 1e3
-        return figures, MeasurementError(f"{beyond}: {error}")
+        return beyond, MeasurementError(f"{note}: {error}")
     taken = recovery(time, vectors, final, time[0], time[-1])
     if taken is None:
-        figures["beyond_ms"] = time[-1] * 1e3
-        return figures, MeasurementError(beyond)
-    figures["recover_ms"] = taken * 1e3
-    figures["iref_na"] = final * 1e9
-    return figures, None
+        return beyond, MeasurementError(note)
+    return {"recover_ms": taken * 1e3, "iref_na": final * 1e9, **loops}, None
 
 
 POSTS = ("line", "compliance", "startup", "dip", "deadstart")
