@@ -264,6 +264,21 @@ def test_gmin_first_step_that_converges(monkeypatch, tmp_path):
     assert (tmp_path / "run.gmin_1e-15.log").exists()
 
 
+def test_gmin_aborted_run_without_error_is_retried(monkeypatch, tmp_path):
+    tried = ladder(monkeypatch, tmp_path, {})
+    aborted = "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"
+
+    def run(lines, name):
+        gmin = float([line for line in lines if "gmin" in line][0].split("=")[1])
+        tried.append(gmin)
+        log = aborted if gmin == 1e-15 else "Note: Simulation executed from .control section\n"
+        (tmp_path / "run.log").write_text(log)
+        return log
+    monkeypatch.setattr(benches, "run_ngspice", run)
+    assert benches.run_lowest_gmin(GMIN_DECK, "deadstart") == 1e-14
+    assert tried == [1e-15, 1e-14]
+
+
 def test_gmin_stays_at_1e_15(monkeypatch, tmp_path):
     tried = ladder(monkeypatch, tmp_path, {1e-14: TOO_SMALL})
     assert benches.run_lowest_gmin(GMIN_DECK, "dip") == 1e-15

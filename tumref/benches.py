@@ -167,24 +167,29 @@ def run_lowest_gmin(lines, name):
     """Runs the deck at the lowest of GMIN_STEPS at which it converges, and returns that gmin.
 
     The deck sets gmin once, and the line is rewritten for each step. The
-    log of a step that did not converge is kept beside the run's own.
+    log of a step that did not converge is kept beside the run's own. An
+    aborted transient inside a control section need not end ngspice with an
+    error, so the log is searched even when the run passed.
     """
     lines = list(lines)
     found = [index for index, line in enumerate(lines) if GMIN_LINE.match(line.strip())]
     if len(found) != 1:
         raise BenchError(f"bench/{name}.spice must set gmin exactly once, not {len(found)} times")
     folder = os.environ.get("SIGNOFF_DIR") or "."
+    log = os.path.join(folder, "run.log")
     for gmin in GMIN_STEPS:
         lines[found[0]] = f".option gmin={gmin:g}"
         try:
             run_ngspice(lines, "run")
-            return gmin
         except BenchError:
-            log = os.path.join(folder, "run.log")
             with open(log) as handle:
                 if not measure.nonconvergence(handle.read()):
                     raise
-            os.replace(log, os.path.join(folder, f"run.gmin_{gmin:g}.log"))
+        else:
+            with open(log) as handle:
+                if not measure.nonconvergence(handle.read()):
+                    return gmin
+        os.replace(log, os.path.join(folder, f"run.gmin_{gmin:g}.log"))
     raise BenchError(f"the run converged at no gmin up to {GMIN_STEPS[-1]:g}")
 
 

@@ -27,7 +27,7 @@ PRE_WINDOW = 50e-6         # s, averaged before a dip
 DEADSTART_END = 600e-3     # s, end of bench/deadstart.spice
 DEADSTART_WINDOW = 2e-3    # s, averaged for its settled value
 NO_CONVERGENCE = re.compile(r"timestep too small|stepping failed|singular matrix|iteration limit"
-                            r"|transient solution failed", re.IGNORECASE)
+                            r"|transient solution failed|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class MeasurementError(ValueError):
