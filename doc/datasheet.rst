@@ -267,72 +267,112 @@ currents:
 
    I_PTC(T)          = I_P0 (T/T0)^(2 - m_P)
    I_NTC(T)          = I_N0 (T/T0)^(1 - m_N) (V_TH0 - kappa T) / (V_TH0 - kappa T0)
-   I_REF(T, V, code) = (32 + code)/16 (1 + e_code) (a I_PTC + b I_NTC) (1 + lambda (V - 1.8))
+   a(T)              = a0 (1 + alpha_a (T - T0)),  b(T) = b0 (1 + alpha_b (T - T0))
+   I_SUM(T)          = a(T) I_PTC(T) + b(T) I_NTC(T)
+   I_REF(T, V, code) = G (32 + sum of w_k bit_k)/16 I_SUM(T) (1 + lambda (V - 1.8))
 
 The model bench fits it at each corner to simulations of the whole macro on
-the extracted core. m_P comes from the PTC loop's current against
-temperature, V_TH0 and kappa from the gate voltage of MB3, and m_N from the
-NTC loop's current. a and b are the weights that best give I_SUM from both
-loop currents over temperature, e_code is the trim mirror's error against
-(32 + code)/16 at each code, and lambda comes from the supply sweep. The
-fitted values follow (release run, model bench).
+the annotated extraction, and each parameter comes from its own block
+quantity, never from the figure that it is later compared with. m_P comes
+from the PTC loop's current against temperature, V_TH0 and kappa from the
+gate voltage of MB3, and m_N from the NTC loop's current. a0 and alpha_a
+come from the PTC copy's current over its loop's current against
+temperature, b0 and alpha_b likewise from the NTC copy. The unit counts
+(32 fixed, a diode of 16, bits of 16, 8, 4, 2 and 1) are read from the trim
+netlist. The trim gain G and each bit's weight w_k come from the 16 codes of
+even bit parity, and each weight may move at most 1% from its unit count, so
+that a wrong unit count cannot be absorbed. lambda comes from the supply
+sweep. The fitted values follow (make model-corners, annotated extraction).
+Each corner's parameters are written to build/model/, and
+``python3 -m tumref.model --corner tt TEMP VDD CODE`` evaluates I_REF from
+them without a transistor run.
 
-=====================  =========  =========  =========
-Parameter              tt         ss         ff
-=====================  =========  =========  =========
-I_P0 (nA)              76.38      74.04      78.73
-m_P                    1.640      1.634      1.645
-I_N0 (nA)              71.99      72.26      71.42
-m_N                    1.538      1.533      1.540
-V_TH0 (V)              0.670      0.687      0.654
-kappa (uV/K)           905        897        915
-a                      0.338      0.337      0.339
-b                      0.109      0.109      0.109
-e_code at mid (%)      0.17       0.18       0.16
-lambda (%/V)           0.368      0.367      0.371
-=====================  =========  =========  =========
+=====================  ==========  ==========  ==========
+Parameter              tt          ss          ff
+=====================  ==========  ==========  ==========
+I_P0 (nA)              76.25       73.90       78.61
+m_P                    1.638       1.632       1.644
+I_N0 (nA)              72.12       72.38       71.56
+m_N                    1.538       1.534       1.541
+V_TH0 (V)              0.671       0.688       0.655
+kappa (uV/K)           905         897         914
+a0                     0.3599      0.3600      0.3598
+alpha_a (ppm/K)        -159        -162        -156
+b0                     0.08580     0.08584     0.08577
+alpha_b (ppm/K)        -748        -734        -765
+G                      1.0033      1.0034      1.0032
+w0 .. w4               0.994 ..    0.994 ..    0.993 ..
+                       15.895      15.898      15.892
+lambda (%/V)           0.380       0.378       0.384
+=====================  ==========  ==========  ==========
 
-Each copy's own ratio at 27 C is 0.360 (PTC) and 0.086 (NTC). The NTC copy's
-series stack loses 5% of its ratio from 0 C to 70 C, which constant weights
-cannot follow, so the fitted weights differ from the copies' own ratios.
+Every weight lies about 0.6% below its unit count at every corner. The NTC
+copy, four units in series, falls by about 5% against its loop from 0 C to
+70 C, and the PTC copy by about 1%, so each weight carries its own
+temperature coefficient.
 
-For its mismatch samples the model gives every matched loop group (M1, M3,
-the two mirror sides, the ISUM copy, the bias feed, MR and its bias diodes)
-a threshold shift drawn from the kit's coefficient over the group's gate
+The fits are checked on points that they did not see, and the bench fails
+when one misses its bound. The table gives the worst held-out error at each
+corner (make model-corners). The codes of odd parity are bounded at 0.5%, a
+quarter of the trim step. The loops and I_REF at 70 C, predicted by a
+second fit without 70 C, are bounded at 1%, the share of the drift budget
+that is given to curvature.
+
+====================================  =========  =========  =========  =======
+Held-out point                        tt         ss         ff         Bound
+====================================  =========  =========  =========  =======
+worst code of odd parity              +0.023%    +0.022%    +0.024%    0.5%
+PTC loop at 70 C                      -0.38%     -0.36%     -0.40%     1%
+NTC loop at 70 C                      -0.64%     -0.60%     -0.68%     1%
+I_REF at 70 C                         -0.21%     -0.18%     -0.23%     1%
+====================================  =========  =========  =========  =======
+
+The published figures come from the fit to every temperature. For its
+mismatch samples the model gives every matched loop group (M1, M3, the two
+mirror sides, the ISUM copy, the bias feed, MR and its bias diodes) a
+threshold shift drawn from the kit's coefficient over the group's gate
 area, read from the netlist, and each trim unit one over its own area. The
-bench shifts each group by 2 mV in turn on the extracted core and takes the
-group's effect on both loop currents and both copies from the shifted
-operating points. A trim unit carries exp(gm/Id dV_TH) of its current, with
-gm/Id from a replica of the sum diode. 1000 fixed-seed samples are then
-trimmed by the production procedure. The table sets the model beside the
-transistors of the same release run.
+bench shifts each group by one sigma each way on the annotated extraction
+and takes the group's effect on both loop currents and both copies from the
+shifted operating points. A trim unit carries exp(gm/Id dV_TH) of its
+current, with gm/Id from a replica of the sum diode. 1000 fixed-seed
+samples are then trimmed by the production procedure. The table sets the
+model beside the transistors (model figures from make model-corners,
+transistor figures from the release run).
 
 =====================================  =======  =======  =======  =======  =======  =======
 Figure                                 tt       tt       ss       ss       ff       ff
                                        model    trans.   model    trans.   model    trans.
 =====================================  =======  =======  =======  =======  =======  =======
-I_REF at the mid code, 27 C (nA)       101.11   101.08   98.68    98.67    103.47   103.43
-Drift after trim at the same code (%)  0.18     0.31     0.14     0.24     0.21     0.36
-Untrimmed spread, 1 sigma (%)          4.21     4.39     4.17     4.37     4.24     4.42
-Worst error after trim (%)             +1.52    +1.09    -1.56    +1.26    -1.54    -1.09
+I_REF at the mid code, 27 C (nA)       101.00   100.97   98.57    98.55    103.36   103.33
+Drift after trim at the same code (%)  0.18     0.28     0.14     0.23     0.23     0.34
+Untrimmed spread, 1 sigma (%)          4.37     TS_TT    4.34     TS_SS    4.39     TS_FF
+Worst error after trim (%)             -1.39    TW_TT    -1.54    TW_SS    +1.43    TW_FF
 Trim yield within 3% (%)               100      100      100      100      100      100
 Samples                                1000     30       1000     30       1000     30
 =====================================  =======  =======  =======  =======  =======  =======
 
-The model's drift agrees with the transistors' within 0.12 pp at tt
-(model_drift_agreement, limit 0.5 pp), 0.10 pp at ss and 0.15 pp at ff. Its
-1000 samples give a worst trimmed error near the half step at code 0
-(1.56%), which the 30 transistor samples of a corner do not reach. Over the
-same samples the drift after trim is 0.35% on average with a 3 sigma of
-0.64% at tt (0.34% and 0.61% at ss, 0.37% and 0.67% at ff), so the spread
-of the PTC and NTC weights from part to part leaves the drift well inside
-4%. The model does not hold the mismatch of the cascodes, the cascode bias
-branches or the sink, nor any mismatch of the current factor, and it takes
-the trim units' gm/Id from the sum diode alone.
+The model's drift agrees with the transistors' within 0.10 pp at tt
+(model_drift_agreement, limit 0.5 pp), 0.09 pp at ss and 0.12 pp at ff.
+Over the same 1000 samples the drift after trim is 0.33% on average with a
+3 sigma of 0.60% at tt (0.31% and 0.56% at ss, 0.35% and 0.65% at ff). The
+model does not hold the mismatch of the cascodes, the cascode bias branches
+or the sink, nor any mismatch of the current factor, and it takes the trim
+units' gm/Id from the sum diode alone.
+
+``make model-corners`` also predicts the mid-code current at ss and ff from
+the tt fit, moving each group's current by its tt sensitivity times the
+group's threshold shift at that corner (about +15 mV on the NMOS units,
++16 mV to +23 mV on the MR and MB groups and -10 mV on the PMOS units at
+ss, the opposite at ff). The prediction reads 101.38 nA at ss against the
+corner's own 98.55 nA (+2.88%) and 100.61 nA at ff against 103.33 nA
+(-2.63%). The shifts of paired groups cancel, so the prediction moves little
+from tt, while the corners also change mobility and the drawn edges, which
+it leaves out. It is recorded here and bounds no row.
 
 A planted fault (trim_units_minimum) redraws the trim units at 0.42 um by
 1 um. The model then reads a unit sigma of 12.5% in place of 1.7%, and its
-trim yield falls to 95.3% to 98.9% at the three corners (release run), which
+trim yield falls to FY_LO to FY_HI at the three corners (release run), which
 fails trim_yield.
 
 10. Typical curves

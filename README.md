@@ -160,21 +160,46 @@ histogram of the trimmed error).
 The core is drawn by the klayout.db scripts under layout/, one for each block
 and one for the core, which take every W and L from the block netlists under
 macro/. Each block is a column of device rows. Every terminal of a row rises
-in met1 to a met2 track in the channel above it, and every net that spans rows
-or leaves the core runs on a vertical met1 spine on the left, where the ports
-and the probe labels XPTC_bias, XNTC_VB2 and XNTC_VB3 sit. Substrate taps and
-n-well ties stand at the ends of every row and between its devices wherever
-diffusion would lie 15 um or more from one. The MOS resistor and bias diode
-segments are drawn upright, so that a 20 um segment takes about 3 um of its row.
-The core measures 159.7 um by 303.6 um (48,362 um2 as signoff reports it).
-`make gds` writes build/gds/tumref_core.gds, and `signoff run
+in met1 to a met2 track in the channel above it. A net that spans rows runs on
+a vertical met1 spine left of the rows and ends at its last track, and only
+the ports' spines run on to pins at the top edge. The probes XPTC_bias,
+XNTC_VB2 and XNTC_VB3 are text labels on their spines, not pins. A contacted
+p+ ring at VSS surrounds the NMOS rows of both loops and the trim array, an
+n+ ring at VDD surrounds each PMOS well, and every channel carries VDD or VSS
+on a 0.82 um met2 rail with via pairs at each tap and via arrays at the
+spine. The core measures 166.2 um by 346.2 um (57,531 um2 as signoff reports
+it). `make gds` writes build/gds/tumref_core.gds, and `signoff run
 signoff/core.toml` finds it clean in KLayout's and Magic's DRC decks, matched
 to its schematic by netgen, and within core_iref at every corner.
 
+Every device of a ratioed group has the same diffusion geometry and the same
+distance to the n-well edge, because the kit's models carry a
+length-of-diffusion stress term that moves a pfet 8/4 by up to 1.55 times in
+weak inversion. Each unit is its own contacted strip with 0.36 um of
+diffusion beyond its gate on both sides, a series copy is a chain of such
+strips joined in metal, and the copies of each loop stand in its mirror row.
+The build writes every drawn gate with its SA, SB, distance to the n-well
+edge and centre to build/gds/tumref_core.devices.tsv. layout/matching.py
+names the ratioed groups, and the layout tests require equal SA, SB and well
+distance within each group, M1 at the centroid of its M3 units and every
+trim group at the array's centre, both computed from the drawn coordinates,
+and equal pitch in both axes. Every array has a tap between each pair of
+columns, and the rows of an array share one channel height.
+
+Magic's extraction carries no SA or SB, so `make extracted` adds each
+device's drawn values to it (layout/annotate.py). A device is found by its
+model, W, L, gate and the pair of its ends. Devices that share all of these
+are in parallel and take their drawn values in any order, because the stress
+term depends on SA and SB only through their sum of inverses. A device with
+no drawn entry, or a parallel set whose count differs from the drawn one,
+stops the build. Both configurations sign off on that netlist
+(build/lod/tumref_core.spice) through the core's `extracted` key.
+
 The build prints the placement of the matched arrays, top row first. In each
-loop, M1 sits at the centre of its eight M3 units, ringed by dummies; P1 and
-P2 are interdigitated with end dummies; the MR and MB segments are interleaved
-in one row.
+loop, M1 sits at the centre of its eight M3 units, ringed by dummies. P1 and
+P2 are interdigitated, and the MB feed units, the VCN feed and the ISUM copy
+units stand in the same row, with dummies at both ends. The MR and MB
+segments are interleaved in one row.
 
 ```
 tumref_trim:
@@ -196,23 +221,23 @@ tumref_ptc:
     array      D 3 1 3 D
     array      D 3 3 3 D
     array      D D D D D
-    mirror     D A B B A A B B A D
+    mirror     D F F F A B B A A B B A F F F N C C C C D
     resistor   D M R M R M R M R M R M R M R M D
-    D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, R MR1 segment, M MB1 segment
+    D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, F MB1 feed unit,
+    N VCN feed, C ISUM copy unit, R MR1 segment, M MB1 segment
 tumref_ntc:
     array      D D D D D
     array      D 3 3 3 D
     array      D 3 1 3 D
     array      D 3 3 3 D
     array      D D D D D
-    mirror     D A B B A A B B A D
+    mirror     D F F F F A B B A A B B A F F F F N C C C C D
     resistor   D R R M R R R R M R R X R R M R R R R M R R D
-    D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, R MR2 segment, M MB2 segment, X MB3
+    D dummy, 1 M1, 3 M3 unit, A P1 unit, B P2 unit, F MB2 feed unit,
+    N VCN feed, C ISUM copy unit, R MR2 segment, M MB2 segment, X MB3
 ```
 
-Every group of the trim array has its centroid at the array's centre, which
-the script checks each time it places the array. The picture shows the drawn
-core (`make layout` writes it).
+The picture shows the drawn core (`make layout` writes it).
 
 ![The drawn core](doc/layout.png)
 
