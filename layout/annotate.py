@@ -14,12 +14,13 @@ values in any order.
     python3 -m layout.annotate EXTRACTED.spice DEVICES.tsv OUT.spice
 """
 
+import math
 import os
 import re
 import sys
-from typing import NamedTuple
 
-HEADER = ["name", "model", "w", "l", "drain", "gate", "source", "sa", "sb", "well", "x", "y"]
+from layout import drawn
+
 KIT_PREFIX = "sky130_fd_pr__"
 SCALE = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([kmun]?)$")
@@ -27,21 +28,6 @@ NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([kmun]?)$")
 
 class AnnotateError(ValueError):
     """An extraction or a device table that cannot be annotated."""
-
-
-class Drawn(NamedTuple):
-    name:   str
-    model:  str
-    w:      float
-    l:      float
-    drain:  str
-    gate:   str
-    source: str
-    sa:     float
-    sb:     float
-    well:   float
-    x:      float
-    y:      float
 
 
 def number(text, what):
@@ -62,29 +48,20 @@ def key(model, w, l, drain, gate, source):
 # ----------------------------------------------------------------------------
 
 def read_drawn(path):
-    """The layout build's table of drawn gates."""
+    """The layout build's table of drawn gates, every size and end finite and positive."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
+        found = drawn.read(path)
+    except (OSError, ValueError) as error:
         raise AnnotateError(f"cannot read the device table: {error}")
-    if not lines or lines[0].split("\t") != HEADER:
-        raise AnnotateError(f"{path} does not start with the header {' '.join(HEADER)}")
-    drawn = []
-    for number_, line in enumerate(lines[1:], 2):
-        fields = line.split("\t")
-        if len(fields) != len(HEADER):
-            raise AnnotateError(f"{path}:{number_}: {len(fields)} fields, {len(HEADER)} expected")
-        name, model, w, l, drain, gate, source, sa, sb, well, x, y = fields
-        if not model.startswith(KIT_PREFIX):
-            raise AnnotateError(f"{path}:{number_}: {model} is no kit device")
-        values = [number(text, f"{path}:{number_}") for text in (w, l, sa, sb, well, x, y)]
-        if min(values[:4]) <= 0:
-            raise AnnotateError(f"{path}:{number_}: sizes and diffusion ends must be positive")
-        drawn.append(Drawn(name, model, values[0], values[1], drain, gate, source, *values[2:]))
-    if not drawn:
+    if not found:
         raise AnnotateError(f"{path} lists no device")
-    return drawn
+    for device in found:
+        if not device.model.startswith(KIT_PREFIX):
+            raise AnnotateError(f"{path}: {device.name} is no kit device ({device.model})")
+        sizes = (device.w, device.l, device.sa, device.sb)
+        if not all(math.isfinite(value) and value > 0 for value in sizes):
+            raise AnnotateError(f"{path}: {device.name} has a size or diffusion end that is not positive")
+    return found
 
 
 def device_fields(line):

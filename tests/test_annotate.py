@@ -4,7 +4,7 @@
 
 import pytest
 
-from layout import annotate
+from layout import annotate, drawn
 from layout.annotate import AnnotateError
 from tumref import lod
 
@@ -24,7 +24,7 @@ C0 A VSS 1f
 
 
 def table(rows):
-    lines = ["\t".join(annotate.HEADER)]
+    lines = ["\t".join(drawn.COLUMNS)]
     lines += ["\t".join(str(field) for field in row) for row in rows]
     return "\n".join(lines) + "\n"
 
@@ -38,7 +38,7 @@ DRAWN = [
 ]
 
 
-def drawn(tmp_path, rows=DRAWN, text=None):
+def table_of(tmp_path, rows=DRAWN, text=None):
     path = tmp_path / "core.devices.tsv"
     path.write_text(table(rows) if text is None else text)
     return annotate.read_drawn(str(path))
@@ -49,7 +49,7 @@ def device_lines(text):
 
 
 def test_known_answer(tmp_path):
-    lines = device_lines(annotate.annotate(EXTRACTED, drawn(tmp_path)))
+    lines = device_lines(annotate.annotate(EXTRACTED, table_of(tmp_path)))
     assert lines[0].endswith(" w=8 l=4 sa=0.36 sb=0.36")
     assert lines[1].endswith(" w=8 l=4 sa=0.36 sb=4.72")
     assert all(line.endswith(" sa=0.36 sb=0.36") for line in lines[2:])
@@ -58,38 +58,38 @@ def test_known_answer(tmp_path):
 
 def test_ends_in_either_order_and_case(tmp_path):
     text = EXTRACTED.replace("X1 B A xloop_mid", "X1 XLOOP_MID A b")
-    lines = device_lines(annotate.annotate(text, drawn(tmp_path)))
+    lines = device_lines(annotate.annotate(text, table_of(tmp_path)))
     assert lines[1].endswith(" sa=0.36 sb=4.72")
 
 
 def test_device_matching_no_drawn_entry_fails(tmp_path):
     text = EXTRACTED.replace("X2 VSS A B VSS", "X2 VSS B B VSS")
     with pytest.raises(AnnotateError, match="matches no drawn device"):
-        annotate.annotate(text, drawn(tmp_path))
+        annotate.annotate(text, table_of(tmp_path))
 
 
 def test_parallel_count_must_agree(tmp_path):
     rows = DRAWN + [("XN_3", NFET, 2.5, 10, "B", "A", "VSS", 0.36, 0.36, 8.0, 27, 9)]
     with pytest.raises(AnnotateError, match="2 extracted devices like X2 against 3 drawn"):
-        annotate.annotate(EXTRACTED, drawn(tmp_path, rows))
+        annotate.annotate(EXTRACTED, table_of(tmp_path, rows))
 
 
 def test_drawn_device_missing_from_extraction_fails(tmp_path):
     rows = DRAWN + [("XEXTRA", NFET, 1, 20, "A", "A", "VSS", 0.36, 0.36, 8.0, 40, 9)]
     with pytest.raises(AnnotateError, match="missing from the extraction: XEXTRA"):
-        annotate.annotate(EXTRACTED, drawn(tmp_path, rows))
+        annotate.annotate(EXTRACTED, table_of(tmp_path, rows))
 
 
 def test_size_is_part_of_the_match(tmp_path):
     text = EXTRACTED.replace("w=2.5 l=10\nX3", "w=5 l=10\nX3")
     with pytest.raises(AnnotateError):
-        annotate.annotate(text, drawn(tmp_path))
+        annotate.annotate(text, table_of(tmp_path))
 
 
 def test_annotated_netlist_is_refused(tmp_path):
-    once = annotate.annotate(EXTRACTED, drawn(tmp_path))
+    once = annotate.annotate(EXTRACTED, table_of(tmp_path))
     with pytest.raises(AnnotateError, match="already carries"):
-        annotate.annotate(once, drawn(tmp_path))
+        annotate.annotate(once, table_of(tmp_path))
 
 
 @pytest.mark.parametrize("text", [
@@ -98,11 +98,13 @@ def test_annotated_netlist_is_refused(tmp_path):
     table(DRAWN).replace("0.36\t4.72", "0.36\tfour"),
     table(DRAWN).replace("\t0.19\t6\t1", "\t0.19\t6"),
     table(DRAWN).replace(f"{NFET}\t2.5", "nfet\t2.5"),
+    table(DRAWN).replace("0.36\t4.72", "0.36\tnan"),
+    table(DRAWN).replace("0.36\t4.72", "0.36\t0"),
     table([]),
 ])
 def test_garbled_table_fails(tmp_path, text):
     with pytest.raises(AnnotateError):
-        drawn(tmp_path, text=text)
+        table_of(tmp_path, text=text)
 
 
 def test_missing_table_fails(tmp_path):
@@ -111,7 +113,7 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_without_lod_removes_every_sa_and_sb(tmp_path):
-    annotated = annotate.annotate(EXTRACTED, drawn(tmp_path))
+    annotated = annotate.annotate(EXTRACTED, table_of(tmp_path))
     bare, removed = lod.without_lod(annotated + f"XS A B C VDD {PFET} w=1 l=1 SA=0.5 sb = 0.5\n")
     assert removed == 10
     assert " sa" not in bare.lower() and " sb" not in bare.lower()
