@@ -12,7 +12,10 @@ and a cascoded NMOS sink delivers I_REF. A ratioed start-up pulls each loop on
 at power-up and releases it once it carries current of its own. After release
 it draws only leakage, and an off NMOS leaker on each detector node re-arms it
 when a loop stops, for example in a supply dip. Both loops and the trim mirror
-form the drawn core, tumref_core; the start-up and the sink are schematics.
+form the drawn core, tumref_core, whose ratioed devices share one diffusion
+geometry; the start-up and the sink are schematics. Every row is signed off on
+Magic's extraction of the core with each device's drawn SA and SB added, so
+that the kit's length-of-diffusion stress term is simulated.
 An error and noise model, fitted to simulations of the macro at each corner,
 predicts I_REF against temperature, supply and code with its mismatch spread.
 The datasheet, doc/datasheet.rst, gives the macro's characteristics and
@@ -249,21 +252,28 @@ module, Magic, netgen and the sign-off command needs two commands:
     make typical     # the drawn core, then every bench at tt, 1.8 V, 27 C
     make check       # tests, the drawn core, signoff run on every configuration, pending list
 
-`make gds` draws the core. `make layout` draws it, runs `signoff run
-signoff/core.toml` (DRC in both decks, LVS, extraction, core_iref and the
-planted layout fault), runs every row of signoff/tumref.toml on the extracted
-core and writes doc/layout.png. `make corners` runs every bench at every
-corner, with the supply-dip bench and the crossings that the ranges allow
-(ss at 2.0 V, ff at 1.6 V), then the fixed-seed mismatch runs of the trim
-bench and of the start-up at ff and 70 C. `make trim CORNER=ss` runs the
-production trim procedure on that corner's extracted core and prints the code
-and the reading it used. `make model CORNER=ff` runs the model bench at that
-corner at 27 C and 1.8 V and prints the fitted parameters, the drift of the
-model and of the transistors, the trim yield of 1000 model samples, the
-drift's spread over them and the output noise. `make op` writes
-doc/operating_point.rst from the schematics, and `make plots` extracts the
-core and writes the datasheet's curves (it needs matplotlib, and runs the 90
-transistor mismatch samples of the trim bench on three cores).
+`make gds` draws the core and writes its table of drawn devices. `make
+extracted` extracts it with Magic and adds each device's drawn SA and SB,
+which is the netlist that every row signs off on. `make layout` runs `signoff
+run signoff/core.toml` (DRC in both decks, LVS, extraction, core_iref and the
+planted layout fault), runs every row of signoff/tumref.toml on the annotated
+extraction and writes doc/layout.png. `make corners` runs every bench at every
+corner with the supply-dip and dead-start benches, whose recovery times it
+keeps in build/corners/recovery.txt, then the crossings that the ranges allow
+(ss at 2.0 V, ff at 1.6 V) and the fixed-seed mismatch runs of the trim bench
+and of the start-up at ff and 70 C. `make trim CORNER=ss` runs the production
+trim procedure on that corner's extracted core and prints the code and the
+reading it used. `make model CORNER=ff` runs the model bench at that corner at
+27 C and 1.8 V and prints the fitted parameters, the held-out errors, the
+drift of the model and of the transistors, the trim yield of 1000 model
+samples, the drift's spread over them, the output noise and the PSRR. `make
+model-corners` runs it at the three corners in turn and then predicts the
+mid-code current at ss and ff from the tt fit. `python3 -m tumref.model
+--corner tt TEMP VDD CODE` evaluates I_REF from a corner's saved parameters.
+`make op` writes doc/operating_point.rst from the schematics, and `make
+plots` writes the datasheet's curves on the annotated extraction (it needs
+matplotlib, and runs the 90 transistor mismatch samples of the trim bench on
+three cores).
 
 Every bench is a command around a plain ngspice deck under bench/. The
 devices of an extracted core are renumbered, so the command finds each loop's
