@@ -20,19 +20,21 @@ leakage.
 Features:
 
 - 100 nA sink, trimmed at test to within 3% at 27 C and 1.8 V
-- drift after trim under 0.4% from 0 C to 70 C at every corner
+- drift after trim at most 0.34% from 0 C to 70 C at the corners, and a
+  mean of 0.33% with a 3 sigma of 0.60% over mismatch at tt (model)
 - 0.70 uA of supply current besides I_REF at 1.8 V (about 1.3 uW)
 - 1.6 V to 2.0 V supply, 0.4 V to 1.4 V output compliance
-- settled within 1% by 160 us after a 10 us supply ramp
+- settled within 1% by 158 us after a 10 us supply ramp
 - no resistor, no clock, no enable
-- drawn core of 159.7 um by 303.6 um
+- drawn core of 166.2 um by 346.2 um
 
-Figures in this datasheet come from one of four sources, each named beside
+Figures in this datasheet come from one of five sources, each named beside
 the figure: the release sign-off run (``signoff run signoff/tumref.toml
---release``), ``make corners``, ``make plots`` and the model bench. Unless a
-figure says otherwise, it is simulated on the extracted core (Magic,
-capacitance only) with the schematic start-up and sink, which this datasheet
-calls extracted.
+--release``), ``make corners``, ``make plots``, ``make model-corners`` and the
+model bench. All were run at one commit. Unless a figure says otherwise, it is
+simulated on the extracted core (Magic, capacitance only, with each device's
+drawn SA and SB added) with the schematic start-up and sink, which this
+datasheet calls extracted.
 
 2. Block diagram
 ================
@@ -101,42 +103,59 @@ its own temperature and supply unless the conditions say otherwise. Min and
 max are taken over the corners and conditions listed. Every figure comes from
 the release run on the extracted core, from its transistor benches unless the
 source says model bench, whose figures are fitted to the same run's
-simulations. Noise is an estimate from ngspice's .noise.
+simulations.
 
 =======================================  ======================  ======  ======  ======  ==========  ============
 Parameter                                Conditions              Min     Typ     Max     Unit        Source
 =======================================  ======================  ======  ======  ======  ==========  ============
-I_REF at the mid code, untrimmed         27 C, 1.8 V             98.67   101.08  103.43  nA          trim bench
-I_REF at the mid code, untrimmed         own temp. and supply    98.84   101.11  103.69  nA          iref bench
-Untrimmed spread, 1 sigma                27 C, 1.8 V, 30         4.37    4.39    4.42    %           trim bench
+I_REF at the mid code, untrimmed         27 C, 1.8 V             98.55   100.97  103.33  nA          trim bench
+I_REF at the mid code, untrimmed         own temp. and supply    98.70   101.01  103.60  nA          iref bench
+Untrimmed spread, 1 sigma                27 C, 1.8 V, 30         3.98    4.00    4.02    % of mean   trim bench
                                          samples a corner
-Error after trim                         27 C, 1.8 V, 30         -1.09           +1.26   %           trim bench
+Error after trim                         27 C, 1.8 V, 30         -1.22           +1.66   %           trim bench
                                          samples a corner
-Error after trim, no mismatch            own temp. and supply    -1.01           +0.84   %           trim bench
-Drift after trim, peak to peak           0 C to 70 C, 1.8 V      0.24    0.31    0.36    % of mean   drift bench
-Line, largest minus smallest             1.6 V to 2.0 V, 0 C     0.147   0.148   0.165   %           line bench
+Error after trim, no mismatch            own temp. and supply    -0.72           +0.97   %           trim bench
+Drift after trim, peak to peak           0 C to 70 C, 1.8 V      0.23    0.28    0.34    % of mean   drift bench
+Drift after trim over mismatch, mean     0 C to 70 C, 1.8 V,     0.31    0.33    0.35    % of mean   model bench
+                                         1000 samples
+Drift after trim over mismatch,          0 C to 70 C, 1.8 V,     0.56    0.60    0.65    % of mean   model bench
+3 sigma                                  1000 samples
+Line, largest minus smallest             1.6 V to 2.0 V, 0 C     0.151   0.152   0.172   %           line bench
                                          and 27 C
-Compliance, largest minus smallest       IOUT 0.4 V to 1.4 V     0.072   0.083   0.090   %           compliance
+Compliance, largest minus smallest       IOUT 0.4 V to 1.4 V     0.074   0.085   0.094   %           compliance
 Supply current besides I_REF             0 C, 27 C and 70 C      0.654   0.696   0.738   uA          supply bench
-Start-up's own current after release     0 C and 70 C            0.03            0.44    nA          supply bench
-Settling to 1% after a 10 us ramp        0 C and 70 C            122.9           155.8   us          startup
-Peak I_REF at power-up                   0 C and 70 C            284             923     nA          startup
-Weaker loop 200 us after the ramp        0 C and 70 C            59.9            76.4    nA          startup
-Trim step                                27 C, 1.8 V             2.074   2.074   2.075   % of mid    model bench
-Output noise density at 1 Hz             27 C, 1.8 V             16.0    16.0    16.3    pA/rtHz     model bench
-Output noise density at 10 Hz            27 C, 1.8 V             5.41    5.41    5.49    pA/rtHz     model bench
-Output noise density at 1 kHz            27 C, 1.8 V             1.17    1.18    1.20    pA/rtHz     model bench
-Output noise density at 100 kHz          27 C, 1.8 V             0.244   0.245   0.247   pA/rtHz     model bench
-Output noise, 0.1 Hz to 10 Hz            27 C, 1.8 V             34.6    34.6    35.1    pA rms      model bench
+Start-up's own current after release     0 C and 70 C            0.03            0.33    nA          supply bench
+Settling to 1% after a 10 us ramp        0 C and 70 C            124.0           157.4   us          startup
+Peak I_REF at power-up                   0 C and 70 C            287             930     nA          startup
+Weaker loop 200 us after the ramp        0 C and 70 C            60.0            76.3    nA          startup
+Trim step                                27 C, 1.8 V             2.074   2.074   2.074   % of mid    model bench
+Output noise density at 1 Hz             27 C, 1.8 V             16.1    16.4    16.4    pA/rtHz     model bench
+Output noise density at 10 Hz            27 C, 1.8 V             5.44    5.53    5.53    pA/rtHz     model bench
+Output noise density at 1 kHz            27 C, 1.8 V             1.17    1.20    1.20    pA/rtHz     model bench
+Output noise density at 100 kHz          27 C, 1.8 V             0.239   0.240   0.241   pA/rtHz     model bench
+Output noise, 0.1 Hz to 10 Hz            27 C, 1.8 V             34.8    35.4    35.4    pA rms      model bench
+Supply rejection at 1 Hz                 27 C, 1.8 V             0.379   0.383   0.383   nA/V        model bench
+Supply rejection at 1 kHz                27 C, 1.8 V             5.50    6.10    6.16    nA/V        model bench
+Supply rejection at 10 kHz               27 C, 1.8 V             29.9    32.4    32.4    nA/V        model bench
+Supply rejection at 100 kHz              27 C, 1.8 V             3.45    14.3    14.3    nA/V        model bench
 =======================================  ======================  ======  ======  ======  ==========  ============
 
 The mid-code current at each corner's own temperature and supply is the row
 core_iref of the core's release run (``signoff run signoff/core.toml
---release``). The settling time, the peak and the weaker loop are taken at
-0 C and at 70 C at each corner, and the start-up's own current is summed
-over its devices tied to VDD. The shot noise of 100 nA, 0.18 pA per root hertz, lies below
-the macro's output noise at every frequency up to 100 kHz, where the two
-approach each other.
+--release``). The untrimmed spread is the standard deviation of the 30
+mid-code readings of a corner over their mean. The drift over mismatch comes
+from the model's 1000 fixed-seed samples, each trimmed by the procedure, and
+is given beside the corners because the corners carry no mismatch. The
+settling time, the peak and the weaker loop are taken at 0 C and at 70 C at
+each corner, and the start-up's own current is summed over its devices tied
+to VDD. The shot noise of 100 nA, 0.18 pA per root hertz, lies below the
+macro's output noise at every frequency up to 100 kHz, where the two
+approach each other. Noise and supply rejection are estimates from
+ngspice's .noise and .ac with the supply source as the input, through the
+benches' 100 ohm source and 10 pF of decoupling. The supply rejection is
+the change of I_REF for each volt of supply ripple: 0.38 nA/V at low
+frequency, which is the line sensitivity lambda of the model, rising to a
+peak near 10 kHz (30 nA/V to 32 nA/V) and falling above it.
 
 6. Trim procedure
 =================
@@ -157,20 +176,28 @@ given in amperes. A part whose best prediction still lies more than 3% from
 (code 31) to 150 nA (code 0), and the step is 2.07% of the mid-code current
 (model bench, extracted core, every corner).
 
+The error after trim is bounded by half a step at the chosen code plus the
+step error. Half a step is 100/(32 + code)/2 % of the target, from 0.79% at
+code 31 to 1.56% at code 0. The step error is the part of the toggled units'
+mismatch and of the switch drops that the procedure's prediction does not
+hold. It is largest where the code crosses from 10000 to 01111 and 31 units
+change, about 0.6% at 3 sigma for the trim units' sigma of 1.7% (model
+bench).
+
 The table gives the procedure's choice for a part without mismatch at each
-corner (release run, trim bench, extracted). At tt the trimmed part reads
-98.99 nA at 27 C and 1.8 V.
+corner (release run, trim bench, extracted). At tt the reading lies nearest
+100 nA at the mid code itself, so the trimmed part reads 100.97 nA.
 
 =========  ============  ====  ===============
 Corner     Reading (nA)  Code  Predicted (nA)
 =========  ============  ====  ===============
-tt         101.08        15    98.97
-ss         98.67         17    100.72
-ff         103.43        14    99.12
+tt         100.97        16    100.97
+ss         98.55         17    100.60
+ff         103.33        14    99.02
 =========  ============  ====  ===============
 
 Every one of the 90 mismatch samples of the release run (30 a corner) was
-trimmed to within -1.09% and +1.26% of 100 nA, and none was flagged.
+trimmed to within -1.22% and +1.66% of 100 nA, and none was flagged.
 
 7. Integration notes
 ====================
@@ -211,9 +238,9 @@ value (startup bench, release run, extracted).
 ================  =========  ==========  ============  =============
 Corner            Peak, 0 C  Peak, 70 C  Settled, 0 C  Settled, 70 C
 ================  =========  ==========  ============  =============
-tt, 1.8 V         566 nA     514 nA      134.7 us      143.4 us
-ss, 1.6 V         308 nA     284 nA      154.4 us      155.8 us
-ff, 2.0 V         923 nA     822 nA      122.9 us      134.5 us
+tt, 1.8 V         571 nA     518 nA      135.8 us      144.1 us
+ss, 1.6 V         311 nA     287 nA      153.7 us      157.4 us
+ff, 2.0 V         930 nA     828 nA      124.0 us      135.7 us
 ================  =========  ==========  ============  =============
 
 The consumer must tolerate the peak for a few tens of microseconds, or be
@@ -224,35 +251,47 @@ enabled after 200 us.
 
 A loop that stops in a supply dip is restarted by an off NMOS leaker on its
 detector node, with no standing current. The dip bench of ``make corners``
-drops the supply to 0.9 V and to 0.5 V for 1 ms each, and the table gives the
-time until I_REF is back within 1% of its value before the dip, counted from
-the supply's return (extracted).
+drops the supply to 0.9 V and to 0.5 V for 1 ms each, and the dead-start
+bench starts with both loops dead and both detectors high. The table gives
+the time until I_REF stays within 1% of its settled value, counted from the
+supply's return or from the start (make corners, extracted).
 
-=================  ==========  ==========
-Corner             From 0.9 V  From 0.5 V
-=================  ==========  ==========
-tt, 27 C, 1.8 V    48 us       3.62 ms
-ss, 0 C, 1.6 V     111 us      25.6 ms
-ff, 70 C, 2.0 V    80 us       0.114 ms
-=================  ==========  ==========
+=================  ==========  ==========  ==========
+Corner             From 0.9 V  From 0.5 V  Dead start
+=================  ==========  ==========  ==========
+tt, 27 C, 1.8 V    53.7 us     2.77 ms     38.6 ms
+ss, 0 C, 1.6 V     112 us      21.5 ms     439 ms
+ff, 70 C, 2.0 V    79.8 us     117 us      2.33 ms
+=================  ==========  ==========  ==========
 
-Recovery from a deep dip is slow when cold, because the loops restart from
-leakage-level currents. At 0 C the leakers' current (0.5 pA at ss) lies below
-ngspice's default gmin, so the figures at 0 C partly rest on gmin. While a
-detector is still falling after a 0.5 V dip, the ISUM pre-charge drives I_REF
-above its value for a few ms, up to 775 nA at ff and 70 C in this run.
+Recovery from a deep dip or a dead start is slow when cold, because the
+leakers that re-arm the detectors carry well under 1 pA at 0 C. Both benches
+set ngspice's gmin to 1e-15, below the leakers' current, and every run above
+converged there, so no figure rests on the default gmin of 1 pA/V. Both run
+for 600 ms, which holds the slowest recovery.
 
 8. Layout
 =========
 
 The core (both loops and the trim mirror) is drawn by the klayout.db scripts
-under layout/ from the block netlists, and measures 159.7 um by 303.6 um
-(48,362 um2). It is clean in KLayout's and Magic's DRC decks and matches its
+under layout/ from the block netlists, and measures 166.2 um by 346.2 um
+(57,531 um2). It is clean in KLayout's and Magic's DRC decks and matches its
 schematic in netgen (``signoff run signoff/core.toml --release``). Each loop's
 M1 sits at the centre of its eight M3 units in a ring of dummies, the PMOS
-mirror units are interdigitated, and the trim array is a 9 by 9
-common-centroid array in a ring of dummies. The start-up and the sink are
-simulated from their schematics and are not drawn yet.
+mirror units are interdigitated with the bias feeds and the ISUM copy units
+in the same row, and the trim array is a 9 by 9 common-centroid array in a
+ring of dummies. Every array has a tap between each pair of columns and one
+pitch in both axes. A contacted p+ ring at VSS surrounds the NMOS rows and an
+n+ ring at VDD each PMOS well. Only the ports reach the top edge as pins on
+met1, and the probes XPTC_bias, XNTC_VB2 and XNTC_VB3 are text labels.
+
+Every device of a ratioed group is its own contacted strip with 0.36 um of
+diffusion beyond its gate on both sides and lies the same distance from the
+n-well edge, so that the kit's length-of-diffusion stress term moves every
+unit of a ratio alike. The signed-off netlist is Magic's extraction with each
+device's drawn SA and SB added (``make extracted``). The start-up and the sink
+are simulated from their schematics, whose devices carry the SA and SB of a
+contacted strip, and are not drawn yet.
 
 .. image:: layout.png
    :width: 40%
@@ -346,8 +385,8 @@ Figure                                 tt       tt       ss       ss       ff   
 =====================================  =======  =======  =======  =======  =======  =======
 I_REF at the mid code, 27 C (nA)       101.00   100.97   98.57    98.55    103.36   103.33
 Drift after trim at the same code (%)  0.18     0.28     0.14     0.23     0.23     0.34
-Untrimmed spread, 1 sigma (%)          4.37     TS_TT    4.34     TS_SS    4.39     TS_FF
-Worst error after trim (%)             -1.39    TW_TT    -1.54    TW_SS    +1.43    TW_FF
+Untrimmed spread, 1 sigma (%)          4.37     4.00     4.34     3.98     4.39     4.02
+Worst error after trim (%)             -1.39    +1.54    -1.54    +1.26    +1.43    +1.66
 Trim yield within 3% (%)               100      100      100      100      100      100
 Samples                                1000     30       1000     30       1000     30
 =====================================  =======  =======  =======  =======  =======  =======
@@ -366,20 +405,22 @@ group's threshold shift at that corner (about +15 mV on the NMOS units,
 +16 mV to +23 mV on the MR and MB groups and -10 mV on the PMOS units at
 ss, the opposite at ff). The prediction reads 101.38 nA at ss against the
 corner's own 98.55 nA (+2.88%) and 100.61 nA at ff against 103.33 nA
-(-2.63%). The shifts of paired groups cancel, so the prediction moves little
-from tt, while the corners also change mobility and the drawn edges, which
-it leaves out. It is recorded here and bounds no row.
+(-2.63%). The shifts of paired groups largely cancel, so the prediction
+moves little from tt. The corners also change parameters other than the
+threshold, such as mobility and the drawn edges, which the prediction does
+not hold; no run has yet split the miss among them. The prediction is
+recorded here and bounds no row.
 
 A planted fault (trim_units_minimum) redraws the trim units at 0.42 um by
 1 um. The model then reads a unit sigma of 12.5% in place of 1.7%, and its
-trim yield falls to FY_LO to FY_HI at the three corners (release run), which
-fails trim_yield.
+trim yield falls to 97.1% at tt and 95.8% at ff, and reads 99.2% at ss
+(release run), which fails trim_yield.
 
 10. Typical curves
 ==================
 
-Every curve below comes from ``make plots`` on the extracted core with the
-schematic start-up and sink. At each corner the code is the procedure's
+Every curve below comes from ``make plots`` on the extracted core, with its
+drawn SA and SB, and the schematic start-up and sink. At each corner the code is the procedure's
 choice from that corner's mid-code reading at 27 C and 1.8 V.
 
 .. image:: drift.png
@@ -393,5 +434,7 @@ choice from that corner's mid-code reading at 27 C and 1.8 V.
 .. image:: iref_code.png
 
 .. image:: noise.png
+
+.. image:: psrr.png
 
 .. image:: trim_error.png

@@ -67,90 +67,102 @@ READING_NA` returns the code.
 The table gives each row of the specification, and the rows of the project's
 own, with its worst figure over the three corners (tt 27 C 1.8 V, ss 0 C
 1.6 V, ff 70 C 2.0 V). Every figure comes from one `signoff run
-signoff/tumref.toml --release`, on the extracted core (Magic, capacitance
-only) with the schematic start-up and sink, which the table calls extracted.
-The model's rows come from its bench in the same run, fitted to simulations
-of that view. iref_typical, supply_current and model_drift_agreement are
-rows of the tt corner only. The datasheet (doc/datasheet.rst, section 5)
-gives the minimum, typical and maximum of each figure and its conditions.
+signoff/tumref.toml --release` at the commit that this README describes, on
+the annotated extraction of the core (Magic, capacitance only, with each
+device's drawn SA and SB) with the schematic start-up and sink, which the
+table calls extracted. The model's rows come from its bench in the same run,
+fitted to simulations of that view. iref_typical, supply_current and
+model_drift_agreement are rows of the tt corner only. The datasheet
+(doc/datasheet.rst, section 5) gives the minimum, typical and maximum of each
+figure and its conditions.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| iref_typical | 95 nA to 105 nA | 101.11 nA | tt, 27 C, 1.8 V | extracted |
-| iref_corners | -9% to +9% | -1.01% | tt, 27 C, 1.8 V | extracted |
-| iref_trimmed | -3% to +3%, 30 samples a corner | +1.26% | ss, sample 26 | extracted |
-| drift | 4% | 0.36% | ff | extracted |
-| drift_stretch | 2% | 0.36%, met | ff | extracted |
-| line | 2% | 0.16% | ff, 0 C | extracted |
+| iref_typical | 95 nA to 105 nA | 101.01 nA | tt, 27 C, 1.8 V | extracted |
+| iref_corners | -9% to +9% | +0.97% | tt, 27 C, 1.8 V | extracted |
+| iref_trimmed | -3% to +3%, 30 samples a corner | +1.66% | ff, sample 16 | extracted |
+| drift | 4% | 0.34% | ff | extracted |
+| drift_stretch | 2% | 0.34%, met | ff | extracted |
+| line | 2% | 0.17% | ff, 0 C | extracted |
 | supply_current | 1.0 uA | 0.696 uA | tt, 27 C, 1.8 V | extracted |
 | supply_current_stretch | 0.6 uA | 0.696 uA, missed | tt, 27 C, 1.8 V | extracted |
-| startup_time | 200 us | 155.8 us | ss, 70 C, 1.6 V | extracted |
-| startup_loops | at least 5 nA | 59.9 nA | ff, 70 C, 2.0 V | extracted |
-| compliance | 1% | 0.090% | ss, 0 C, 1.6 V | extracted |
+| startup_time | 200 us | 157.4 us | ss, 70 C, 1.6 V | extracted |
+| startup_loops | at least 5 nA | 60.0 nA | ff, 70 C, 2.0 V | extracted |
+| compliance | 1% | 0.094% | ss, 0 C, 1.6 V | extracted |
 | trim_yield | at least 99% of 1000 samples | 100% | every corner | model |
-| model_drift_agreement | 0.5 pp | 0.12 pp | tt, 27 C, 1.8 V | model |
-| startup_idle (own) | 1 nA | 0.44 nA | ff, 70 C, 2.0 V | extracted |
-| startup_loops_mismatch (own) | at least 5 nA, 10 samples | 58.2 nA | ff, 70 C, sample 4 | extracted |
-| startup_time_mismatch (own) | 200 us, 10 samples | 146.0 us | ff, 70 C, sample 4 | extracted |
-| core_iref (core.toml) | 90 nA to 110 nA | 98.8 nA to 103.7 nA | ss and ff | extracted |
+| model_drift_agreement | 0.5 pp | 0.10 pp | tt, 27 C, 1.8 V | model |
+| startup_idle (own) | 1 nA | 0.33 nA | ff, 70 C, 2.0 V | extracted |
+| lod_iref_shift (own) | -3% to +3% | -0.12% | ss | extracted |
+| lod_drift (own) | 1% | 0.34% | ff | extracted |
+| startup_loops_mismatch (own) | at least 5 nA, 10 samples | 57.2 nA | ff, 70 C, sample 4 | extracted |
+| startup_time_mismatch (own) | 200 us, 10 samples | 140.8 us | ff, 70 C, sample 8 | extracted |
+| core_iref (core.toml) | 90 nA to 110 nA | 98.7 nA to 103.6 nA | ss and ff | extracted |
 
-Both configurations were run once with `--release`. `signoff run
-signoff/tumref.toml --release` ended with "SIGNOFF PASS tumref: 3 passed;
-not applicable: logic, liberty, arcs, reference, rebuilt, goals": the lock,
-every row (spec, 14 of 14 items, 657 s) and both planted circuit faults.
-detector_without_reference was caught by startup_loops (0.20 nA at ss,
-0 C) and trim_units_minimum by trim_yield (95.3% to 98.9% at the three
-corners). `signoff run signoff/core.toml --release` ended with "SIGNOFF PASS
-core: 6 passed; not applicable: lef, rebuilt, goals": lock, pex, LVS, DRC,
-core_iref and the layout fault. The stretch row supply_current_stretch is
-printed as missed and gates nothing; it stays in signoff/pending with its
-figure.
+Both configurations were run with `--release` at the same commit. `signoff
+run signoff/tumref.toml --release` ended with "SIGNOFF PASS tumref: 3
+passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals": the
+lock, every row (spec, 16 of 16 items) and both planted circuit faults.
+detector_without_reference was caught by startup_loops: the weaker loop read
+0.32 nA to 1.58 nA 200 us after the ramp at tt and ff, and at ss the loop
+guard gave no figure, because the NTC loop was still below 5 nA (0.16 nA at
+0 C) at the end of the run. trim_units_minimum was caught by trim_yield,
+which fell to 97.1% at tt and 95.8% at ff (99.2% at ss). `signoff run
+signoff/core.toml --release` ended with "SIGNOFF PASS core: 6 passed; not
+applicable: lef, rebuilt, goals": lock, pex, LVS, DRC, core_iref and the
+layout fault bit2_unit_on_bit1, which fails LVS. The stretch row
+supply_current_stretch is printed as missed and gates nothing; it stays in
+signoff/pending with its figure.
+
+The lod rows compare the annotated extraction with the same netlist stripped
+of its SA and SB. On the drawing of the third release, whose series copies
+were one diffusion with uncontacted inner nodes, the untrimmed current read
+9.6% low and the drift after trim 1.72% at tt (lod bench, one run a corner
+before the repair, doc/failures.rst). With every ratioed unit drawn alike the
+shift is -0.10% to -0.12% and the drift 0.23% to 0.34%.
 
 The model bench fits the model at each corner to the macro's own curves on
-the extracted core and trims 1000 fixed-seed model samples with the
-production procedure. Its untrimmed spread (4.2% sigma) agrees with the 30
-transistor samples of each corner (4.4%), its trim yield is 100% at every
-corner, and its drift lies 0.10 pp to 0.15 pp below the transistors'. The
-datasheet (section 9) sets its predictions beside the transistors and lists
-what it leaves out.
+the annotated extraction and trims 1000 fixed-seed model samples with the
+production procedure. Each parameter is fitted from its own block quantity,
+and the bench checks the fits on the codes of odd parity and on 70 C, which
+they did not see (worst 0.024% and 0.68%, against bounds of 0.5% and 1%).
+Its trim yield is 100% at every corner, and its drift lies 0.09 pp to
+0.12 pp below the transistors'. The datasheet (section 9) sets its
+predictions beside the transistors and lists what it leaves out.
 
 The start-up's own supply current after release (startup_idle) is summed in
 the supply bench over the channel and junction currents of every start-up
-device tied to VDD. It lies between 0.03 nA at 0 C and 0.44 nA at ff and
+device tied to VDD. It lies between 0.03 nA at 0 C and 0.33 nA at ff and
 70 C. At power-up I_REF overshoots before it settles, as the next table
 shows (startup bench, same run).
 
 | Corner | Peak at 0 C | Peak at 70 C | Settled by, 0 C | Settled by, 70 C |
 |---|---|---|---|---|
-| tt, 1.8 V | 566 nA | 514 nA | 134.7 us | 143.4 us |
-| ss, 1.6 V | 308 nA | 284 nA | 154.4 us | 155.8 us |
-| ff, 2.0 V | 923 nA | 822 nA | 122.9 us | 134.5 us |
+| tt, 1.8 V | 571 nA | 518 nA | 135.8 us | 144.1 us |
+| ss, 1.6 V | 311 nA | 287 nA | 153.7 us | 157.4 us |
+| ff, 2.0 V | 930 nA | 828 nA | 124.0 us | 135.7 us |
 
-One `make corners` run on the same netlists recorded the figures that no row
+One `make corners` run at the same commit recorded the figures that no row
 locks. The crossings (ss at 2.0 V, ff at 1.6 V) meet every row above, with
-start-up by 143 us, line 0.16% and startup_idle at most 0.40 nA. The dip bench
-drops the supply to 0.9 V and to 0.5 V for 1 ms each, and the next table gives
-the time until I_REF stays within 1% of its value before the dip, counted from
-the supply's return.
+start-up by 145.6 us, line 0.17% and startup_idle at most 0.29 nA. The dip
+bench drops the supply to 0.9 V and to 0.5 V for 1 ms each, and the
+dead-start bench starts with both loops dead and both detectors high. Both
+run with gmin at 1e-15, which every run reached, so the re-arm through the
+leakers does not rest on ngspice's default gmin of 1 pA/V. The next table
+gives the time until I_REF stays within 1% of its settled value, counted
+from the supply's return or from the start.
 
-| Corner | From 0.9 V | From 0.5 V |
-|---|---|---|
-| tt, 27 C, 1.8 V | 48 us | 3.62 ms |
-| ss, 0 C, 1.6 V | 111 us | 25.6 ms |
-| ff, 70 C, 2.0 V | 80 us | 114 us |
+| Corner | From 0.9 V | From 0.5 V | Dead start |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 53.7 us | 2.77 ms | 38.6 ms |
+| ss, 0 C, 1.6 V | 112 us | 21.5 ms | 439 ms |
+| ff, 70 C, 2.0 V | 79.8 us | 117 us | 2.33 ms |
 
-The recovery from 0.5 V is slow when cold, because the loops restart from
-leakage-level currents. A scratch schematic deck, not kept in the project,
-that started with both loops dead and both detectors high re-armed through the
-leakers and settled in 1.55 ms at ff and 70 C, 19.9 ms at tt and 27 C and 87
-ms at ss and 0 C. At 0 C the leakers' current (0.5 pA at ss) is below
-ngspice's default gmin of 1 pA/V, so the figures at 0 C partly rest on gmin;
-with gmin at 1e-15 the re-arm at ss and 0 C took about 265 ms. While a
-detector is still falling, the ISUM pre-charge drives I_REF above its value
-for a few ms after a 0.5 V dip, up to 775 nA at ff and 70 C in this run.
+The recovery from a deep dip or a dead start is slow when cold, because the
+leakers that re-arm the detectors carry well under 1 pA at 0 C. Both benches
+run for 600 ms, which holds the slowest recovery.
 
-The curves below come from `make plots`, on the extracted core with the
-schematic start-up and sink. The datasheet holds the others (against the
+The curves below come from `make plots`, on the annotated extraction of the
+core with the schematic start-up and sink. The datasheet holds the others (against the
 supply, the output voltage and the code, the noise density and the model's
 histogram of the trimmed error).
 
