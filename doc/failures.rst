@@ -221,3 +221,32 @@ table gives the cause found and the fix that was made.
      - Each loop's tap plan ends in a tap, so the PTC row's closing tap and
        the NTC row's opening tap stood 0.6 um apart.
      - Adjacent taps in a joined row are drawn as one.
+   * - The tap-reach check of the rows failed on the NTC loop's XPBC, a
+       strip of eight fingers, although every point of it lay within 14 um
+       of a tap.
+     - The first check asked one tap to cover the whole strip.
+     - The check measures the farthest point of each diffusion from its
+       nearest tap.
+   * - The cross-corner prediction of the model moved every PMOS group the
+       wrong way.
+     - ngspice reports a pfet's vth as a magnitude, while a positive delvto
+       lowers that magnitude, so the recorded PMOS shifts had the opposite
+       sign to their sensitivities (a one-device deck: delvto +10 mV took
+       the magnitude from 1.0537 V to 1.0437 V).
+     - A pfet's vth is negated so that it reads in delvto's sense.
+   * - Under the planted detector fault at ss and 0 C, the supply bench
+       printed 0.026 uA of supply current and 0.085 nA of start-up current
+       with the NTC loop at 0.14 nA, so both maximum-only rows would have
+       passed.
+     - The transient benches printed their figures without the loop guard,
+       and a dead loop draws less supply.
+     - Every transient bench prints no figure for its rows unless both
+       loops exceed 5 nA at its settled point (tests/cases/supply_ntc_dead).
+   * - The dead-start recovery at ss and 0 C read 87 ms at ngspice's default
+       gmin, against 439 ms at gmin 1e-15 on the annotated extraction
+       (dead-start bench, make corners), and the 100 ms window of the dip
+       bench could not hold a dip that leaves both loops dead.
+     - The re-arm leakers carry well under 1 pA at 0 C, less than the
+       current that the default gmin of 1 pA/V lets through.
+     - The dip and dead-start benches set gmin to 1e-15, or the lowest value
+       at which they converge, which they print, and run for 600 ms.
