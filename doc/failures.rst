@@ -243,9 +243,10 @@ table gives the cause found and the fix that was made.
      - Every transient bench prints no figure for its rows unless both
        loops exceed 5 nA at its settled point (tests/cases/supply_ntc_dead).
    * - The dead-start recovery at ss and 0 C read 87 ms at ngspice's default
-       gmin, against 439 ms at gmin 1e-15 on the annotated extraction
-       (dead-start bench, make corners), and the 100 ms window of the dip
-       bench could not hold a dip that leaves both loops dead.
+       gmin (a scratch deck of the third release) and 290.5 ms at gmin 1e-15
+       on the same extracted core (dead-start bench, one run). The 100 ms
+       window of the dip bench could not hold a dip that leaves both loops
+       dead.
      - The re-arm leakers carry well under 1 pA at 0 C, less than the
        current that the default gmin of 1 pA/V lets through.
      - The dip and dead-start benches set gmin to 1e-15, or the lowest value
