@@ -243,8 +243,9 @@ table gives the cause found and the fix that was made.
      - Every transient bench prints no figure for its rows unless both
        loops exceed 5 nA at its settled point (tests/cases/supply_ntc_dead).
    * - The dead-start recovery at ss and 0 C read 87 ms at ngspice's default
-       gmin (a scratch deck of the third release) and 290.5 ms at gmin 1e-15
-       on the same extracted core (dead-start bench, one run). The 100 ms
+       gmin in a scratch schematic deck of the third release. The dead-start
+       bench at gmin 1e-15 read 290.5 ms on the third release's extracted
+       core and 439 ms on the annotated extraction (make corners). The 100 ms
        window of the dip bench could not hold a dip that leaves both loops
        dead.
      - The re-arm leakers carry well under 1 pA at 0 C, less than the
