@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_annotate.py    drawn SA and SB added to an extraction
+# test_annotate.py    drawn SA and SB on an extraction, and the lod shift
 # ----------------------------------------------------------------------------
 
 import pytest
+
+from tumref.deck import BenchError
 
 from layout import annotate, drawn
 from layout.annotate import AnnotateError
@@ -118,3 +120,26 @@ def test_without_lod_removes_every_sa_and_sb(tmp_path):
     assert removed == 10
     assert " sa" not in bare.lower() and " sb" not in bare.lower()
     assert bare.count("w=8 l=4") == 2
+
+
+def test_shift_known_answer_in_both_orders():
+    assert lod.shift_pct(91.423, 101.08) == pytest.approx(-9.5539, abs=1e-3)
+    assert lod.shift_pct(101.08, 91.423) == pytest.approx(10.563, abs=1e-3)
+
+
+@pytest.mark.parametrize("readings", [(100.0, 0.0), (0.0, 100.0), (100.0, -1.0), (float("nan"), 100.0)])
+def test_shift_of_a_dead_reading_fails(readings):
+    with pytest.raises(BenchError):
+        lod.shift_pct(*readings)
+
+
+def test_lod_bench_needs_a_netlist_with_sa_and_sb(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_NETLIST"):
+        lod.lod_bench()
+    bare = tmp_path / "cells.spice"
+    bare.write_text(EXTRACTED)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(bare))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(BenchError, match="no sa or sb"):
+        lod.lod_bench()

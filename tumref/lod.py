@@ -57,6 +57,13 @@ def mid_code_reading(name):
     return points[("test", str(deck.MID_CODE))][0] * 1e9
 
 
+def shift_pct(with_lod, without):
+    """The current with SA and SB against the current without them, in percent."""
+    if not (without > 0 and with_lod > 0):
+        raise BenchError(f"readings of {with_lod:g} nA and {without:g} nA give no shift")
+    return (with_lod - without) / without * 100
+
+
 def lod_bench():
     """iref_shift_pct of the untrimmed current and drift_pct after trim, both with SA and SB."""
     source = os.environ.get("SIGNOFF_NETLIST")
@@ -75,7 +82,7 @@ def lod_bench():
     currents = [loop[0] for loop in loops]
     mean = sum(currents) / len(currents)
     return {
-        "iref_shift_pct": (reading - without) / without * 100,
+        "iref_shift_pct": shift_pct(reading, without),
         "drift_pct": measure.spread_pct(currents, mean),
         "reading_na": reading,
         "reading_without_na": without,
