@@ -64,6 +64,17 @@ def trim_bench():
 # Drift bench
 # ----------------------------------------------------------------------------
 
+def mid_code_reading(title, name):
+    """The tester's mid-code reading in nA at the test condition, from one op run."""
+    lines = deck_head(title)
+    lines.append(".control")
+    lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(MID_CODE)
+    lines += ["op"] + print_point("test", MID_CODE)
+    lines += [".endc", ".end"]
+    points = read_points(run_ngspice(lines, name), 1)
+    return points[("test", str(MID_CODE))][0] * 1e9
+
+
 def drift_curve():
     """Procedure's choice and its currents over DRIFT_TEMPS at 1.8 V.
 
@@ -71,13 +82,7 @@ def drift_curve():
     the chosen code. The drift rows are judged at the corners, which carry
     no mismatch sample.
     """
-    lines = deck_head("tumref drift bench: mid-code reading")
-    lines.append(".control")
-    lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(MID_CODE)
-    lines += ["op"] + print_point("test", MID_CODE)
-    lines += [".endc", ".end"]
-    points = read_points(run_ngspice(lines, "reading"), 1)
-    reading_na = points[("test", str(MID_CODE))][0] * 1e9
+    reading_na = mid_code_reading("tumref drift bench: mid-code reading", "reading")
     choice = trim.choose_code(reading_na)
 
     step = DRIFT_TEMPS[1] - DRIFT_TEMPS[0]

@@ -47,16 +47,6 @@ def netlist(path):
             os.environ["SIGNOFF_NETLIST"] = held
 
 
-def mid_code_reading(name):
-    lines = deck.deck_head(f"tumref lod bench: mid-code reading, {name}")
-    lines.append(".control")
-    lines += deck.set_condition(deck.TEST_TEMP, deck.TEST_VDD) + deck.set_code(deck.MID_CODE)
-    lines += ["op"] + deck.print_point("test", deck.MID_CODE)
-    lines += [".endc", ".end"]
-    points = deck.read_points(deck.run_ngspice(lines, name), 1)
-    return points[("test", str(deck.MID_CODE))][0] * 1e9
-
-
 def shift_pct(with_lod, without):
     """The current with SA and SB against the current without them, in percent."""
     if not (without > 0 and with_lod > 0):
@@ -77,7 +67,8 @@ def lod_bench():
         handle.write(bare)
 
     with netlist(path):
-        without = mid_code_reading("without")
+        without = benches.mid_code_reading("tumref lod bench: mid-code reading without SA and SB",
+                                           "without")
     reading, choice, loops = benches.drift_curve()
     currents = [loop[0] for loop in loops]
     mean = sum(currents) / len(currents)
