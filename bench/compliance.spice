@@ -6,6 +6,7 @@ tumref compliance bench: output node swept from 0.4 V to 1.4 V at the mid code
 .param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
 Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd})
 .include bench/dut.spice
+.include bench/loads.spice
 .include bench/code.spice
 
 * The sweep source takes the place of the next stage's diode

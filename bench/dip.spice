@@ -12,6 +12,7 @@ Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd}
 +                 300u {vdd} 310u 0.9 1310u 0.9 1320u {vdd}
 +                 5000u {vdd} 5010u 0.5 6010u 0.5 6020u {vdd})
 .include bench/dut.spice
+.include bench/loads.spice
 .include bench/code.spice
 
 VMETER   LOAD IOUT 0

@@ -15,4 +15,4 @@ XDRV2    SUP 0 IN2 TRIM2 bench_trim_driver
 XDRV1    SUP 0 IN1 TRIM1 bench_trim_driver
 XDRV0    SUP 0 IN0 TRIM0 bench_trim_driver
 
-XDUT     VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT tumref
+XDUT     VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT ISNK1 ISNK2 ISNK3 ISRC tumref

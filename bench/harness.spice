@@ -2,8 +2,8 @@
 * harness.spice    bench supply, trim drivers and output load
 * ----------------------------------------------------------------------------
 * The macro sits between a ramped supply with its source impedance, CMOS
-* buffers for the five trim bits (the fuse register's outputs) and the PMOS
-* diode of the next stage, which IOUT feeds through a 0 V meter.
+* buffers for the five trim bits (the fuse register's outputs) and the next
+* stages of the outputs: a PMOS diode for each sink, an NMOS diode for ISRC.
 
 * ----------------------------------------------------------------------------
 * Supply through its source impedance
@@ -34,3 +34,12 @@ XL3  IN IN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=1
 XL4  IN IN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cw_in IN VDD 50f
 .ends bench_load
+
+* ----------------------------------------------------------------------------
+* Next stage of ISRC: NMOS mirror input, two 8/8 units
+* ----------------------------------------------------------------------------
+.subckt bench_source_load IN VSS
+XL1  IN IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XL2  IN IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cw_in IN VSS 50f
+.ends bench_source_load

@@ -6,6 +6,7 @@ tumref line bench: supply swept from 1.6 V to 2.0 V at the mid code
 .param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
 Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd})
 .include bench/dut.spice
+.include bench/loads.spice
 .include bench/code.spice
 
 VMETER   LOAD IOUT 0

@@ -199,21 +199,28 @@ def fake_run(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("bench", ["supply", "iref"])
 def test_live_loops_give_the_figures(fake_run, capsys, bench):
-    fake_run(case_log("supply_live"))
+    fake_run(case_log(f"{bench}_live"))
     assert benches.main(["benches", bench]) == 0
     out = capsys.readouterr().out
-    assert "iref_na = 101.112\n" in out
+    assert "iref_na = 101.015\n" in out
     if bench == "supply":
-        assert "iq_ua = 0.696118\n" in out
-        assert "startup_na = 0.0606505\n" in out
+        # ISRC alone of the outputs passes the supply meter and is subtracted
+        assert "iq_ua = 0.906828\n" in out
+        assert "isrc_na = 100.998\n" in out
+        assert "startup_na = 0.0540939\n" in out
+    else:
+        # One line an output under one name, IOUT first
+        assert out.count("output_na = ") == 5
+        assert "output_na = 101.015\noutput_na = 101.015\noutput_na = 101.015\noutput_na = 101.015\n" \
+            "output_na = 100.998\n" in out
 
 
 @pytest.mark.parametrize("bench", ["supply", "iref"])
 def test_dead_loop_gives_no_figure(fake_run, capsys, bench):
     # Recorded at ss, 0 C with the detectors' pull-downs removed: the NTC
-    # loop is at 0.14 nA at 400 us, and the supply current (0.026 uA) and the
-    # start-up's own current (0.085 nA) would meet their maximum-only rows
-    fake_run(case_log("supply_ntc_dead"))
+    # loop is at 0.10 nA at 400 us, and the supply current (0.039 uA) and the
+    # start-up's own current (0.090 nA) would meet their maximum-only rows
+    fake_run(case_log(f"{bench}_ntc_dead"))
     assert benches.main(["benches", bench]) == 0
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -222,7 +229,7 @@ def test_dead_loop_gives_no_figure(fake_run, capsys, bench):
 
 @pytest.mark.parametrize("ptc, ntc", [(76.0, 5.0), (5.0, 72.0), (5.001, 5.001)])
 def test_guard_edge_at_the_floor(ptc, ntc):
-    log = f"iq_ua = 0.5\niref_na = 100\nstartup_na = 0.1\niptc_na = {ptc}\nintc_na = {ntc}\n"
+    log = f"iq_ua = 0.5\niref_na = 100\nisrc_na = 100\nstartup_na = 0.1\niptc_na = {ptc}\nintc_na = {ntc}\n"
     figures, failure = benches.guarded_figures(log, benches.PRINTED["supply"])
     if min(ptc, ntc) <= 5.0:
         assert figures == {} and failure
@@ -314,3 +321,59 @@ def test_deadstart_prints_its_gmin(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "recover_ms = 26.4\n" in out
     assert "gmin = 1e-14\n" in out
+
+
+# ----------------------------------------------------------------------------
+# Tree outputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("current, error", [(101e-9, 1.0), (98e-9, -2.0), (200e-9, 100.0)])
+def test_output_error_known_answer(current, error):
+    assert benches.error_pct(current) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("current", [0.0, -100e-9, float("nan")])
+def test_output_error_refuses_a_dead_output(current):
+    with pytest.raises(BenchError):
+        benches.error_pct(current)
+
+
+def test_sweep_points_include_both_ends():
+    points = benches.sweep_points(0.4, 1.4)
+    assert len(points) == 51 and points[0] == 0.4 and points[-1] == 1.4
+    assert benches.sweep_points(0.2, 1.2)[-1] == 1.2
+
+
+@pytest.mark.parametrize("low, high", [(0.4, 0.4), (1.4, 0.4), (0.2, 1.21)])
+def test_sweep_points_refuse_a_bad_range(low, high):
+    with pytest.raises(BenchError):
+        benches.sweep_points(low, high)
+
+
+def test_compliance_spreads_use_each_output_at_its_reference():
+    scale = [0.4, 1.0, 1.4]
+    flat = [100e-9, 100e-9, 100e-9]
+    sagging = [99e-9, 100e-9, 100.5e-9]
+    rising = [101e-9, 50e-9, 100e-9]
+    spreads = benches.compliance_spreads(scale, [flat, sagging, rising], 1.0)
+    assert spreads == pytest.approx([0.0, 1.5, 102.0])
+
+
+def test_compliance_spreads_need_the_reference_point():
+    with pytest.raises(ValueError):
+        benches.compliance_spreads([0.4, 1.4], [[1e-7, 1e-7]], 1.0)
+
+
+def test_without_load_drops_one_instance(tmp_path, monkeypatch):
+    loads = tmp_path / "loads.spice"
+    loads.write_text("VMETER1 LOAD1 ISNK1 0\nXLOAD1 SUP LOAD1 bench_load\nXLOADS LOADS 0 bench_source_load\n")
+    monkeypatch.setattr(benches, "LOADS_DECK", str(loads))
+    lines = ["title", f".include {loads}", "XLOAD SUP LOAD bench_load", ".end"]
+    kept = benches.without_load(lines, "XLOAD1")
+    assert "XLOAD1 SUP LOAD1 bench_load" not in kept
+    assert "VMETER1 LOAD1 ISNK1 0" in kept and "XLOAD SUP LOAD bench_load" in kept
+    assert benches.without_load(lines, "XLOAD") == ["title", "VMETER1 LOAD1 ISNK1 0",
+                                                    "XLOAD1 SUP LOAD1 bench_load",
+                                                    "XLOADS LOADS 0 bench_source_load", ".end"]
+    with pytest.raises(BenchError):
+        benches.without_load(lines, "XLOAD9")

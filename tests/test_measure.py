@@ -414,3 +414,43 @@ def test_startup_peak_is_the_overshoot_not_the_final_value(tmp_path):
     assert failure is None
     assert figures["iref_peak_na"] == pytest.approx(550.0)
     assert figures["settle_us"] == pytest.approx(41.0)
+
+
+# ----------------------------------------------------------------------------
+# Tree outputs
+# ----------------------------------------------------------------------------
+
+def write_outputs(path, steps):
+    """outputs.dat of four outputs that step from 0 to 100 nA at their own times (us)."""
+    rows = []
+    for index in range(401):
+        t = index * 1e-6
+        values = [100e-9 if index >= step else 0.0 for step in steps]
+        rows.append(" ".join(f"{t:g} {value:g}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("steps", [(50, 120, 80, 30), (30, 80, 120, 50)])
+def test_output_settling_known_answer_in_either_order(tmp_path, steps):
+    write_outputs(tmp_path / "outputs.dat", steps)
+    assert measure.output_settling(str(tmp_path)) == pytest.approx(steps)
+
+
+def test_output_settling_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.output_settling(str(tmp_path))
+    (tmp_path / "outputs.dat").write_text("0 1e-7 0 1e-7\n1e-6 x 1e-6 1e-7\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.output_settling(str(tmp_path))
+
+
+def test_output_settling_fails_on_a_moving_end(tmp_path):
+    rows = [" ".join(f"{index * 1e-6:g} {1e-7 + index * 1e-10:g}" for _ in range(4)) for index in range(401)]
+    (tmp_path / "outputs.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.NotSettled):
+        measure.output_settling(str(tmp_path))
+
+
+def test_figure_lines_print_a_list_under_one_name():
+    lines = measure.figure_lines({"a_na": 1.5, "b_pct": [0.25, -1.0], "code": 16})
+    assert lines == ["a_na = 1.5", "b_pct = 0.25", "b_pct = -1", "code = 16"]

@@ -8,20 +8,32 @@ through the deck heads and the runner of tumref.deck. The trim bench runs
 the mid-code reading and every code at the row's condition in one ngspice
 run, so that one mismatch sample serves them all. The drift bench reads the
 mid code in one run and sweeps the chosen code over temperature in a second.
-The trim procedure sees only the mid-code reading.
+The trim procedure sees only the mid-code reading. A figure of every output
+of the tree is printed once for each output under one name.
 """
 
 import os
 import re
 import sys
 
-from tumref import measure, trim
-from tumref.deck import (CODES, MID_CODE, ROOT, TEST_TEMP, TEST_VDD, BenchError, deck_head,
-                         netlist_head, print_point, read_points, read_sweep, row_condition,
-                         run_ngspice, set_code, set_condition, write_sweep)
+from tumref import deck, drift, measure, trim
+from tumref.deck import (CODES, MID_CODE, OUTPUT_COLUMNS, ROOT, SAVE, TEST_TEMP, TEST_VDD,
+                         BenchError, deck_head, netlist_head, print_point, read_columns,
+                         read_points, read_sweep, row_condition, run_ngspice, set_code,
+                         set_condition, write_outputs, write_sweep)
+from tumref.lod import lod_bench
+from tumref.model_bench import model_bench
 
-DRIFT_TEMPS = (0, 10, 20, 30, 40, 50, 60, 70)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+SINKS = ("isnk1", "isnk2", "isnk3")
+
+# Tree compliance
+SINK_RANGE = (0.4, 1.4)    # V, every sink
+SINK_REFERENCE = 1.0       # V
+SOURCE_LOW = 0.2           # V, ISRC from here to VDD less the headroom
+SOURCE_HEADROOM = 0.4      # V
+SOURCE_REFERENCE = 0.6     # V, inside ISRC's range at every supply
+STEP = 0.02                # V
 
 
 # ----------------------------------------------------------------------------
@@ -33,24 +45,30 @@ def trim_bench():
 
     Both stand in one ngspice run, so that one mismatch sample serves the
     reading and every code. The procedure sees only the reading, so the
-    other codes are not simulated at the test condition.
+    other codes are not simulated at the test condition. Every output of
+    the tree is read at the chosen code from the same sweep.
     """
     temp, vdd = row_condition()
     lines = deck_head("tumref trim bench: the mid-code reading and 32 codes at the row condition")
-    lines += [".control", "save i(vmeter) $ptc_device $ntc_device"]
+    lines += [".control", SAVE]
     lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(MID_CODE)
     lines += ["op"] + print_point("test", MID_CODE)
     lines += set_condition(temp, vdd)
-    lines += [f"dc vcode {CODES.start} {CODES.stop - 1} 1"] + write_sweep("row")
+    lines += [f"dc vcode {CODES.start} {CODES.stop - 1} 1"]
+    lines += write_sweep("row") + write_outputs("row_outputs")
     lines += [".endc", ".end"]
     points = read_points(run_ngspice(lines, "trim"), 1)
     row = read_sweep("row", CODES)
+    _, outputs = read_columns("row_outputs", OUTPUT_COLUMNS, CODES)
 
     reading_na = points[("test", str(MID_CODE))][0] * 1e9
     choice = trim.choose_code(reading_na)
     iref, iptc, intc = row[choice.code]
+    sinks = [iref] + [outputs[name][choice.code] for name in SINKS]
     return {
-        "iref_error_pct": (iref * 1e9 - trim.TARGET_NA) / trim.TARGET_NA * 100,
+        "iref_error_pct": error_pct(iref),
+        "sink_error_pct": [error_pct(current) for current in sinks],
+        "source_error_pct": error_pct(outputs["isrc"][choice.code]),
         "code": choice.code,
         "reading_na": reading_na,
         "flagged": int(choice.flagged),
@@ -60,49 +78,26 @@ def trim_bench():
     }
 
 
+def error_pct(current):
+    """An output current in A against the target, in percent."""
+    if not current > 0:
+        raise BenchError(f"an output carries {current!r} A")
+    return (current * 1e9 - trim.TARGET_NA) / trim.TARGET_NA * 100
+
+
 # ----------------------------------------------------------------------------
 # Drift bench
 # ----------------------------------------------------------------------------
 
-def mid_code_reading(title, name):
-    """The tester's mid-code reading in nA at the test condition, from one op run."""
-    lines = deck_head(title)
-    lines.append(".control")
-    lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(MID_CODE)
-    lines += ["op"] + print_point("test", MID_CODE)
-    lines += [".endc", ".end"]
-    points = read_points(run_ngspice(lines, name), 1)
-    return points[("test", str(MID_CODE))][0] * 1e9
-
-
-def drift_curve():
-    """Procedure's choice and its currents over DRIFT_TEMPS at 1.8 V.
-
-    The reading and the sweep are two ngspice runs, so the sweep holds only
-    the chosen code. The drift rows are judged at the corners, which carry
-    no mismatch sample.
-    """
-    reading_na = mid_code_reading("tumref drift bench: mid-code reading", "reading")
-    choice = trim.choose_code(reading_na)
-
-    step = DRIFT_TEMPS[1] - DRIFT_TEMPS[0]
-    lines = deck_head("tumref drift bench: the procedure's code over temperature")
-    lines += [".control", "save i(vmeter) $ptc_device $ntc_device"]
-    lines += set_condition(TEST_TEMP, TEST_VDD) + set_code(choice.code)
-    lines += [f"dc temp {DRIFT_TEMPS[0]} {DRIFT_TEMPS[-1]} {step}"] + write_sweep("drift")
-    lines += [".endc", ".end"]
-    run_ngspice(lines, "drift")
-    sweep = read_sweep("drift", DRIFT_TEMPS)
-    return reading_na, choice, [sweep[temp] for temp in DRIFT_TEMPS]
-
-
 def drift_bench():
-    """Procedure's code from the test reading, then 0 C to 70 C at 1.8 V."""
-    reading_na, choice, loops = drift_curve()
+    """Procedure's code from the test reading, then 0 C to 70 C at 1.8 V at every output."""
+    reading_na, choice, loops, outputs = drift.drift_curve()
     currents = [loop[0] for loop in loops]
     mean = sum(currents) / len(currents)
+    curves = [currents] + [outputs[name] for name in OUTPUT_COLUMNS]
     return {
         "drift_pct": measure.spread_pct(currents, mean),
+        "output_drift_pct": [measure.spread_pct(curve, sum(curve) / len(curve)) for curve in curves],
         "code": choice.code,
         "reading_na": reading_na,
         "iref_mean_na": mean * 1e9,
@@ -112,13 +107,79 @@ def drift_bench():
 
 
 # ----------------------------------------------------------------------------
+# Tree compliance bench
+# ----------------------------------------------------------------------------
+
+def sweep_points(low, high, step=STEP):
+    """The points of a dc sweep from low to high, high included."""
+    count = round((high - low) / step)
+    if count < 1 or abs(low + count * step - high) > 1e-9:
+        raise BenchError(f"{low:g} V to {high:g} V is no whole number of {step:g} V steps")
+    return [round(low + index * step, 9) for index in range(count + 1)]
+
+
+def compliance_spreads(scale, currents, reference):
+    """Spread of each output's current over the sweep, against its own current at reference."""
+    return [measure.spread_pct(values, measure.value_at(scale, values, reference))
+            for values in currents]
+
+
+def tree_bench():
+    """Every output over its compliance range at the mid code.
+
+    The four sinks are forced together from 0.4 V to 1.4 V with ISRC held
+    on its load's level, then ISRC is forced from 0.2 V to VDD - 0.4 V with
+    the sinks held at 1.0 V. The outputs share only gates, so forcing the
+    sinks together shows each one's own output resistance.
+    """
+    _, vdd = row_condition()
+    sinks = sweep_points(*SINK_RANGE)
+    source = sweep_points(SOURCE_LOW, round(vdd - SOURCE_HEADROOM, 9))
+    forced = ("IOUT",) + tuple(name.upper() for name in SINKS)
+    lines = netlist_head("tumref tree bench: every output over its compliance range")
+    lines += deck.code_harness(load=False, outputs=False)
+    lines += [f"VSINKS SINKS 0 DC {SINK_REFERENCE:g}", f"VSOURCE ISRC 0 DC {SOURCE_REFERENCE:g}"]
+    lines += [f"VFORCE{index} SINKS {node} 0" for index, node in enumerate(forced)]
+    meters = " ".join(f"i(vforce{index})" for index in range(len(forced)))
+    lines += [".control", f"save {meters} i(vsource) $ptc_device $ntc_device"]
+    lines += [f"dc vsinks {sinks[0]:g} {sinks[-1]:g} {STEP:g}",
+              "let iptc = $ptc_sign*$ptc_device", "let intc = $ntc_sign*$ntc_device",
+              f"wrdata sinks.dat {meters} iptc intc"]
+    lines += [f"dc vsource {source[0]:g} {source[-1]:g} {STEP:g}",
+              "let iptc = $ptc_sign*$ptc_device", "let intc = $ntc_sign*$ntc_device",
+              "wrdata source.dat i(vsource) iptc intc"]
+    lines += [".endc", ".end"]
+    run_ngspice(lines, "tree")
+
+    names = tuple(f"out{index}" for index in range(len(forced)))
+    scale, forced_sinks = read_columns("sinks", names + ("iptc", "intc"), sinks)
+    source_scale, forced_source = read_columns("source", ("isrc", "iptc", "intc"), source)
+    spreads = compliance_spreads(scale, [forced_sinks[name] for name in names], SINK_REFERENCE)
+    spreads += compliance_spreads(source_scale, [forced_source["isrc"]], SOURCE_REFERENCE)
+    return {
+        "compliance_pct": spreads,
+        "sink_na": [measure.value_at(scale, forced_sinks[name], SINK_REFERENCE) * 1e9
+                    for name in names],
+        "isrc_na": measure.value_at(source_scale, forced_source["isrc"], SOURCE_REFERENCE) * 1e9,
+        "iptc_na": min(forced_sinks["iptc"] + forced_source["iptc"]) * 1e9,
+        "intc_na": min(forced_sinks["intc"] + forced_source["intc"]) * 1e9,
+    }
+
+
+# ----------------------------------------------------------------------------
 # Deck benches
 # ----------------------------------------------------------------------------
 
+OUTPUT_FIGURES = ("iref_na", "isnk1_na", "isnk2_na", "isnk3_na", "isrc_na")
 PRINTED = {
-    "iref":   ("iref_na", "iptc_na", "intc_na"),
-    "supply": ("iq_ua", "iref_na", "startup_na", "iptc_na", "intc_na"),
+    "iref":   OUTPUT_FIGURES + ("iptc_na", "intc_na"),
+    "supply": ("iq_ua", "iref_na", "isrc_na", "startup_na", "iptc_na", "intc_na"),
 }
+
+# Each output's load, by the instance that the supply bench leaves out in turn
+LOADS = (("iout", "XLOAD"), ("isnk1", "XLOAD1"), ("isnk2", "XLOAD2"), ("isnk3", "XLOAD3"),
+         ("isrc", "XLOADS"))
+LOADS_DECK = os.path.join(ROOT, "bench", "loads.spice")
 GMIN_BENCHES = ("dip", "deadstart")
 GMIN_STEPS = (1e-15, 1e-14, 1e-13, 1e-12)
 GMIN_LINE = re.compile(r"^\.option\s+gmin\s*=\s*\S+$", re.IGNORECASE)
@@ -198,11 +259,44 @@ def run_lowest_gmin(lines, name):
     raise BenchError(f"the run converged at no gmin up to {GMIN_STEPS[-1]:g}")
 
 
+def without_load(lines, instance):
+    """Deck lines with the loads deck read in place and one load instance left out."""
+    with open(LOADS_DECK) as handle:
+        loads = handle.read().splitlines()
+    inline = []
+    for line in lines:
+        fields = line.split()
+        if fields[:2] == [".include", LOADS_DECK]:
+            inline += loads
+        else:
+            inline.append(line)
+    kept = [line for line in inline if line.split()[:1] != [instance]]
+    if len(kept) != len(inline) - 1:
+        raise BenchError(f"the supply deck holds no single load {instance}")
+    return kept
+
+
+def unloaded_supply(lines):
+    """The supply current in uA with each output's load left out in turn."""
+    currents = []
+    for output, instance in LOADS:
+        log = run_ngspice(without_load(lines, instance), f"without_{output}")
+        currents.append(printed_figures(log, ("iq_ua",))["iq_ua"])
+    return currents
+
+
 def deck_bench(name):
     """Runs bench/NAME.spice; returns its figures and a failure that leaves them standing."""
     lines = deck_lines(name)
     if name in PRINTED:
-        return guarded_figures(run_ngspice(lines, "run"), PRINTED[name])
+        figures, failure = guarded_figures(run_ngspice(lines, "run"), PRINTED[name])
+        if figures and name == "iref":
+            figures["output_na"] = [figures[output] for output in OUTPUT_FIGURES]
+
+        # Judged at tt, 1.8 V and 27 C alone, like the supply current row
+        if figures and name == "supply" and unloaded_condition():
+            figures["iq_without_load_ua"] = unloaded_supply(lines)
+        return figures, failure
     gmin = None
     if name in GMIN_BENCHES:
         gmin = run_lowest_gmin(lines, name)
@@ -217,10 +311,18 @@ def deck_bench(name):
     return figures, failure
 
 
+def unloaded_condition():
+    """True at the supply current row's corner and condition."""
+    try:
+        temp, vdd = row_condition()
+    except BenchError:
+        return False
+    return os.environ.get("SIGNOFF_PROCESS") == "tt" and temp == TEST_TEMP and vdd == TEST_VDD
+
+
 def main(argv):
-    from tumref.lod import lod_bench
-    from tumref.model_bench import model_bench
-    commands = {"trim": trim_bench, "drift": drift_bench, "model": model_bench, "lod": lod_bench}
+    commands = {"trim": trim_bench, "drift": drift_bench, "model": model_bench, "lod": lod_bench,
+                "tree": tree_bench}
     names = sorted(commands) + sorted(set(PRINTED) | set(measure.POSTS))
     if len(argv) != 2 or argv[1] not in names:
         print(f"usage: python3 -m tumref.benches {'|'.join(names)}", file=sys.stderr)
@@ -234,8 +336,8 @@ def main(argv):
     except (BenchError, ValueError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for line in measure.figure_lines(figures):
+        print(line)
     if failure:
         # The missing figure fails its row; the others stand.
         print(f"{argv[1]}: {failure}", file=sys.stderr)

@@ -27,9 +27,12 @@ CORE = "tumref_core"
 CORE_CHILDREN = ("tumref_ptc", "tumref_ntc", "tumref_trim")
 LOOPS = (("ptc", "XPTC", "tumref_ptc", "VGN_PTC"), ("ntc", "XNTC", "tumref_ntc", "VGN_NTC"))
 LOOP_DEVICE = "XM1"
-OTHER_BLOCKS = ("tumref_startup", "tumref_sink")
+OTHER_BLOCKS = ("tumref_startup", "tumref_tree")
 DUT_PATH = "xdut.xcore"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+OUTPUT_COLUMNS = ("isnk1", "isnk2", "isnk3", "isrc")
+OUTPUT_METERS = ("vmeter1", "vmeter2", "vmeter3", "vmeters")
+SAVE = "save i(vmeter) " + " ".join(f"i({meter})" for meter in OUTPUT_METERS) + " $ptc_device $ntc_device"
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
@@ -152,26 +155,29 @@ def harness():
         ".param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u",
         "Vsupply SRC 0 DC {vdd} PWL(0 0 {tramp} {vdd})",
         f".include {ROOT}/bench/dut.spice",
+        f".include {ROOT}/bench/loads.spice",
         f".include {ROOT}/bench/code.spice",
         "VMETER LOAD IOUT 0",
         "XLOAD SUP LOAD bench_load",
     ]
 
 
-def code_harness(ac=False, load=True):
+def code_harness(ac=False, load=True, outputs=True):
     """The harness with the trim inputs decoded from the voltage of VCODE.
 
     A dc sweep of VCODE steps through every code in one analysis, with the
     fuse register's outputs at the driver supply's levels. With ac, the
     supply is the input of a noise analysis. Without the load, IOUT is left
-    for the deck to drive.
+    for the deck to drive, and without the outputs, the tree's other four.
     """
     lines = [
         f".include {ROOT}/bench/harness.spice",
         "Vsupply SRC 0 DC {vdd}" + (" AC 1" if ac else ""),
         f".include {ROOT}/bench/dut.spice",
-        f"Vcode CODE 0 DC {MID_CODE}",
     ]
+    if outputs:
+        lines.append(f".include {ROOT}/bench/loads.spice")
+    lines.append(f"Vcode CODE 0 DC {MID_CODE}")
     for bit in range(5):
         low, high = 2 ** bit, 2 ** (bit + 1)
         lines.append(f"Bin{bit} IN{bit} 0 V = v(SUP)*(floor((v(CODE)+0.5)/{low})"
@@ -222,6 +228,11 @@ def write_sweep(name):
         "let intc = $ntc_sign*$ntc_device",
         f"wrdata {name}.dat iref iptc intc",
     ]
+
+
+def write_outputs(name):
+    """Control lines that write the last sweep's ISNK1 to ISNK3 and ISRC to NAME.dat."""
+    return [f"wrdata {name}.dat " + " ".join(f"i({meter})" for meter in OUTPUT_METERS)]
 
 
 def read_columns(name, names, points=None):

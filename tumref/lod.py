@@ -14,7 +14,7 @@ import os
 import re
 from contextlib import contextmanager
 
-from tumref import benches, deck, measure
+from tumref import deck, drift, measure
 from tumref.deck import BenchError
 
 LOD = re.compile(r"\s+s[ab]\s*=\s*\S+", re.IGNORECASE)
@@ -67,9 +67,9 @@ def lod_bench():
         handle.write(bare)
 
     with netlist(path):
-        without = benches.mid_code_reading("tumref lod bench: mid-code reading without SA and SB",
+        without = drift.mid_code_reading("tumref lod bench: mid-code reading without SA and SB",
                                            "without")
-    reading, choice, loops = benches.drift_curve()
+    reading, choice, loops, _ = drift.drift_curve()
     currents = [loop[0] for loop in loops]
     mean = sum(currents) / len(currents)
     return {

@@ -314,7 +314,21 @@ def deadstart_figures(folder, data="deadstart.dat", end=None, window=DEADSTART_W
     return {"recover_ms": taken * 1e3, "iref_na": final * 1e9, **loops}, None
 
 
+def output_settling(folder, data="outputs.dat"):
+    """Settling time in us from the start of the ramp of ISNK1 to ISNK3 and ISRC.
+
+    Each output is judged against its own final value, as I_REF is.
+    """
+    time, vectors = read_vectors(os.path.join(folder, data), OUTPUTS)
+    times = []
+    for name in OUTPUTS:
+        final = final_value(time, vectors[name])
+        times.append(settle_time(time, vectors[name], final) * 1e6)
+    return times
+
+
 POSTS = ("line", "compliance", "startup", "dip", "deadstart")
+OUTPUTS = ("isnk1", "isnk2", "isnk3", "isrc")
 
 
 def post_figures(kind, folder):
@@ -327,7 +341,13 @@ def post_figures(kind, folder):
         raise MeasurementError(f"no figures are known for bench {kind}")
     try:
         if kind == "startup":
-            return startup_figures(folder)
+            figures, failure = startup_figures(folder)
+            if failure is None:
+                try:
+                    figures["output_settle_us"] = [figures["settle_us"]] + output_settling(folder)
+                except NotSettled as error:
+                    failure = error
+            return figures, failure
         if kind == "dip":
             return dip_figures(folder)
         if kind == "deadstart":
@@ -340,6 +360,15 @@ def post_figures(kind, folder):
     return figures, None
 
 
+def figure_lines(figures):
+    """'name = value' lines; a list prints one line a value under its one name."""
+    lines = []
+    for name, value in figures.items():
+        for item in value if isinstance(value, list) else [value]:
+            lines.append(f"{name} = {item:.6g}" if isinstance(item, float) else f"{name} = {item}")
+    return lines
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in POSTS:
         print(f"usage: python3 -m tumref.measure {'|'.join(POSTS)}", file=sys.stderr)
@@ -349,8 +378,8 @@ def main(argv):
     except MeasurementError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for line in figure_lines(figures):
+        print(line)
     if failure:
         # The missing figure fails its row; the others stand.
         print(f"{argv[1]}: {failure}", file=sys.stderr)

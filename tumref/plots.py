@@ -24,12 +24,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
-from tumref import benches, deck, measure, model, model_bench, samples, trim  # noqa: E402
+from tumref import benches, deck, drift, measure, model, model_bench, samples, trim  # noqa: E402
 
 ROOT = deck.ROOT
 MACRO = os.path.join(ROOT, "macro")
 EXTRACTED = os.path.join(ROOT, "build", "lod", "tumref_core.spice")
-SCHEMATICS = ("tumref_startup", "tumref_sink")
+SCHEMATICS = deck.OTHER_BLOCKS
 CORNERS = ("tt", "ss", "ff")
 STARTUP_TEMPS = (0, 70)
 FIGURE = dict(figsize=(6.4, 3.6), dpi=100)
@@ -78,7 +78,7 @@ def use_inputs(folder, corner, temp, vdd):
 def drift_run(corner):
     with tempfile.TemporaryDirectory() as folder:
         use_inputs(folder, corner, 27, 1.8)
-        _, choice, loops = benches.drift_curve()
+        _, choice, loops, _ = drift.drift_curve()
     return choice.code, [loop[0] * 1e9 for loop in loops]
 
 
@@ -164,7 +164,7 @@ def corner_run(corner):
 def plot_drift(curves, path):
     figure, axes = plt.subplots(**FIGURE)
     for corner, (code, currents) in curves.items():
-        axes.plot(benches.DRIFT_TEMPS, currents, marker="o", label=f"{corner}, code {code}")
+        axes.plot(drift.TEMPS, currents, marker="o", label=f"{corner}, code {code}")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("I_REF (nA)")
     axes.set_title("I_REF after trim at 1.8 V, extracted core")
