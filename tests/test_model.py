@@ -5,6 +5,8 @@
 import json
 import math
 import os
+import subprocess
+import sys
 
 import pytest
 
@@ -401,9 +403,77 @@ def test_garbled_parameter_file_fails(tmp_path, garble):
     assert model.main(["model", "--corner", "tt", "27", "1.8", "16"], folder=tmp_path) == 1
 
 
-def test_missing_parameter_file_fails(tmp_path):
-    assert model.main(["model", "--corner", "tt", "27", "1.8", "16"], folder=tmp_path) == 1
+def test_missing_parameter_file_names_its_command(tmp_path, capsys):
+    assert model.main(["model", "--corner", "ss", "27", "1.8", "16"], folder=tmp_path) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "ss.json is missing" in printed.err
+    assert "make model CORNER=ss" in printed.err and "make model-corners" in printed.err
     assert model.main(["model", "--across", "tt", "ss"], folder=tmp_path) == 1
+    assert "make model CORNER=tt" in capsys.readouterr().err
+
+
+def test_command_known_answer(tmp_path, capsys):
+    simple = Model(i_p0=100e-9, m_p=1.0, i_n0=80e-9, m_n=1.0, vth0=0.7, kappa=1e-3, a0=0.5, alpha_a=1e-3,
+                   b0=0.25, alpha_b=0.0, gain=1.0, fixed=32.0, diode=16.0, weights=(1.0, 2.0, 4.0, 8.0, 16.0),
+                   lam=0.1)
+    model.save(model.parameter_path("tt", tmp_path), simple, record())
+
+    # Code 5 at T0: (32 + 1 + 4)/16 (0.5 100 + 0.25 80) nA, 1% up at 1.9 V
+    assert model.main(["model", "--corner", "tt", "27", "1.9", "5"], folder=tmp_path) == 0
+    assert capsys.readouterr().out == "I_REF = 163.494 nA\n"
+
+    # Mid code at 70 C: I_PTC in proportion to T, a up 4.3%, the NTC overdrive down from 0.39985 V to 0.35685 V
+    assert model.main(["model", "--corner", "tt", "70", "1.8", "16"], folder=tmp_path) == 0
+    printed = capsys.readouterr().out
+    expected = 3 * (0.5 * 1.043 * 100 * 343.15 / 300.15 + 0.25 * 80 * 0.35685 / 0.39985)
+    assert printed.startswith("I_REF = ") and printed.endswith(" nA\n")
+    assert float(printed.split()[2]) == pytest.approx(expected, abs=0.002)
+
+
+def model_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "tumref.model", "--corner", *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (("tt", "nan", "1.8", "16"),       "temperature 'nan' is not a plain ASCII decimal number from 0 C to 70 C"),
+    (("tt", "inf", "1.8", "16"),       "temperature 'inf' is not a plain ASCII decimal number"),
+    (("tt", "-300", "1.8", "16"),      "temperature -300 C is outside 0 C to 70 C"),
+    (("tt", "70.01", "1.8", "16"),     "temperature 70.01 C is outside 0 C to 70 C"),
+    (("tt", "-0.5", "1.8", "16"),      "temperature -0.5 C is outside"),
+    (("tt", "1e999", "1.8", "16"),     "temperature 1e999 C is outside"),
+    (("tt", "2\u2087", "1.8", "16"),   "not a plain ASCII decimal number"),
+    (("tt", "\uff12\uff17", "1.8", "16"), "not a plain ASCII decimal number"),
+    (("tt", "2_7", "1.8", "16"),       "not a plain ASCII decimal number"),
+    (("tt", "27", "1e9", "16"),        "supply 1e9 V is outside 1.6 V to 2.0 V"),
+    (("tt", "27", "1.59", "16"),       "supply 1.59 V is outside 1.6 V to 2.0 V"),
+    (("tt", "27", "2.01", "16"),       "supply 2.01 V is outside"),
+    (("tt", "27", "-nan", "16"),       "supply '-nan' is not a plain ASCII decimal number from 1.6 V to 2.0 V"),
+    (("tt", "27", "1.8", "16.5"),      "code '16.5' is not an integer from 0 to 31"),
+    (("tt", "27", "1.8", "1e1"),       "code '1e1' is not an integer from 0 to 31"),
+    (("tt", "27", "1.8", "0x10"),      "code '0x10' is not an integer from 0 to 31"),
+    (("tt", "27", "1.8", "\uff11\uff16"), "not an integer from 0 to 31"),
+    (("tt", "27", "1.8", "-1"),        "code -1 is outside 0 to 31"),
+    (("tt", "27", "1.8", "32"),        "code 32 is outside 0 to 31"),
+    (("TT", "27", "1.8", "16"),        "corner 'TT' is unknown, the corners are tt, ss, ff"),
+    (("sf", "27", "1.8", "16"),        "corner 'sf' is unknown, the corners are tt, ss, ff"),
+])
+def test_command_refuses_bad_input(arguments, words):
+    result = model_command(*arguments)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("model: ") and words in result.stderr
+    assert len(result.stderr.splitlines()) == 1
+
+
+@pytest.mark.parametrize("arguments", [("tt", "0", "1.6", "0"), ("tt", "70", "2.0", "31"),
+                                       ("ff", " 27 ", "1.8", "+16")])
+def test_edges_pass_the_checks(tmp_path, capsys, arguments):
+    for corner in model.CORNERS:
+        model.save(model.parameter_path(corner, tmp_path), TT, record())
+    assert model.main(["model", "--corner", *arguments], folder=tmp_path) == 0
+    assert capsys.readouterr().out.startswith("I_REF = ")
 
 
 def test_prediction_moves_with_each_group_threshold(tmp_path):

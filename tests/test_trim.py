@@ -156,15 +156,48 @@ def test_command_good():
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert "code = 6" in lines
+    assert "pins = TRIM4..TRIM0 00110" in lines
     assert "reading_na = 125.000" in lines
     assert "predicted_na = 98.958" in lines
     assert "flagged = 0" in lines
+    assert "rejected" not in result.stdout
 
 
-def test_command_flagged():
-    result = command("70")
-    assert result.returncode == 0
-    assert "flagged = 1" in result.stdout.splitlines()
+@pytest.mark.parametrize("code, levels", [(0, "00000"), (1, "00001"), (6, "00110"), (16, "10000"),
+                                          (24, "11000"), (31, "11111")])
+def test_pin_levels_put_trim4_first(code, levels):
+    assert trim.pin_levels(code) == levels
+
+
+def test_pin_levels_outside_the_codes_fail():
+    with pytest.raises(ValueError):
+        trim.pin_levels(32)
+
+
+@pytest.mark.parametrize("reading, code, levels", [("100", 16, "10000"), ("150", 0, "00000"),
+                                                   ("97", 17, "10001")])
+def test_command_prints_the_pins(reading, code, levels):
+    lines = command(reading).stdout.splitlines()
+    assert f"code = {code}" in lines
+    assert f"pins = TRIM4..TRIM0 {levels}" in lines
+
+
+@pytest.mark.parametrize("reading, code, error", [("40", 31, "-47.50%"), ("70", 31, "-8.12%"),
+                                                  ("300", 0, "+100.00%")])
+def test_command_rejects_a_flagged_part(reading, code, error):
+    result = command(reading)
+    assert result.returncode == trim.REJECTED
+    assert trim.REJECTED not in (0, trim.USAGE, trim.BAD_READING)
+    lines = result.stdout.splitlines()
+    assert lines[-2:] == ["flagged = 1",
+                          f"rejected: the part cannot be trimmed, no code comes within 3% of 100 nA "
+                          f"(best predicted error {error} at code {code})"]
+
+
+def test_command_statuses():
+    assert command().returncode == trim.USAGE == 2
+    assert command("abc").returncode == trim.BAD_READING == 1
+    assert command("74").returncode == 0
 
 
 @pytest.mark.parametrize("arguments", [("abc",), ("1e-7",), ("nan",), (), ("1_00",), ("\uff11\uff10\uff10",)])

@@ -21,6 +21,8 @@ import json
 import math
 import os
 import random
+import re
+import string
 import sys
 from typing import NamedTuple
 
@@ -44,6 +46,10 @@ SAMPLES      = 1000
 SEED         = 1
 TRIM_GROUPS  = ("diode", "fixed", "bit4", "bit3", "bit2", "bit1", "bit0")
 BITS         = range(5)
+CORNERS      = ("tt", "ss", "ff")
+TEMP_RANGE   = (0, 70)
+VDD_RANGE    = (1.6, 2.0)
+INTEGER      = re.compile(r"[+-]?[0-9]+")
 ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMETERS   = os.path.join(ROOT, "build", "model")
 
@@ -664,13 +670,29 @@ def predicted_mid(model, record, shifts):
     return i_ref(model, TEST_TEMP, TEST_VDD, trim.MID_CODE) * math.exp(exponent)
 
 
+def corner_name(text):
+    if text not in CORNERS:
+        raise ModelError(f"corner {text!r} is unknown, the corners are {', '.join(CORNERS)}")
+    return text
+
+
+def load_corner(corner, folder=None):
+    """(Model, record) of a corner's parameter file, naming the command that writes a missing one."""
+    path = parameter_path(corner_name(corner), folder)
+    if not os.path.exists(path):
+        raise ModelError(f"{path} is missing, run make model CORNER={corner} or make model-corners")
+    return load(path)
+
+
 def across(corners, folder=None):
     """Printed lines of the mid-code prediction at each other corner from the first one's fit."""
-    model, typical = load(parameter_path(corners[0], folder))
+    for corner in corners:
+        corner_name(corner)
+    model, typical = load_corner(corners[0], folder)
     lines = [f"{corners[0]} fit: mid code {i_ref(model, TEST_TEMP, TEST_VDD, trim.MID_CODE) * 1e9:.2f} nA, "
              f"reading {number(typical.get('reading_na'), 'reading'):.2f} nA (27 C, 1.8 V)"]
     for corner in corners[1:]:
-        _, record = load(parameter_path(corner, folder))
+        _, record = load_corner(corner, folder)
         shifts = threshold_shifts(typical, record)
         predicted = predicted_mid(model, typical, shifts) * 1e9
         reading = number(record.get("reading_na"), f"{corner} reading")
@@ -680,16 +702,37 @@ def across(corners, folder=None):
     return lines
 
 
+def condition(text, what, limits, unit):
+    """A temperature or supply from the command line, within its range."""
+    low, high = limits
+    span = f"{low} {unit} to {high} {unit}"
+    if not trim.plain_decimal(text):
+        raise ModelError(f"{what} {text!r} is not a plain ASCII decimal number from {span}")
+    value = float(text)
+    if not low <= value <= high:
+        raise ModelError(f"{what} {text.strip(string.whitespace)} {unit} is outside {span}")
+    return value
+
+
+def code_argument(text):
+    span = f"{trim.CODES.start} to {trim.CODES.stop - 1}"
+    if not INTEGER.fullmatch(text.strip(string.whitespace)):
+        raise ModelError(f"code {text!r} is not an integer from {span}")
+    code = int(text)
+    if code not in trim.CODES:
+        raise ModelError(f"code {code} is outside {span}")
+    return code
+
+
 def main(argv, folder=None):
     usage = "usage: python3 -m tumref.model --corner CORNER TEMP VDD CODE | --across CORNER CORNER..."
     try:
         if len(argv) == 6 and argv[1] == "--corner":
-            model, _ = load(parameter_path(argv[2], folder))
-            try:
-                temp, vdd, code = float(argv[3]), float(argv[4]), int(argv[5])
-            except ValueError:
-                print(usage, file=sys.stderr)
-                return 2
+            corner = corner_name(argv[2])
+            temp = condition(argv[3], "temperature", TEMP_RANGE, "C")
+            vdd = condition(argv[4], "supply", VDD_RANGE, "V")
+            code = code_argument(argv[5])
+            model, _ = load_corner(corner, folder)
             print(f"I_REF = {i_ref(model, temp, vdd, code) * 1e9:.3f} nA")
             return 0
         if len(argv) >= 4 and argv[1] == "--across":

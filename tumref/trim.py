@@ -20,6 +20,12 @@ READING_MAX_NA = 300.0
 FLAG_PCT       = 3.0
 TIE_NA         = 1e-9
 PLAIN_DECIMAL  = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+PINS           = ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
+
+# Exit status of the command
+BAD_READING    = 1
+USAGE          = 2
+REJECTED       = 3
 
 
 class ReadingError(ValueError):
@@ -31,6 +37,10 @@ class Trim(NamedTuple):
     predicted_na: float
     error_pct:    float
     flagged:      bool
+
+
+def plain_decimal(text):
+    return PLAIN_DECIMAL.fullmatch(text.strip(string.whitespace)) is not None
 
 
 def reading_value(reading):
@@ -48,7 +58,7 @@ def reading_value(reading):
         raise ReadingError(f"reading {reading!r} is not finite")
 
     # float() also takes digit separators and digits of other scripts.
-    if isinstance(reading, str) and not PLAIN_DECIMAL.fullmatch(reading.strip(string.whitespace)):
+    if isinstance(reading, str) and not plain_decimal(reading):
         raise ReadingError(f"reading {reading!r} is not a plain ASCII decimal number")
 
     # A reading in amperes (1e-7) lands far below the window.
@@ -62,6 +72,13 @@ def predict(reading_na, code):
     if code not in CODES:
         raise ValueError(f"code {code!r} is outside {CODES.start} to {CODES.stop - 1}")
     return reading_na * (FIXED_UNITS + code) / MID_UNITS
+
+
+def pin_levels(code):
+    """Levels of TRIM4 down to TRIM0, MSB first (code 16 is 10000)."""
+    if code not in CODES:
+        raise ValueError(f"code {code!r} is outside {CODES.start} to {CODES.stop - 1}")
+    return "".join(str(code >> bit & 1) for bit in reversed(range(len(PINS))))
 
 
 def nearest_code(candidates):
@@ -86,18 +103,25 @@ def choose_code(reading):
 def main(arguments):
     if len(arguments) != 1:
         print("usage: python3 -m tumref.trim READING_NA", file=sys.stderr)
-        return 2
+        return USAGE
     try:
         reading = reading_value(arguments[0])
     except ReadingError as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
+        return BAD_READING
 
     trim = choose_code(reading)
     print(f"code = {trim.code}")
+    print(f"pins = {PINS[0]}..{PINS[-1]} {pin_levels(trim.code)}")
     print(f"reading_na = {reading:.3f}")
     print(f"predicted_na = {trim.predicted_na:.3f}")
     print(f"flagged = {int(trim.flagged)}")
+
+    # Rejected part
+    if trim.flagged:
+        print(f"rejected: the part cannot be trimmed, no code comes within {FLAG_PCT:g}% of "
+              f"{TARGET_NA:g} nA (best predicted error {trim.error_pct:+.2f}% at code {trim.code})")
+        return REJECTED
     return 0
 
 
