@@ -9,6 +9,7 @@ CORNER  ?= tt
 SAMPLES ?= 30
 
 corner_name = $(filter $(1)_%,$(CORNERS))
+corner_list = $(foreach corner,$(CORNERS),$(firstword $(subst _, ,$(corner))))
 
 export PYTHONPATH := $(CURDIR)
 
@@ -16,7 +17,7 @@ GDS       := build/gds/tumref_core.gds
 DEVICES   := build/gds/tumref_core.devices.tsv
 EXTRACTED := build/lod/tumref_core.spice
 
-.PHONY: typical corners trim model model-corners op plots test check gds extracted layout
+.PHONY: typical corners corner trim model model-corners op plots test check gds extracted layout
 
 # Drawn core from the layout scripts and the block netlists
 gds:
@@ -58,14 +59,21 @@ corners: extracted
 	  signoff sim $(CONFIG) trim --corner $$corner --samples $(SAMPLES) --at temp=27 --at vdd=1.8; done
 	signoff sim $(CONFIG) startup --corner ff_70C_2v00 --samples 10 --at temp=70
 
-# Production trim procedure on one corner's transistor netlist
-trim: extracted
-	@test -n "$(call corner_name,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
-	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER)) --samples 0 --at temp=27 --at vdd=1.8
+# CORNER must name one of the corners
+corner:
+	@test -n "$(call corner_name,$(CORNER))" || \
+	  { echo "unknown corner '$(CORNER)', valid corners: $(corner_list)"; exit 2; }
+
+# Production trim procedure on one corner's transistor netlist, then the
+# chosen code against iref_trimmed
+trim: corner extracted
+	rm -rf build/signoff/trim.$(CORNER)
+	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER)) --samples 0 --at temp=27 --at vdd=1.8 \
+	  --out build/signoff/trim.$(CORNER)
+	@python3 -m tumref.trim_result build/signoff/trim.$(CORNER)/spec/trim/*/command.log
 
 # Model fit, trim yield, drift spread and noise at one corner, 27 C, 1.8 V
-model: extracted
-	@test -n "$(call corner_name,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
+model: corner extracted
 	signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER)) --at temp=27 --at vdd=1.8 \
 	  --out build/signoff/model.$(CORNER)
 	@cat build/signoff/model.$(CORNER)/spec/model/*/command.log
@@ -80,9 +88,9 @@ model-corners: extracted
 	    --out build/signoff/model.$${corner%%_*}; done
 	python3 -m tumref.model --across tt ss ff
 
-# Operating-point table of every device
-op:
-	python3 -m tumref.oppoint doc/operating_point.rst
+# Operating-point table of every device, the core from its annotated extraction
+op: extracted
+	python3 -m tumref.oppoint $(EXTRACTED) $(DEVICES) doc/operating_point.rst
 
 # Datasheet curves on the extracted core (needs matplotlib)
 plots: extracted
