@@ -34,7 +34,9 @@ the figure: the release sign-off run (``signoff run signoff/tumref.toml
 model bench. All were run at one commit. Unless a figure says otherwise, it is
 simulated on the extracted core (Magic, capacitance only, with each device's
 drawn SA and SB added) with the schematic start-up and sink, which this
-datasheet calls extracted.
+datasheet calls extracted. signoff prints the rows of this view as met "on
+the schematic", the label that it gives to any run in which a listed block
+is a schematic.
 
 2. Block diagram
 ================
@@ -59,8 +61,10 @@ The diagram shows the signal flow between the blocks.
 
 In the PTC loop the gate of the MOS resistor MR1 sits on a strong-inversion
 diode MB1, which gives a current rising with temperature. In the NTC loop the
-gate of MR2 sits on a strong-inversion diode MB2 stacked on a subthreshold
-diode MB3, all nfet_01v8_lvt, which gives a falling current. Cascoded PMOS
+gate of MR2 sits on a strong-inversion diode MB2 stacked on a diode MB3 that
+runs just below its threshold, all nfet_01v8_lvt, which gives a falling
+current. MB3 is in moderate inversion, at a VGS - VTH of -28 mV at tt and
+27 C and -25 mV at ss and 0 C (doc/operating_point.rst). Cascoded PMOS
 copies of the two loop currents are added in the sum diode, and
 I_REF = I_SUM (32 + code) / 16.
 
@@ -75,7 +79,8 @@ Pin             Direction   Description
 VDD             supply      always-on supply, 1.6 V to 2.0 V
 VSS             ground      substrate and source ground
 TRIM4..TRIM0    input       static trim code at CMOS levels from VDD, 1 adds
-                            that bit's units; mid code 10000
+                            that bit's units; mid code 10000; must be driven,
+                            never left floating
 IOUT            output      sinks I_REF; the next stage is a PMOS diode to VDD
 ==============  ==========  ====================================================
 
@@ -109,7 +114,8 @@ simulations.
 Parameter                                Conditions              Min     Typ     Max     Unit        Source
 =======================================  ======================  ======  ======  ======  ==========  ============
 I_REF at the mid code, untrimmed         27 C, 1.8 V             98.55   100.97  103.33  nA          trim bench
-I_REF at the mid code, untrimmed         own temp. and supply    98.70   101.01  103.60  nA          iref bench
+I_REF at the mid code, untrimmed         own temp. and supply    98.70   101.01  103.60  nA          iref_typical,
+                                                                                                     core_iref
 Untrimmed spread, 1 sigma                27 C, 1.8 V, 30         3.98    4.00    4.02    % of mean   trim bench
                                          samples a corner
 Error after trim                         27 C, 1.8 V, 30         -1.22           +1.66   %           trim bench
@@ -140,9 +146,14 @@ Supply rejection at 10 kHz               27 C, 1.8 V             29.9    32.4   
 Supply rejection at 100 kHz              27 C, 1.8 V             3.45    14.3    14.3    nA/V        model bench
 =======================================  ======================  ======  ======  ======  ==========  ============
 
-The mid-code current at each corner's own temperature and supply is the row
-core_iref of the core's release run (``signoff run signoff/core.toml
---release``). The untrimmed spread is the standard deviation of the 30
+The untrimmed current at 27 C and 1.8 V is the mid-code reading
+(reading_na) that the trim bench takes before it chooses the code, in its
+run without mismatch for the row iref_corners of signoff/tumref.toml at each
+corner. At each corner's own temperature and supply, the typical figure is
+the row iref_typical of signoff/tumref.toml, whose iref bench runs at tt
+only. The minimum (ss) and maximum (ff) are the row core_iref of
+signoff/core.toml, which runs the iref bench on the extracted core at every
+corner (``signoff run signoff/core.toml --release``). The untrimmed spread is the standard deviation of the 30
 mid-code readings of a corner over their mean. The drift over mismatch comes
 from the model's 1000 fixed-seed samples, each trimmed by the procedure, and
 is given beside the corners because the corners carry no mismatch. The
@@ -185,7 +196,8 @@ change, about 0.6% at 3 sigma for the trim units' sigma of 1.7% (model
 bench).
 
 The table gives the procedure's choice for a part without mismatch at each
-corner (release run, trim bench, extracted). At tt the reading lies nearest
+corner (trim bench in the runs of the row iref_corners of
+signoff/tumref.toml, release run, extracted). At tt the reading lies nearest
 100 nA at the mid code itself, so the trimmed part reads 100.97 nA.
 
 =========  ============  ====  ===============
@@ -226,6 +238,14 @@ follows the code that the pins carry at any time. A fuse register that reads
 00000 until it is loaded gives 32/48 of the mid-code current, about 67 nA,
 and I_REF moves to its trimmed value once the code arrives. The benches hold
 the mid code 10000 from power-up.
+
+The trim pins must be driven at all times and never left floating, because
+a floating pin leaves its bit undefined and its switch possibly half on.
+Each pin drives only the gate of its trim switch (XSWITCH4 to XSWITCH0 of
+tumref_trim), an nfet_01v8 of 1 um by 1 um. That gate presents 7.6 fF at
+1.8 V and 2.0 fF at 0 V, the kit's cgg at tt and 27 C with both of its ends
+at 0.3 V (one ngspice operating point of the device alone). The top level's
+netlist adds 10 fF of wire load on each pin.
 
 7.3 Power-up
 ------------
@@ -326,6 +346,12 @@ Each corner's parameters are written to build/model/, and
 ``python3 -m tumref.model --corner tt TEMP VDD CODE`` evaluates I_REF from
 them without a transistor run.
 
+MB3 runs in moderate inversion, at a VGS - VTH of -28 mV at tt and 27 C
+(doc/operating_point.rst), not in weak inversion. The fitted V_TH0 of about
+0.67 V is therefore an effective parameter of the moderately inverted
+diode, the intercept of its gate voltage's straight line at 0 K, and not
+the device's threshold, which lies near 0.43 V for nfet_01v8_lvt.
+
 =====================  ==========  ==========  ==========
 Parameter              tt          ss          ff
 =====================  ==========  ==========  ==========
@@ -377,7 +403,9 @@ shifted operating points. A trim unit carries exp(gm/Id dV_TH) of its
 current, with gm/Id from a replica of the sum diode. 1000 fixed-seed
 samples are then trimmed by the production procedure. The table sets the
 model beside the transistors (model figures from make model-corners,
-transistor figures from the release run).
+transistor figures from the trim and drift benches of the release run of
+signoff/tumref.toml, the mid-code current being the trim bench's reading
+in the run of the row iref_corners at each corner).
 
 =====================================  =======  =======  =======  =======  =======  =======
 Figure                                 tt       tt       ss       ss       ff       ff
@@ -405,7 +433,9 @@ group's threshold shift at that corner (about +15 mV on the NMOS units,
 +16 mV to +23 mV on the MR and MB groups and -10 mV on the PMOS units at
 ss, the opposite at ff). The prediction reads 101.38 nA at ss against the
 corner's own 98.55 nA (+2.88%) and 100.61 nA at ff against 103.33 nA
-(-2.63%). The shifts of paired groups largely cancel, so the prediction
+(-2.63%). Each corner's own figure is the trim bench's mid-code reading at
+27 C and 1.8 V in the run of the row iref_corners of signoff/tumref.toml.
+The shifts of paired groups largely cancel, so the prediction
 moves little from tt. The corners also change parameters other than the
 threshold, such as mobility and the drawn edges, which the prediction does
 not hold; no run has yet split the miss among them. The prediction is

@@ -467,3 +467,182 @@ the whole drawn macro and stay open until it is drawn.
        SB of a contacted strip, 0.36 um.
      - Rows startup_time, startup_loops and startup_idle and the start-up
        mismatch rows on the annotated core.
+
+6. Review of the bias tree's plan
+=================================
+
+The plan for the bias tree was read against the netlists, the operating
+points and the released figures, with one-device runs of the master sizes at
+ss. The findings below are fixed in the plan and the design without easing a
+limit, and the table gives what covers each one once the fifth release is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV26
+     - serious
+     - The plan gave each output an enable that pulled its cascode gate to
+       its rail. At ss and 0 C, switching one sink output off moves the
+       channel charge of its four copy units (4 x 58.7 fC) onto the 13.4 pF
+       master gate, which falls by 17.5 mV, so every other sink output drops
+       by 27% and recovers with a 30 us time constant. The source output's
+       enable dips IOUT by about 3.5% in the same way.
+     - The outputs have no enables, because their consumers are always on.
+       An output that a chip does not use is tied to its far rail.
+     - No enable exists; the tree's rows at every corner.
+   * - RV27
+     - serious
+     - An NMOS master fed with 25 nA through a 1:4 copy adds a 30 us pole
+       (34 us at 70 C) behind the core's 21 us settling tail at ss and 0 C,
+       so IOUT would settle to 1% near 240 us against the 200 us of
+       startup_time.
+     - The NMOS master is fed the full 100 nA by a 1:1 copy, and the time
+       constants of the two master gates add up to at most 8 us at ss and
+       at 70 C.
+     - Locked rows startup_time and startup_loops, judged at IOUT; row
+       tree_startup.
+   * - RV28
+     - serious
+     - ISRC differs from IOUT by four devices, about 0.72% sigma with PMOS
+       devices of 476 um2 (2.2% at 3 sigma). Added to IOUT's trimmed error
+       of up to 1.26%, it fails ±3% in some of the 90 samples, and 0.34%
+       sigma would take about 3,200 um2 a device, which the start-up budget
+       cannot carry.
+     - Each output is budgeted as the root sum of squares of the devices on
+       its path that IOUT does not share. The sinks keep ±3%, and ISRC has
+       its own limit of ±4% for that reason.
+     - Rows tree_trimmed_sinks (±3%) and tree_trimmed_source (±4%) in the
+       30 samples a corner.
+   * - RV29
+     - minor
+     - The plan removed the sink's 38 nA bias branch, but VCASN also biases
+       the trim array's cascode diode and the output cascode that stays.
+       Only ISRC's current passes through the supply meter, so subtracting
+       every output reads the supply 0.4 uA low. A DC isolation row could
+       not fail, and a planted fault aimed at the trimmed rows would rerun
+       the 90 sampled trim runs.
+     - VCASN keeps its bias. The supply bench subtracts ISRC alone, no
+       isolation row is written, and the tree's planted fault aims at a row
+       of the tt corner only.
+     - Row supply_current with every output loaded and the supply bench
+       subtracting ISRC only; the planted fault isnk2_half_width on row
+       tree_typical.
+
+7. Review of the fourth release
+===============================
+
+The fourth release was run again from a clean clone and read as drawn
+geometry, netlists, benches, model and commands. Held-out runs at the skewed
+corners and with more mismatch samples met every row that they exercise. The
+findings below are fixed without easing a limit, and the table gives what
+covers each one once the fifth release is built. RV30 to RV32 belong to the
+drawing of the seventh release and RV35 to the dip reset of the sixth, and
+are entered with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV33
+     - moderate
+     - The loop guard's floor is 5 nA, about 7% of a loop, and the startup
+       rows judge I_REF only against its own final value, so a loop that
+       settled in a wrong low state would pass at ss and ff.
+     - A row that bounds I_REF at the end of the power-up run within 90 nA
+       to 110 nA at every corner and both temperature ends (98.7 nA to
+       103.7 nA in the fourth release).
+     - Row startup_final.
+   * - RV34
+     - minor
+     - MB3 runs at a VGS - VTH of -28 mV at tt and 27 C and -25 mV at ss
+       and 0 C, and each M1 at -42 mV to -48 mV, which is moderate
+       inversion. The model's fitted V_TH0 of 0.671 V is therefore not the
+       lvt threshold of about 0.43 V, although the documents called MB3 a
+       subthreshold diode.
+     - The operating-point table is simulated on the annotated extraction
+       and marks inversion from -70 mV. The datasheet (sections 2 and 9)
+       and the model's fit of V_TH0 state that MB3 is moderately inverted
+       and that V_TH0 is an effective parameter of that diode.
+     - The operating-point table and the datasheet.
+   * - RV36
+     - serious
+     - The dead-start bench ran its transient with uic, which left the
+       10 pF decoupling at 0 V, so the supply started from 0 V and the
+       detectors fell from VDD to 1.07 V within 2 ns at tt. The run was not
+       the dead start that it claimed. With the supply's initial condition
+       the re-arm takes 34.0 ms at tt and 382 ms at ss and 0 C, against the
+       38.6 ms and 439 ms quoted.
+     - An initial condition on the supply nodes, with the deck's comment
+       and the datasheet corrected.
+     - The dead-start bench's initial condition on the supply nodes, run
+       by make corners.
+   * - RV37
+     - moderate
+     - The model's mismatch sigmas are the kit's constants typed into the
+       model, and nothing compares the spread that they give with the
+       transistors (4.37% untrimmed at tt against 4.00% over 30 transistor
+       samples). The trim units' sigma, which mostly sets trim_yield, is
+       never checked against the sampled trim runs.
+     - make corners prints the model's sigmas beside those of the sampled
+       transistor runs with their 95% interval, and stops when a model
+       sigma lies outside it. The datasheet records the comparison.
+     - make corners' sigma comparison.
+   * - RV38
+     - minor
+     - The README quoted a CI time that this machine's run did not give
+       (452 s against 627 s) and called every row extracted, while signoff
+       prints "met on the schematic" for a run with schematic blocks. The
+       datasheet credited the ss and ff mid-code currents to the iref bench
+       of signoff/tumref.toml, which runs at tt only.
+     - Each figure names the run and the row that give it, the ss and ff
+       mid-code currents being core_iref of signoff/core.toml. The README
+       explains signoff's label until every block is drawn.
+     - The README and the datasheet.
+   * - RV39
+     - serious
+     - ``python3 -m tumref.model --corner ff nan 1.8 16`` printed
+       ``I_REF = nan nA``, a temperature of -300 C gave a complex current
+       and a supply of 1e9 V gave 397 mA, each with status 0.
+     - Temperatures outside 0 C to 70 C, supplies outside 1.6 V to 2.0 V,
+       codes that are not integers from 0 to 31 and values that are not
+       plain numbers are refused with a message and a non-zero status.
+     - Tests of the model command.
+   * - RV40
+     - moderate
+     - ``python3 -m tumref.trim 40`` printed code 31 with flagged = 1 and
+       status 0, so a tester script would bin a part that cannot be trimmed
+       as trimmed. The code was printed in decimal only.
+     - A flagged part ends with a reject line and a non-zero status of its
+       own, and the code is also printed as TRIM4 to TRIM0.
+     - Tests of the trim command.
+   * - RV41
+     - minor
+     - The README named only make check, the whole sign-off, for the tests,
+       and did not say that commands run from the project's root. A missing
+       parameter file did not name the command that writes it, an unknown
+       corner did not list the valid ones, and make trim printed the ±9%
+       row beside its result.
+     - The README and the messages are corrected. make trim and make model
+       list tt, ss and ff for an unknown corner and stop with status 2, and
+       make trim ends with the chosen code, its pin levels and its error
+       against iref_trimmed (±3%).
+     - The README and the Makefile's messages.
+   * - RV42
+     - minor
+     - tumref/benches.py imports tumref/lod.py inside a function and lod.py
+       imports benches.py, a new import cycle after RV16.
+     - No two modules import each other.
+     - The package structure, and a test that parses every module of the
+       tumref and layout packages and fails on any import cycle.

@@ -238,7 +238,14 @@ def fit_ptc(temps, currents):
 
 
 def fit_gate(temps, volts):
-    """V_TH0 and kappa from MB3's gate voltage against temperature."""
+    """V_TH0 and kappa from MB3's gate voltage against temperature.
+
+    MB3 runs in moderate inversion, about 28 mV below its threshold at tt
+    and 27 C (operating-point table), so V_TH0 (about 0.67 V against the
+    lvt threshold of 0.43 V) is an effective parameter of the moderately
+    inverted diode, its gate voltage's line taken to 0 K, and not the
+    device's threshold.
+    """
     slope, intercept = fit_line([kelvin(t) for t in temps], volts)
     return intercept, -slope
 

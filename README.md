@@ -5,17 +5,20 @@ domain of an application processor on SKY130. It runs from 1.6 V to 2.0 V and
 0 C to 70 C on about 0.7 uA besides its output, and it uses no resistor. Two
 beta-multiplier loops make currents with opposite temperature coefficients. In
 the PTC loop the gate of the MOS resistor MR1 sits on one bias diode MB1; in
-the NTC loop the gate of MR2 sits on a diode MB2 stacked on a subthreshold
-diode MB3 (nfet_01v8_lvt). Cascoded PMOS copies of both loop currents are
+the NTC loop the gate of MR2 sits on a diode MB2 stacked on a diode MB3
+(nfet_01v8_lvt) in moderate inversion, just below its threshold. Cascoded PMOS copies of both loop currents are
 added in an NMOS sum diode, which drives a 5-bit binary-weighted trim mirror,
 and a cascoded NMOS sink delivers I_REF. A ratioed start-up pulls each loop on
 at power-up and releases it once it carries current of its own. After release
 it draws only leakage, and an off NMOS leaker on each detector node re-arms it
-when a loop stops, for example in a supply dip. Both loops and the trim mirror
-form the drawn core, tumref_core, whose ratioed devices share one diffusion
-geometry; the start-up and the sink are schematics. Every row is signed off on
-Magic's extraction of the core with each device's drawn SA and SB added, so
-that the kit's length-of-diffusion stress term is simulated.
+when a loop stops, for example in a supply dip. Today only the core,
+tumref_core, is drawn. It holds both loops and the trim mirror, and its
+ratioed devices share one diffusion geometry. The start-up and the output
+block are still schematics, whose devices carry the SA and SB of a contacted
+strip, and the whole macro with its LEF abstract is not drawn yet. Every row
+is signed off on Magic's extraction of the core with each device's drawn SA
+and SB added, so that the kit's length-of-diffusion stress term is
+simulated, beside the schematics of the other blocks.
 An error and noise model, fitted to simulations of the macro at each corner,
 predicts I_REF against temperature, supply and code with its mismatch spread.
 The datasheet, doc/datasheet.rst, gives the macro's characteristics and
@@ -65,38 +68,42 @@ READING_NA` returns the code.
 ## 3. Results
 
 The table gives each row of the specification, and the rows of the project's
-own, with its worst figure over the three corners (tt 27 C 1.8 V, ss 0 C
-1.6 V, ff 70 C 2.0 V). Every figure comes from one `signoff run
+own, with its worst figure over the three corners (tt 27 C 1.8 V, ss 0 C 1.6
+V, ff 70 C 2.0 V). Every figure comes from one `signoff run
 signoff/tumref.toml --release` at the commit that this README describes, on
 the annotated extraction of the core (Magic, capacitance only, with each
-device's drawn SA and SB) with the schematic start-up and sink, which the
-table calls extracted. The model's rows come from its bench in the same run,
-fitted to simulations of that view. iref_typical, supply_current and
-model_drift_agreement are rows of the tt corner only. The datasheet
-(doc/datasheet.rst, section 5) gives the minimum, typical and maximum of each
-figure and its conditions.
+device's drawn SA and SB) with the schematic start-up and output block. The
+table calls that view "extracted core, schematic start-up and output". signoff
+itself prints such a row as met "on the schematic" (for example "row
+iref_corners, met on the schematic"), because it gives that label to every run
+in which any listed block is a schematic, although the core is its annotated
+extraction. The label stays until every block is drawn. The model's rows come
+from its bench in the same run, fitted to simulations of that view.
+iref_typical, supply_current and model_drift_agreement are rows of the tt
+corner only. The datasheet (doc/datasheet.rst, section 5) gives the minimum,
+typical and maximum of each figure and its conditions.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| iref_typical | 95 nA to 105 nA | 101.01 nA | tt, 27 C, 1.8 V | extracted |
-| iref_corners | -9% to +9% | +0.97% | tt, 27 C, 1.8 V | extracted |
-| iref_trimmed | -3% to +3%, 30 samples a corner | +1.66% | ff, sample 16 | extracted |
-| drift | 4% | 0.34% | ff | extracted |
-| drift_stretch | 2% | 0.34%, met | ff | extracted |
-| line | 2% | 0.17% | ff, 0 C | extracted |
-| supply_current | 1.0 uA | 0.696 uA | tt, 27 C, 1.8 V | extracted |
-| supply_current_stretch | 0.6 uA | 0.696 uA, missed | tt, 27 C, 1.8 V | extracted |
-| startup_time | 200 us | 157.4 us | ss, 70 C, 1.6 V | extracted |
-| startup_loops | at least 5 nA | 60.0 nA | ff, 70 C, 2.0 V | extracted |
-| compliance | 1% | 0.094% | ss, 0 C, 1.6 V | extracted |
+| iref_typical | 95 nA to 105 nA | 101.01 nA | tt, 27 C, 1.8 V | extracted core, schematic start-up and output |
+| iref_corners | -9% to +9% | +0.97% | tt, 27 C, 1.8 V | extracted core, schematic start-up and output |
+| iref_trimmed | -3% to +3%, 30 samples a corner | +1.66% | ff, sample 16 | extracted core, schematic start-up and output |
+| drift | 4% | 0.34% | ff | extracted core, schematic start-up and output |
+| drift_stretch | 2% | 0.34%, met | ff | extracted core, schematic start-up and output |
+| line | 2% | 0.17% | ff, 0 C | extracted core, schematic start-up and output |
+| supply_current | 1.0 uA | 0.696 uA | tt, 27 C, 1.8 V | extracted core, schematic start-up and output |
+| supply_current_stretch | 0.6 uA | 0.696 uA, missed | tt, 27 C, 1.8 V | extracted core, schematic start-up and output |
+| startup_time | 200 us | 157.4 us | ss, 70 C, 1.6 V | extracted core, schematic start-up and output |
+| startup_loops | at least 5 nA | 60.0 nA | ff, 70 C, 2.0 V | extracted core, schematic start-up and output |
+| compliance | 1% | 0.094% | ss, 0 C, 1.6 V | extracted core, schematic start-up and output |
 | trim_yield | at least 99% of 1000 samples | 100% | every corner | model |
 | model_drift_agreement | 0.5 pp | 0.10 pp | tt, 27 C, 1.8 V | model |
-| startup_idle (own) | 1 nA | 0.33 nA | ff, 70 C, 2.0 V | extracted |
-| lod_iref_shift (own) | -3% to +3% | -0.12% | ss | extracted |
-| lod_drift (own) | 1% | 0.34% | ff | extracted |
-| startup_loops_mismatch (own) | at least 5 nA, 10 samples | 57.2 nA | ff, 70 C, sample 4 | extracted |
-| startup_time_mismatch (own) | 200 us, 10 samples | 140.8 us | ff, 70 C, sample 8 | extracted |
-| core_iref (core.toml) | 90 nA to 110 nA | 98.7 nA to 103.6 nA | ss and ff | extracted |
+| startup_idle (own) | 1 nA | 0.33 nA | ff, 70 C, 2.0 V | extracted core, schematic start-up and output |
+| lod_iref_shift (own) | -3% to +3% | -0.12% | ss | extracted core, schematic start-up and output |
+| lod_drift (own) | 1% | 0.34% | ff | extracted core, schematic start-up and output |
+| startup_loops_mismatch (own) | at least 5 nA, 10 samples | 57.2 nA | ff, 70 C, sample 4 | extracted core, schematic start-up and output |
+| startup_time_mismatch (own) | 200 us, 10 samples | 140.8 us | ff, 70 C, sample 8 | extracted core, schematic start-up and output |
+| core_iref (core.toml) | 90 nA to 110 nA | 98.7 nA to 103.6 nA | ss and ff | extracted core, schematic start-up and output |
 
 Both configurations were run with `--release` at the same commit. `signoff
 run signoff/tumref.toml --release` ended with "SIGNOFF PASS tumref: 3
@@ -259,10 +266,13 @@ The picture shows the drawn core (`make layout` writes it).
 ## 5. Set-up and use
 
 A fresh machine with the SKY130 PDK under PDK_ROOT, ngspice, KLayout's Python
-module, Magic, netgen and the sign-off command needs two commands:
+module, Magic, netgen and the sign-off command needs two commands, and every
+command in this README runs from the project's root:
 
-    make typical     # the drawn core, then every bench at tt, 1.8 V, 27 C
-    make check       # tests, the drawn core, signoff run on every configuration, pending list
+    make typical     # the main job: the drawn core, then every bench at tt, 1.8 V, 27 C
+    make check       # passes the tests: unit tests, the drawn core, signoff run on every configuration, pending list
+
+`make test` runs the unit tests alone (`python3 -m pytest -q tests`).
 
 `make gds` draws the core and writes its table of drawn devices. `make
 extracted` extracts it with Magic and adds each device's drawn SA and SB,
@@ -274,16 +284,23 @@ corner with the supply-dip and dead-start benches, whose recovery times it
 keeps in build/corners/recovery.txt, then the crossings that the ranges allow
 (ss at 2.0 V, ff at 1.6 V) and the fixed-seed mismatch runs of the trim bench
 and of the start-up at ff and 70 C. `make trim CORNER=ss` runs the production
-trim procedure on that corner's extracted core and prints the code and the
-reading it used. `make model CORNER=ff` runs the model bench at that corner at
+trim procedure on that corner's extracted core at 27 C and 1.8 V. After
+signoff's own rows it prints the chosen code, its levels on TRIM4 to TRIM0,
+the mid-code reading that it came from, and the trimmed current with its
+error against the row iref_trimmed (-3% to +3%). It ends with a non-zero
+status when the error lies outside. signoff judges iref_trimmed only over its
+30 mismatch samples, so this single run is judged against the row's limits
+from its command.log. `make model CORNER=ff` runs the model bench at that corner at
 27 C and 1.8 V and prints the fitted parameters, the held-out errors, the
 drift of the model and of the transistors, the trim yield of 1000 model
 samples, the drift's spread over them, the output noise and the PSRR. `make
 model-corners` runs it at the three corners in turn and then predicts the
-mid-code current at ss and ff from the tt fit. `python3 -m tumref.model
---corner tt TEMP VDD CODE` evaluates I_REF from a corner's saved parameters.
-`make op` writes doc/operating_point.rst from the schematics, and `make
-plots` writes the datasheet's curves on the annotated extraction (it needs
+mid-code current at ss and ff from the tt fit. `make trim` and `make model`
+take CORNER as tt, ss or ff, and any other value prints the valid corners and
+stops with status 2. `python3 -m tumref.model --corner tt TEMP VDD CODE`
+evaluates I_REF from a corner's saved parameters. `make op` writes
+doc/operating_point.rst from the annotated extraction of the core with the
+schematic start-up and output block, and `make plots` writes the datasheet's curves on the annotated extraction (it needs
 matplotlib, and runs the 90 transistor mismatch samples of the trim bench on
 three cores).
 
@@ -310,7 +327,7 @@ The documents below hold the design's detail.
 | Document | Holds |
 |---|---|
 | doc/datasheet.rst | the datasheet: pins, conditions, characteristics, trim procedure, integration notes, layout, model and curves |
-| doc/operating_point.rst | every device at tt 27 C 1.8 V and ss 0 C 1.6 V from the schematics, and each loop's gain (generated by `make op`) |
+| doc/operating_point.rst | every device at tt 27 C 1.8 V and ss 0 C 1.6 V, the core from its annotated extraction, and each loop's gain (generated by `make op`) |
 | doc/design_review.rst | faults found in the plan and the first cut, their fixes and what covers them |
 | doc/failures.rst | design failures met in simulation and layout, with cause and fix |
 | signoff/pending | every row, part and figure not yet met or built, with its reason |
