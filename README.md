@@ -6,19 +6,19 @@ domain of an application processor on SKY130. It runs from 1.6 V to 2.0 V and
 beta-multiplier loops make currents with opposite temperature coefficients. In
 the PTC loop the gate of the MOS resistor MR1 sits on one bias diode MB1; in
 the NTC loop the gate of MR2 sits on a diode MB2 stacked on a diode MB3
-(nfet_01v8_lvt) in moderate inversion, just below its threshold. Cascoded PMOS copies of both loop currents are
-added in an NMOS sum diode, which drives a 5-bit binary-weighted trim mirror,
-and a cascoded NMOS sink delivers I_REF. A ratioed start-up pulls each loop on
-at power-up and releases it once it carries current of its own. After release
-it draws only leakage, and an off NMOS leaker on each detector node re-arms it
-when a loop stops, for example in a supply dip. Today only the core,
-tumref_core, is drawn. It holds both loops and the trim mirror, and its
-ratioed devices share one diffusion geometry. The start-up and the output
-block are still schematics, whose devices carry the SA and SB of a contacted
-strip, and the whole macro with its LEF abstract is not drawn yet. Every row
-is signed off on Magic's extraction of the core with each device's drawn SA
-and SB added, so that the kit's length-of-diffusion stress term is
-simulated, beside the schematics of the other blocks.
+(nfet_01v8_lvt) in moderate inversion, just below its threshold. Cascoded PMOS
+copies of both loop currents are added in an NMOS sum diode, which drives a
+5-bit binary-weighted trim mirror, and a cascoded NMOS sink delivers I_REF. A
+ratioed start-up pulls each loop on at power-up and releases it once it
+carries current of its own. After release it draws only leakage, and an off
+NMOS leaker on each detector node re-arms it when a loop stops, for example in
+a supply dip. Today only the core, tumref_core, is drawn. It holds both loops
+and the trim mirror, and its ratioed devices share one diffusion geometry. The
+start-up and the output block are still schematics, whose devices carry the SA
+and SB of a contacted strip, and the whole macro with its LEF abstract is not
+drawn yet. Every row is signed off on Magic's extraction of the core with each
+device's drawn SA and SB added, beside the schematics of the other blocks, so
+that the kit's length-of-diffusion stress term is simulated.
 An error and noise model, fitted to simulations of the macro at each corner,
 predicts I_REF against temperature, supply and code with its mismatch spread.
 The datasheet, doc/datasheet.rst, gives the macro's characteristics and
