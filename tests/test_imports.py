@@ -118,8 +118,6 @@ def test_every_module_is_read():
     assert "tumref.deck" in graph["tumref.benches"]
 
 
-@pytest.mark.xfail(strict=True, reason="tumref/benches.py imports tumref/lod.py inside main(), and"
-                                       " lod.py imports benches.py (the design review, RV42)")
 def test_no_import_cycle():
     cycle = find_cycle(import_graph(project_modules()))
     assert cycle is None, "import cycle: " + " -> ".join(cycle)
