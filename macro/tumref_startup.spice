@@ -10,9 +10,9 @@
 * block draws only leakage. An off NMOS on each detector node leaks more than
 * a dead loop's copy, so a loop that stops later, for example in a supply
 * dip, lets its detector fall and is started again. The re-arm is slow. From
-* both loops dead with VGP and VCP at VDD, I_REF was back within 1% after
-* 2.3 ms at ff, 70 C, 39 ms at tt, 27 C and 439 ms at ss, 0 C (dead-start
-* bench, gmin 1e-15).
+* both loops dead with VGP and VCP at VDD and the supply held at its value,
+* I_REF was back within 1% after 2.2 ms at ff, 70 C, 34 ms at tt, 27 C and
+* 382 ms at ss, 0 C (dead-start bench, gmin 1e-15).
 *
 * Every device carries the SA and SB of a contacted strip in the core's
 * style (0.36 um), because the kit's stress term moves a pfet 8/4 by about
