@@ -7,8 +7,17 @@ BENCHES := iref trim drift line supply startup compliance
 CORNERS := tt_27C_1v80 ss_0C_1v60 ff_70C_2v00
 CORNER  ?= tt
 SAMPLES ?= 30
+JOBS    ?= 2
 
 corner_name = $(filter $(1)_%,$(CORNERS))
+
+# Fixed-seed mismatch samples of the trim bench and the model bench at one
+# corner, given by its name and its process, in the folders that
+# python3 -m tumref.sigma reads
+sigma_runs = set -e; \
+	signoff sim -j $(JOBS) $(CONFIG) trim --corner $(1) --samples $(SAMPLES) \
+	  --at temp=27 --at vdd=1.8 --out build/corners/trim.$(1); \
+	signoff sim $(CONFIG) model --corner $(1) --at temp=27 --at vdd=1.8 --out build/signoff/model.$(2)
 
 export PYTHONPATH := $(CURDIR)
 
@@ -16,7 +25,7 @@ GDS       := build/gds/tumref_core.gds
 DEVICES   := build/gds/tumref_core.devices.tsv
 EXTRACTED := build/lod/tumref_core.spice
 
-.PHONY: typical corners trim model model-corners op plots test check gds extracted layout
+.PHONY: typical corners sigma trim model model-corners op plots test check gds extracted layout
 
 # Drawn core from the layout scripts and the block netlists
 gds:
@@ -40,8 +49,10 @@ typical: extracted
 
 # Every corner with the supply dips and the dead start, whose recovery times
 # are kept in build/corners/recovery.txt, the crossings that the ranges allow
-# (ss at 2.0 V, ff at 1.6 V), then the fixed-seed mismatch runs of the trim
-# bench and of the start-up at ff and 70 C, where its release margin is least
+# (ss at 2.0 V, ff at 1.6 V), the fixed-seed mismatch runs of the trim bench
+# with the model bench at each corner, and of the start-up at ff and 70 C,
+# where its release margin is least. Last, the model's mismatch sigmas are
+# judged against the trim samples' own.
 corners: extracted
 	@set -e; mkdir -p build/corners; : > build/corners/recovery.txt; \
 	for corner in $(CORNERS); do \
@@ -55,8 +66,17 @@ corners: extracted
 	signoff sim $(CONFIG) $(BENCHES) --corner ss_0C_1v60 --samples 0 --at vdd=2.0
 	signoff sim $(CONFIG) $(BENCHES) --corner ff_70C_2v00 --samples 0 --at vdd=1.6
 	@set -e; for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) trim --corner $$corner --samples $(SAMPLES) --at temp=27 --at vdd=1.8; done
+	  $(call sigma_runs,$$corner,$${corner%%_*}); done
 	signoff sim $(CONFIG) startup --corner ff_70C_2v00 --samples 10 --at temp=70
+	python3 -m tumref.sigma --samples $(SAMPLES) $(CORNERS)
+
+# The model's untrimmed and trim-unit sigmas against the trim samples at one
+# corner. It fails when either model sigma lies outside the samples' 95%
+# interval.
+sigma: extracted
+	@test -n "$(call corner_name,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
+	$(call sigma_runs,$(call corner_name,$(CORNER)),$(CORNER))
+	python3 -m tumref.sigma --samples $(SAMPLES) $(call corner_name,$(CORNER))
 
 # Production trim procedure on one corner's transistor netlist
 trim: extracted

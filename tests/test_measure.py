@@ -28,6 +28,42 @@ def test_spread_either_direction(values):
     assert measure.spread_pct(values, 100.0) == pytest.approx(2.5, abs=1e-12)
 
 
+# ----------------------------------------------------------------------------
+# Trim bit weights
+# ----------------------------------------------------------------------------
+
+def code_currents(fixed, bits, unit=2e-9):
+    return [unit * (fixed + sum(weight for bit, weight in enumerate(bits) if code >> bit & 1))
+            for code in range(32)]
+
+
+def test_bit_weights_known_answer():
+    weights = measure.bit_weights(code_currents(32, [1.1, 2, 4, 8, 15]))
+    assert list(weights) == [f"weight_bit{bit}" for bit in range(5)]
+    assert list(weights.values()) == pytest.approx([1.1, 2, 4, 8, 15], abs=1e-9)
+
+
+def test_bit_weights_count_in_units_of_the_fixed_part():
+    # A fixed part 4% low reads every bit 1/0.96 heavy
+    weights = measure.bit_weights(code_currents(32 * 0.96, [1, 2, 4, 8, 16]))
+    assert list(weights.values()) == pytest.approx([2 ** bit / 0.96 for bit in range(5)], abs=1e-9)
+
+
+@pytest.mark.parametrize("currents", [
+    [],
+    code_currents(32, [1, 2, 4, 8, 16])[:31],
+    code_currents(32, [1, 2, 4, 8, 16]) + [1e-7],
+    [math.nan] + code_currents(32, [1, 2, 4, 8, 16])[1:],
+    code_currents(32, [1, 2, 4, 8, 16])[:8] + [None] + code_currents(32, [1, 2, 4, 8, 16])[9:],
+    code_currents(32, [1, 2, 4, 8, 16])[:8] + ["7e-8"] + code_currents(32, [1, 2, 4, 8, 16])[9:],
+    [0.0] + code_currents(32, [1, 2, 4, 8, 16])[1:],
+    [-6.4e-8] + code_currents(32, [1, 2, 4, 8, 16])[1:],
+])
+def test_bit_weights_missing_or_garbled_currents_fail(currents):
+    with pytest.raises(MeasurementError):
+        measure.bit_weights(currents)
+
+
 def test_spread_sees_a_bump_between_equal_ends():
     assert measure.spread_pct([100.0, 103.0, 100.0], 100.0) == pytest.approx(3.0)
 

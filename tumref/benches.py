@@ -57,6 +57,7 @@ def trim_bench():
         "iref_na": iref * 1e9,
         "iptc_na": iptc * 1e9,
         "intc_na": intc * 1e9,
+        **measure.bit_weights(row[code][0] for code in CODES),
     }
 
 

@@ -10,9 +10,12 @@ so that a zero-current or one-loop state fails instead of passing.
 """
 
 import math
+import numbers
 import os
 import re
 import sys
+
+from tumref import trim
 
 LOOP_FLOOR = 5e-9          # A, least current of either loop
 SETTLE_BAND = 0.01         # share of the final value
@@ -23,6 +26,7 @@ DIPS = (                   # s, supply down, supply back, next event (bench/dip.
     ("dip09", 300e-6, 1320e-6, 5000e-6),
     ("dip05", 5000e-6, 6020e-6, 600e-3),
 )
+TRIM_BITS = range(5)       # bits of the trim code
 PRE_WINDOW = 50e-6         # s, averaged before a dip
 DEADSTART_END = 600e-3     # s, end of bench/deadstart.spice
 DEADSTART_WINDOW = 2e-3    # s, averaged for its settled value
@@ -125,6 +129,25 @@ def spread_pct(values, reference):
     if not math.isfinite(reference) or reference <= 0:
         raise MeasurementError(f"reference {reference!r} is not a positive current")
     return 100.0 * (max(values) - min(values)) / reference
+
+
+def bit_weights(currents):
+    """Each trim bit's weight in units, from I_REF at every code in code order.
+
+    Code 0 carries the fixed units alone, so I(0)/FIXED_UNITS is one unit of
+    this part's own, and bit k adds I(2^k) - I(0), nominally 2^k units.
+    """
+    currents = list(currents)
+    if len(currents) != len(trim.CODES):
+        raise MeasurementError(f"{len(currents)} currents for {len(trim.CODES)} codes")
+    for code, current in enumerate(currents):
+        if isinstance(current, bool) or not isinstance(current, numbers.Real) \
+                or not math.isfinite(current):
+            raise MeasurementError(f"code {code} reads {current!r}, not a finite current")
+    if not currents[0] > 0:
+        raise MeasurementError(f"code 0 reads {currents[0]!r}, not a positive current")
+    unit = currents[0] / trim.FIXED_UNITS
+    return {f"weight_bit{bit}": (currents[2 ** bit] - currents[0]) / unit for bit in TRIM_BITS}
 
 
 def value_at(scale, values, point, tolerance=1e-6):

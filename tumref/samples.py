@@ -51,14 +51,19 @@ def trim_errors(text, corner, count=SAMPLES):
         if sample in errors:
             raise SampleError(f"sample {sample} at {corner} appears twice")
         errors[sample] = value
+    return in_order(errors, count, f"{ROW} at {corner}")
+
+
+def in_order(found, count, what):
+    """Values of samples 1 to count by sample; a missing or extra sample fails."""
     expected = set(range(1, count + 1))
-    missing = sorted(expected - set(errors))
+    missing = sorted(expected - set(found))
     if missing:
-        raise SampleError(f"{ROW} at {corner} lacks samples {missing}")
-    extra = sorted(set(errors) - expected)
+        raise SampleError(f"{what} lacks samples {missing}")
+    extra = sorted(set(found) - expected)
     if extra:
-        raise SampleError(f"{ROW} at {corner} holds samples {extra} beyond {count}")
-    return [errors[sample] for sample in sorted(errors)]
+        raise SampleError(f"{what} holds samples {extra} beyond {count}")
+    return [found[sample] for sample in sorted(found)]
 
 
 # ----------------------------------------------------------------------------
