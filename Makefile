@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/tumref.toml
-BENCHES := iref trim drift line supply startup compliance
+BENCHES := iref trim drift line supply startup compliance tree
 CORNERS := tt_27C_1v80 ss_0C_1v60 ff_70C_2v00
 CORNER  ?= tt
 SAMPLES ?= 30

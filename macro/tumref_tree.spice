@@ -69,7 +69,10 @@ XPSTACK3  PSTACK3 VCTP    VDD     VDD sky130_fd_pr__pfet_01v8 w=1   l=20  ad=0.2
 * MP is a wide-swing diode: its gate is the input NT below the cascode, one
 * V_SG under VDD (0.45 V at ss, 0 C, 1.6 V), which leaves the trim output
 * cascode in saturation. Each device is two 14/17 strips in series, 476 um2,
-* for 0.7% sigma on ISRC in moderate inversion; the kit bins end at 20 um.
+* for 0.7% sigma on ISRC in moderate inversion, because the kit's bins end
+* at an L of 20 um. NT's pole with every gate on it is 4.0 us at ss, 0 C
+* and 4.4 us at ss and ff, 70 C, and NN's 2.3 us and 2.6 us, so the two
+* add 6.2 us to 7.0 us behind the core's settling.
 XMP_1     MPM     NT      VDD     VDD sky130_fd_pr__pfet_01v8 w=14  l=17  ad=4.06  as=4.06  pd=28.58 ps=28.58  sa=0.36 sb=0.36  $ 14/34 in all, IC about 2
 XMP_2     DP      NT      MPM     VDD sky130_fd_pr__pfet_01v8 w=14  l=17  ad=4.06  as=4.06  pd=28.58 ps=28.58  sa=0.36 sb=0.36
 XMPC      NT      VCTP    DP      VDD sky130_fd_pr__pfet_01v8 w=14  l=2   ad=4.06  as=4.06  pd=28.58 ps=28.58  sa=0.36 sb=0.36  $ cascode, 14 nA a square
@@ -79,7 +82,7 @@ XMS_1     MSM     NT      VDD     VDD sky130_fd_pr__pfet_01v8 w=14  l=17  ad=4.0
 XMS_2     DS      NT      MSM     VDD sky130_fd_pr__pfet_01v8 w=14  l=17  ad=4.06  as=4.06  pd=28.58 ps=28.58  sa=0.36 sb=0.36
 XMSC      ISRC    VCTP    DS      VDD sky130_fd_pr__pfet_01v8 w=14  l=2   ad=4.06  as=4.06  pd=28.58 ps=28.58  sa=0.36 sb=0.36
 
-* MN feed, the full current so that MN's pole stays near 3 us
+* MN feed, the full current so that MN's pole stays under 3 us
 XMF_1     MFM     NT      VDD     VDD sky130_fd_pr__pfet_01v8 w=14  l=17  ad=4.06  as=4.06  pd=28.58 ps=28.58  sa=0.36 sb=0.36
 XMF_2     DF      NT      MFM     VDD sky130_fd_pr__pfet_01v8 w=14  l=17  ad=4.06  as=4.06  pd=28.58 ps=28.58  sa=0.36 sb=0.36
 XMFC      NN      VCTP    DF      VDD sky130_fd_pr__pfet_01v8 w=14  l=2   ad=4.06  as=4.06  pd=28.58 ps=28.58  sa=0.36 sb=0.36
