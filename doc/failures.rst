@@ -252,3 +252,25 @@ table gives the cause found and the fix that was made.
        current that the default gmin of 1 pA/V lets through.
      - The dip and dead-start benches set gmin to 1e-15, or the lowest value
        at which they converge, which they print, and run for 600 ms.
+   * - The dead-start bench quoted 38.6 ms at tt and 439 ms at ss and 0 C,
+       but its detectors fell from VDD to 1.07 V within 2 ns at tt.
+     - ``tran ... uic`` started the 10 pF decoupling at 0 V, so the supply
+       itself began at 0 V and the run was a power-up, not a dead start.
+     - The bench gives the supply nodes their initial condition. The re-arm
+       then reads 34.1 ms at tt, 382 ms at ss and 0 C and 2.19 ms at ff and
+       70 C (dead-start bench, one run a corner, extracted core).
+   * - The bias tree's PMOS master of 14 um by 34 um did not simulate
+       ("could not find a valid modelname").
+     - The kit's continuous models for pfet_01v8 and nfet_01v8 end at an L
+       of 20.2 um.
+     - Each 476 um2 PMOS device of the tree is two 14/17 strips in series,
+       and each 160 um2 NMOS device two 4/20 strips.
+   * - The first PMOS cascode bias, one pfet diode of 0.42 um by 20 um at
+       8 nA, left the master only 19 mV of V_SD at tt (scratch deck of the
+       master and the bias alone).
+     - The cascode's source sits 0.2 V below VDD, so its body effect raises
+       its threshold, and in weak inversion a 0.2 V offset needs a current
+       density about 250 times the cascode's.
+     - A replica at the cascode's density stands on a triode stack of four
+       pfet 1/20 with their gates on VCTP, which holds every PMOS master and
+       copy at a V_SD of 0.20 V to 0.23 V over the corners.
