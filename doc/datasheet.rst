@@ -9,22 +9,26 @@ tumref trimmed 100 nA current reference
 1. Description
 ==============
 
-tumref is a trimmed 100 nA current sink for the always-on domain of an
+tumref is a trimmed 100 nA current reference for the always-on domain of an
 application processor on SKY130. It adds the currents of two beta-multiplier
 loops with opposite temperature coefficients, trims their sum with a 5-bit
-binary-weighted mirror and delivers it through a cascoded NMOS sink. It uses
-no resistor and needs no enable, because the always-on domain never turns it
-off. A ratioed start-up pulls both loops on at power-up and then draws only
+binary-weighted mirror and hands it to a bias tree, which sinks 100 nA at
+each of four outputs (IOUT and ISNK1 to ISNK3) and sources 100 nA at a fifth
+(ISRC). It uses no resistor and needs no enable, because the always-on
+domain never turns it off. A ratioed start-up pulls both loops on at power-up and then draws only
 leakage.
 
 Features:
 
-- 100 nA sink, trimmed at test to within 3% at 27 C and 1.8 V
+- four 100 nA sinks, trimmed at test to within 3% at 27 C and 1.8 V, and
+  one 100 nA source within 4%
 - drift after trim at most 0.34% from 0 C to 70 C at the corners, and a
   mean of 0.33% with a 3 sigma of 0.60% over mismatch at tt (model)
-- 0.70 uA of supply current besides I_REF at 1.8 V (about 1.3 uW)
-- 1.6 V to 2.0 V supply, 0.4 V to 1.4 V output compliance
-- settled within 1% by 158 us after a 10 us supply ramp
+- 0.91 uA of supply current at 1.8 V with every output loaded, ISRC's
+  delivered current excluded (about 1.6 uW)
+- 1.6 V to 2.0 V supply, 0.4 V to 1.4 V compliance at each sink and 0.2 V
+  to VDD - 0.4 V at ISRC
+- every output settled within 1% by 167 us after a 10 us supply ramp
 - no resistor, no clock, no enable
 - drawn core of 166.2 um by 346.2 um
 
@@ -33,7 +37,7 @@ the figure: the release sign-off run (``signoff run signoff/tumref.toml
 --release``), ``make corners``, ``make plots``, ``make model-corners`` and the
 model bench. All were run at one commit. Unless a figure says otherwise, it is
 simulated on the extracted core (Magic, capacitance only, with each device's
-drawn SA and SB added) with the schematic start-up and sink, which this
+drawn SA and SB added) with the schematic start-up and bias tree, which this
 datasheet calls extracted. signoff prints the rows of this view as met "on
 the schematic", the label that it gives to any run in which a listed block
 is a schematic.
@@ -45,18 +49,22 @@ The diagram shows the signal flow between the blocks.
 
 .. code-block:: text
 
-   VDD ─┬──────────────────┬───────────────────────┬─────────────────────┬──
-        │                  │ VGP_PTC, VCP_PTC      │ VGP_NTC, VCP_NTC    │
-    tumref_startup ◄──── sense copy ───────────── sense copy             │
-        │  pull ──────────►│               pull ──►│                     │
-        │             tumref_ptc              tumref_ntc           tumref_sink
-        │             K = 8, MR1 on MB1       K = 8, MR2 on MB2+MB3  cascode
-        │                  │ a I_PTC               │ b I_NTC             │
-        │  pre-charge ────►└────────► ISUM ◄───────┘                     │
+   VDD ─┬──────────────────┬───────────────────────┬──────────────────────┬──
+        │                  │ VGP_PTC, VCP_PTC      │ VGP_NTC, VCP_NTC     │
+    tumref_startup ◄──── sense copy ───────────── sense copy              │
+        │  pull ──────────►│               pull ──►│                      │
+        │             tumref_ptc              tumref_ntc             tumref_tree
+        │             K = 8, MR1 on MB1       K = 8, MR2 on MB2+MB3   VCASN, VCTP
+        │                  │ a I_PTC               │ b I_NTC              │
+        │  pre-charge ────►└────────► ISUM ◄───────┘                      │
         │       tumref_trim: diode 16 u ─► 32 u + TRIM[4:0] x (16,8,4,2,1) u
-        │                            │ NCAS                              │
-        │                            └──────────────► cascode ─────────► IOUT
-   VSS ─┴──────────────────────────────────────────────────────────────────
+        │                            │ NCAS                               │
+        │                            └─► cascode ─► MP ─┬─► copy ───────────► ISRC
+        │                                               └─► copy ─► MN ─┬───► IOUT
+        │                                                               ├───► ISNK1
+        │                                                               ├───► ISNK2
+        │                                                               └───► ISNK3
+   VSS ─┴──────────────────────────────────────────────────────────────────────
                 tumref_core = tumref_ptc + tumref_ntc + tumref_trim
 
 In the PTC loop the gate of the MOS resistor MR1 sits on a strong-inversion
@@ -68,10 +76,27 @@ current. MB3 is in moderate inversion, at a VGS - VTH of -28 mV at tt and
 copies of the two loop currents are added in the sum diode, and
 I_REF = I_SUM (32 + code) / 16.
 
+The trimmed current leaves the trim array through the output cascode and
+enters the bias tree's PMOS master MP, a wide-swing diode whose input sits
+one V_SG below VDD (0.45 V at ss, 0 C and 1.6 V), so that the trim output
+cascode stays saturated. A 1:1 PMOS copy of MP sources ISRC, and a second
+one feeds the NMOS master MN with the full current. Four 1:1 copies of MN
+sink IOUT, ISNK1, ISNK2 and ISNK3. Every PMOS device of the tree is 476 um2
+(two 14/17 strips in series) and every NMOS device 160 um2 (two 4/20
+strips), in moderate inversion, and every copy is cascoded. The NMOS
+cascodes share VCASN with the trim array. The PMOS cascodes take VCTP from a
+replica on a triode stack, fed by four units of the sum diode, which holds
+every PMOS master and copy at a V_SD of 0.20 V to 0.23 V. With every gate
+counted, MP's node has a pole of 4.0 us to 4.4 us and MN's of 2.3 us to
+2.6 us at ss, 0 C and at ss and ff, 70 C, 6.2 us to 7.0 us in all behind
+the core's settling (a scratch deck of the two masters with ideal cascode
+biases, not a signed-off run). IOUT is the tester's output, so the trim
+procedure and every binding row are judged there.
+
 3. Pins
 =======
 
-The macro has eight pins.
+The macro has twelve pins.
 
 ==============  ==========  ====================================================
 Pin             Direction   Description
@@ -81,8 +106,18 @@ VSS             ground      substrate and source ground
 TRIM4..TRIM0    input       static trim code at CMOS levels from VDD, 1 adds
                             that bit's units; mid code 10000; must be driven,
                             never left floating
-IOUT            output      sinks I_REF; the next stage is a PMOS diode to VDD
+IOUT            output      sinks I_REF, the tester's output; the next stage is
+                            a PMOS diode to VDD
+ISNK1..ISNK3    output      sink 100 nA each, like IOUT
+ISRC            output      sources 100 nA; the next stage is an NMOS diode to
+                            VSS
 ==============  ==========  ====================================================
+
+The outputs have no enable. An output that a chip does not use is tied to
+its far rail (a sink to VDD, ISRC to VSS), where it still carries its
+100 nA. An enable was left out on purpose, because a copy switched off
+would move its channel charge onto the shared master gate: at ss and 0 C
+the other outputs would drop by about 27% and take over 100 us to recover.
 
 4. Operating conditions
 =======================
@@ -90,14 +125,15 @@ IOUT            output      sinks I_REF; the next stage is a PMOS diode to VDD
 The macro is specified over the conditions below. The corners that sign-off
 runs are tt at 27 C and 1.8 V, ss at 0 C and 1.6 V and ff at 70 C and 2.0 V.
 
-=========================  =====  =====  =====  =====
-Condition                  Min    Typ    Max    Unit
-=========================  =====  =====  =====  =====
-Supply VDD                 1.6    1.8    2.0    V
-Temperature                0      27     70     C
-Output node IOUT           0.4    1.0    1.4    V
-Supply ramp at power-up           10            us
-=========================  =====  =====  =====  =====
+=========================  =====  =====  =======  =====
+Condition                  Min    Typ    Max      Unit
+=========================  =====  =====  =======  =====
+Supply VDD                 1.6    1.8    2.0      V
+Temperature                0      27     70       C
+Sink nodes IOUT, ISNK1..3  0.4    1.0    1.4      V
+Source node ISRC           0.2    0.6    VDD-0.4  V
+Supply ramp at power-up           10              us
+=========================  =====  =====  =======  =====
 
 5. Electrical characteristics
 =============================
@@ -113,37 +149,48 @@ simulations.
 =======================================  ======================  ======  ======  ======  ==========  ============
 Parameter                                Conditions              Min     Typ     Max     Unit        Source
 =======================================  ======================  ======  ======  ======  ==========  ============
-I_REF at the mid code, untrimmed         27 C, 1.8 V             98.55   100.97  103.33  nA          trim bench
-I_REF at the mid code, untrimmed         own temp. and supply    98.70   101.01  103.60  nA          iref_typical,
+I_REF at the mid code, untrimmed         27 C, 1.8 V             98.55   100.98  103.34  nA          trim bench
+I_REF at the mid code, untrimmed         own temp. and supply    98.68   101.02  103.63  nA          iref_typical,
                                                                                                      core_iref
-Untrimmed spread, 1 sigma                27 C, 1.8 V, 30         3.98    4.00    4.02    % of mean   trim bench
+Every output at the mid code, untrimmed  tt, 27 C, 1.8 V                 101.00  101.02  nA          tree_typical
+Untrimmed spread, 1 sigma                27 C, 1.8 V, 30         4.05    4.07    4.09    % of mean   trim bench
                                          samples a corner
-Error after trim                         27 C, 1.8 V, 30         -1.22           +1.66   %           trim bench
+Error after trim, IOUT                   27 C, 1.8 V, 30         -0.94           +1.12   %           trim bench
                                          samples a corner
-Error after trim, no mismatch            own temp. and supply    -0.72           +0.97   %           trim bench
+Error after trim, every sink             27 C, 1.8 V, 30         -1.89           +2.14   %           trim bench
+                                         samples a corner
+Error after trim, ISRC                   27 C, 1.8 V, 30         -3.04           +2.45   %           trim bench
+                                         samples a corner
+Error after trim, no mismatch            own temp. and supply    -0.69           +0.98   %           trim bench
 Drift after trim, peak to peak           0 C to 70 C, 1.8 V      0.23    0.28    0.34    % of mean   drift bench
+Drift after trim, every output           0 C to 70 C, 1.8 V      0.23    0.28    0.34    % of mean   drift bench
 Drift after trim over mismatch, mean     0 C to 70 C, 1.8 V,     0.31    0.33    0.35    % of mean   model bench
                                          1000 samples
 Drift after trim over mismatch,          0 C to 70 C, 1.8 V,     0.56    0.60    0.65    % of mean   model bench
 3 sigma                                  1000 samples
-Line, largest minus smallest             1.6 V to 2.0 V, 0 C     0.151   0.152   0.172   %           line bench
+Line, largest minus smallest             1.6 V to 2.0 V, 0 C     0.188   0.218   0.225   %           line bench
                                          and 27 C
-Compliance, largest minus smallest       IOUT 0.4 V to 1.4 V     0.074   0.085   0.094   %           compliance
-Supply current besides I_REF             0 C, 27 C and 70 C      0.654   0.696   0.738   uA          supply bench
+Compliance, largest minus smallest       IOUT 0.4 V to 1.4 V     0.065   0.077   0.084   %           compliance
+Compliance, every sink                   0.4 V to 1.4 V          0.065   0.077   0.084   %           tree bench
+Compliance, ISRC                         0.2 V to VDD - 0.4 V    0.027   0.029   0.030   %           tree bench
+Supply current, every output loaded,     0 C, 27 C and 70 C      0.860   0.907   0.955   uA          supply bench
+ISRC's delivered current excluded
 Start-up's own current after release     0 C and 70 C            0.03            0.33    nA          supply bench
-Settling to 1% after a 10 us ramp        0 C and 70 C            124.0           157.4   us          startup
-Peak I_REF at power-up                   0 C and 70 C            287             930     nA          startup
+Settling to 1% after a 10 us ramp,       0 C and 70 C            128.9           166.3   us          startup
+every output
+I_REF at the end of the power-up run     0 C and 70 C            98.65           103.76  nA          startup_final
+Peak I_REF at power-up                   0 C and 70 C            139             399     nA          startup
 Weaker loop 200 us after the ramp        0 C and 70 C            60.0            76.3    nA          startup
 Trim step                                27 C, 1.8 V             2.074   2.074   2.074   % of mid    model bench
-Output noise density at 1 Hz             27 C, 1.8 V             16.1    16.4    16.4    pA/rtHz     model bench
-Output noise density at 10 Hz            27 C, 1.8 V             5.44    5.53    5.53    pA/rtHz     model bench
-Output noise density at 1 kHz            27 C, 1.8 V             1.17    1.20    1.20    pA/rtHz     model bench
-Output noise density at 100 kHz          27 C, 1.8 V             0.239   0.240   0.241   pA/rtHz     model bench
-Output noise, 0.1 Hz to 10 Hz            27 C, 1.8 V             34.8    35.4    35.4    pA rms      model bench
-Supply rejection at 1 Hz                 27 C, 1.8 V             0.379   0.383   0.383   nA/V        model bench
-Supply rejection at 1 kHz                27 C, 1.8 V             5.50    6.10    6.16    nA/V        model bench
-Supply rejection at 10 kHz               27 C, 1.8 V             29.9    32.4    32.4    nA/V        model bench
-Supply rejection at 100 kHz              27 C, 1.8 V             3.45    14.3    14.3    nA/V        model bench
+Output noise density at 1 Hz             27 C, 1.8 V             16.5    16.7    16.7    pA/rtHz     model bench
+Output noise density at 10 Hz            27 C, 1.8 V             5.57    5.67    5.67    pA/rtHz     model bench
+Output noise density at 1 kHz            27 C, 1.8 V             1.22    1.25    1.25    pA/rtHz     model bench
+Output noise density at 100 kHz          27 C, 1.8 V             0.214   0.217   0.217   pA/rtHz     model bench
+Output noise, 0.1 Hz to 10 Hz            27 C, 1.8 V             35.5    36.1    36.1    pA rms      model bench
+Supply rejection at 1 Hz                 27 C, 1.8 V             0.472   0.482   0.482   nA/V        model bench
+Supply rejection at 1 kHz                27 C, 1.8 V             5.84    6.45    6.52    nA/V        model bench
+Supply rejection at 10 kHz               27 C, 1.8 V             27.8    30.3    30.3    nA/V        model bench
+Supply rejection at 100 kHz              27 C, 1.8 V             29.0    29.0    30.5    nA/V        model bench
 =======================================  ======================  ======  ======  ======  ==========  ============
 
 The untrimmed current at 27 C and 1.8 V is the mid-code reading
@@ -153,20 +200,61 @@ corner. At each corner's own temperature and supply, the typical figure is
 the row iref_typical of signoff/tumref.toml, whose iref bench runs at tt
 only. The minimum (ss) and maximum (ff) are the row core_iref of
 signoff/core.toml, which runs the iref bench on the extracted core at every
-corner (``signoff run signoff/core.toml --release``). The untrimmed spread is the standard deviation of the 30
-mid-code readings of a corner over their mean. The drift over mismatch comes
+corner (``signoff run signoff/core.toml --release``). The untrimmed spread
+is the standard deviation of the 30 mid-code readings of a corner over their
+mean. The rows of every output take IOUT, ISNK1 to ISNK3 and ISRC in the same
+runs as IOUT's own rows (tree_trimmed_sinks and tree_trimmed_source in the
+trim bench's samples, tree_drift, tree_compliance from the tree bench and
+tree_startup), and the last table of this section gives each output's
+worst figure. The supply
+current is judged with every output on its next stage. Of the delivered
+currents only ISRC passes the macro's VDD pin, because the sinks draw theirs
+from their loads' supply, so the supply bench subtracts ISRC alone. With
+each output's load removed in turn the supply current read 0.907 uA at tt,
+27 C and 1.8 V each time (supply bench, same run), because the tree's
+masters carry the full current whatever the outputs do. The drift over mismatch comes
 from the model's 1000 fixed-seed samples, each trimmed by the procedure, and
 is given beside the corners because the corners carry no mismatch. The
 settling time, the peak and the weaker loop are taken at 0 C and at 70 C at
 each corner, and the start-up's own current is summed over its devices tied
 to VDD. The shot noise of 100 nA, 0.18 pA per root hertz, lies below the
 macro's output noise at every frequency up to 100 kHz, where the two
-approach each other. Noise and supply rejection are estimates from
+approach each other (0.21 pA to 0.22 pA per root hertz). Noise and supply rejection are estimates from
 ngspice's .noise and .ac with the supply source as the input, through the
 benches' 100 ohm source and 10 pF of decoupling. The supply rejection is
-the change of I_REF for each volt of supply ripple: 0.38 nA/V at low
-frequency, which is the line sensitivity lambda of the model, rising to a
-peak near 10 kHz (30 nA/V to 32 nA/V) and falling above it.
+the change of I_REF for each volt of supply ripple: 0.47 nA/V to 0.48 nA/V
+at low frequency, which is the line sensitivity lambda of the model, rising
+to 28 nA/V to 30 nA/V at 10 kHz and staying near 30 nA/V up to 100 kHz.
+
+The table gives each output's worst figure over the three corners, and for
+the trimmed error over the 30 mismatch samples of each corner, with the
+corner or sample where it occurs. Every figure comes from the release run of
+signoff/tumref.toml on the extracted core. Without mismatch the sinks are
+alike to four digits, so their drift, compliance and settling are equal.
+
+=======  ===================  ====================  ==============  ==================  =================
+Output   Mid code, tt (nA)    Error after trim (%)  Drift (%)       Compliance (%)      Settling (us)
+=======  ===================  ====================  ==============  ==================  =================
+IOUT     101.02               -0.94 to +1.12,       0.34, ff        0.084, ss           166.3, ss, 70 C
+                              ss 8 and ff 1
+ISNK1    101.02               -1.60 to +2.14,       0.34, ff        0.084, ss           166.3, ss, 70 C
+                              ss 8 and ff 6
+ISNK2    101.02               -1.67 to +1.99,       0.34, ff        0.084, ss           166.3, ss, 70 C
+                              ss 8 and ff 13
+ISNK3    101.02               -1.89 to +1.90,       0.34, ff        0.084, ss           166.3, ss, 70 C
+                              ss 8 and ff 13
+ISRC     101.00               -3.04 to +2.45,       0.34, ff        0.030, ff           163.3, ss, 70 C
+                              ss 15 and ff 1
+Limit    95 to 105            ±3, ISRC ±4           4               1                   200
+=======  ===================  ====================  ==============  ==================  =================
+
+ISRC has a wider limit than the sinks. A sink differs from IOUT only by its
+own NMOS copy against IOUT's, about 0.34% sigma for copies of 160 um2. ISRC
+passes through four devices that IOUT does not share (its PMOS copy, the
+PMOS copy that feeds MN, MN and IOUT's copy), about 0.7% sigma with PMOS
+devices of 476 um2. Added to IOUT's own trimmed error, that fails ±3% in
+some samples, and holding ISRC to ±3% would need about 3,200 um2 a PMOS
+device, whose gate would slow the tree's start-up past its budget.
 
 6. Trim procedure
 =================
@@ -181,9 +269,12 @@ The part is trimmed once at test. The tester measures I_REF at 27 C and
 The procedure predicts I(code) = reading (32 + code) / 48 and returns the
 code from 0 to 31 whose prediction lies nearest 100 nA. A tie goes to the
 lower code. A reading that is missing, not a number, not finite or outside
-30 nA to 300 nA stops the procedure with an error, which catches a reading
-given in amperes. A part whose best prediction still lies more than 3% from
-100 nA is flagged. The trim range covers mid-code readings from 76 nA
+30 nA to 300 nA stops the procedure with an error (exit status 1), which
+catches a reading given in amperes. The code is printed in decimal and as
+the levels of TRIM4 to TRIM0 (code 16 is 10000). A part whose best
+prediction still lies more than 3% from 100 nA is flagged, and the command
+then ends with a line that rejects the part and exit status 3, so that a
+tester script cannot bin it as trimmed. The trim range covers mid-code readings from 76 nA
 (code 31) to 150 nA (code 0), and the step is 2.07% of the mid-code current
 (model bench, extracted core, every corner).
 
@@ -198,18 +289,20 @@ bench).
 The table gives the procedure's choice for a part without mismatch at each
 corner (trim bench in the runs of the row iref_corners of
 signoff/tumref.toml, release run, extracted). At tt the reading lies nearest
-100 nA at the mid code itself, so the trimmed part reads 100.97 nA.
+100 nA at the mid code itself, so the trimmed part reads 100.98 nA.
 
 =========  ============  ====  ===============
 Corner     Reading (nA)  Code  Predicted (nA)
 =========  ============  ====  ===============
-tt         100.97        16    100.97
-ss         98.55         17    100.60
-ff         103.33        14    99.02
+tt         100.98        16    100.98
+ss         98.55         17    100.61
+ff         103.34        14    99.04
 =========  ============  ====  ===============
 
 Every one of the 90 mismatch samples of the release run (30 a corner) was
-trimmed to within -1.22% and +1.66% of 100 nA, and none was flagged.
+trimmed to within -0.94% and +1.12% of 100 nA at IOUT, and none was
+flagged. The same samples put every sink within -1.89% and +2.14% and ISRC
+within -3.04% and +2.45%.
 
 7. Integration notes
 ====================
@@ -217,14 +310,20 @@ trimmed to within -1.22% and +1.66% of 100 nA, and none was flagged.
 7.1 Next stage
 --------------
 
-IOUT sinks I_REF from a PMOS diode to VDD. Every bench except the
-compliance bench loads it with four pfet_01v8 units of 8 um by 8 um in
-parallel as a diode, the mirror input of the next stage. The compliance
-bench forces the output node with a voltage source from 0.4 V to 1.4 V in
-place of that diode. The output cascode holds the sink within 0.1% over that
-range, so at 1.6 V the next stage's diode may take up to 1.2 V of VSG, which
-leaves IOUT at the 0.4 V end of its compliance. Below about 0.3 V the sink
-leaves saturation.
+Each sink (IOUT, ISNK1 to ISNK3) takes its current from a PMOS diode to
+VDD, and ISRC feeds an NMOS diode to VSS. Every bench loads each sink with
+four pfet_01v8 units of 8 um by 8 um in parallel as a diode and ISRC with
+two nfet_01v8 units of 8 um by 8 um, the mirror inputs of the next stages
+(bench/loads.spice and bench/harness.spice). The compliance bench forces
+IOUT with a voltage source from 0.4 V to 1.4 V in place of its diode, and
+the tree bench forces the four sinks together over the same range and then
+ISRC from 0.2 V to VDD - 0.4 V. Each output's cascode holds it within 0.1%
+over its range, so at 1.6 V a sink's next stage may take up to 1.2 V of
+V_SG, which leaves the sink at the 0.4 V end of its compliance. Below about
+0.3 V a sink leaves saturation. The consumers each get their own current,
+carried to them, so a ground drop between the macro and a consumer stays
+out of that consumer's bias. An output that is not used is tied to its far
+rail, a sink to VDD and ISRC to VSS.
 
 7.2 Supply and trim inputs
 --------------------------
@@ -258,10 +357,14 @@ value (startup bench, release run, extracted).
 ================  =========  ==========  ============  =============
 Corner            Peak, 0 C  Peak, 70 C  Settled, 0 C  Settled, 70 C
 ================  =========  ==========  ============  =============
-tt, 1.8 V         571 nA     518 nA      135.8 us      144.1 us
-ss, 1.6 V         311 nA     287 nA      153.7 us      157.4 us
-ff, 2.0 V         930 nA     828 nA      124.0 us      135.7 us
+tt, 1.8 V         211 nA     237 nA      143.8 us      153.1 us
+ss, 1.6 V         139 nA     146 nA      161.8 us      166.3 us
+ff, 2.0 V         349 nA     399 nA      131.4 us      144.2 us
 ================  =========  ==========  ============  =============
+
+The tree's two masters filter the core's overshoot, which reached 571 nA
+at tt and 930 nA at ff in the fourth release, whose output came straight
+from the trim array, and add 7 us to 9 us to the settling.
 
 The consumer must tolerate the peak for a few tens of microseconds, or be
 enabled after 200 us.
@@ -309,7 +412,7 @@ Every device of a ratioed group is its own contacted strip with 0.36 um of
 diffusion beyond its gate on both sides and lies the same distance from the
 n-well edge, so that the kit's length-of-diffusion stress term moves every
 unit of a ratio alike. The signed-off netlist is Magic's extraction with each
-device's drawn SA and SB added (``make extracted``). The start-up and the sink
+device's drawn SA and SB added (``make extracted``). The start-up and the tree
 are simulated from their schematics, whose devices carry the SA and SB of a
 contacted strip, and are not drawn yet.
 
@@ -366,9 +469,9 @@ alpha_a (ppm/K)        -159        -162        -156
 b0                     0.08580     0.08584     0.08577
 alpha_b (ppm/K)        -748        -734        -765
 G                      1.0033      1.0034      1.0032
-w0 .. w4               0.994 ..    0.994 ..    0.993 ..
-                       15.895      15.898      15.892
-lambda (%/V)           0.380       0.378       0.384
+w0 .. w4               0.994 ..    0.994 ..    0.994 ..
+                       15.897      15.899      15.895
+lambda (%/V)           0.479       0.469       0.492
 =====================  ==========  ==========  ==========
 
 Every weight lies about 0.6% below its unit count at every corner. The NTC
@@ -386,7 +489,7 @@ that is given to curvature.
 ====================================  =========  =========  =========  =======
 Held-out point                        tt         ss         ff         Bound
 ====================================  =========  =========  =========  =======
-worst code of odd parity              +0.023%    +0.022%    +0.024%    0.5%
+worst code of odd parity              +0.022%    +0.021%    +0.022%    0.5%
 PTC loop at 70 C                      -0.38%     -0.36%     -0.40%     1%
 NTC loop at 70 C                      -0.64%     -0.60%     -0.68%     1%
 I_REF at 70 C                         -0.21%     -0.18%     -0.23%     1%
@@ -411,29 +514,29 @@ in the run of the row iref_corners at each corner).
 Figure                                 tt       tt       ss       ss       ff       ff
                                        model    trans.   model    trans.   model    trans.
 =====================================  =======  =======  =======  =======  =======  =======
-I_REF at the mid code, 27 C (nA)       101.00   100.97   98.57    98.55    103.36   103.33
+I_REF at the mid code, 27 C (nA)       101.01   100.98   98.57    98.55    103.38   103.34
 Drift after trim at the same code (%)  0.18     0.28     0.14     0.23     0.23     0.34
-Untrimmed spread, 1 sigma (%)          4.37     4.00     4.34     3.98     4.39     4.02
-Worst error after trim (%)             -1.39    +1.54    -1.54    +1.26    +1.43    +1.66
+Untrimmed spread, 1 sigma (%)          4.37     4.07     4.34     4.05     4.39     4.09
+Worst error after trim (%)             -1.38    +0.99    -1.54    +1.02    +1.44    +1.12
 Trim yield within 3% (%)               100      100      100      100      100      100
 Samples                                1000     30       1000     30       1000     30
 =====================================  =======  =======  =======  =======  =======  =======
 
 The model's drift agrees with the transistors' within 0.10 pp at tt
-(model_drift_agreement, limit 0.5 pp), 0.09 pp at ss and 0.12 pp at ff.
+(model_drift_agreement, limit 0.5 pp), 0.10 pp at ss and 0.11 pp at ff.
 Over the same 1000 samples the drift after trim is 0.33% on average with a
 3 sigma of 0.60% at tt (0.31% and 0.56% at ss, 0.35% and 0.65% at ff). The
 model does not hold the mismatch of the cascodes, the cascode bias branches
-or the sink, nor any mismatch of the current factor, and it takes the trim
+or the tree, nor any mismatch of the current factor, and it takes the trim
 units' gm/Id from the sum diode alone.
 
 ``make model-corners`` also predicts the mid-code current at ss and ff from
 the tt fit, moving each group's current by its tt sensitivity times the
 group's threshold shift at that corner (about +15 mV on the NMOS units,
 +16 mV to +23 mV on the MR and MB groups and -10 mV on the PMOS units at
-ss, the opposite at ff). The prediction reads 101.38 nA at ss against the
-corner's own 98.55 nA (+2.88%) and 100.61 nA at ff against 103.33 nA
-(-2.63%). Each corner's own figure is the trim bench's mid-code reading at
+ss, the opposite at ff). The prediction reads 101.47 nA at ss against the
+corner's own 98.55 nA (+2.96%) and 100.55 nA at ff against 103.34 nA
+(-2.70%). Each corner's own figure is the trim bench's mid-code reading at
 27 C and 1.8 V in the run of the row iref_corners of signoff/tumref.toml.
 The shifts of paired groups largely cancel, so the prediction
 moves little from tt. The corners also change parameters other than the
@@ -443,14 +546,14 @@ recorded here and bounds no row.
 
 A planted fault (trim_units_minimum) redraws the trim units at 0.42 um by
 1 um. The model then reads a unit sigma of 12.5% in place of 1.7%, and its
-trim yield falls to 97.1% at tt and 95.8% at ff, and reads 99.2% at ss
+trim yield falls to 97.0% at tt and 95.8% at ff, and reads 99.1% at ss
 (release run), which fails trim_yield.
 
 10. Typical curves
 ==================
 
 Every curve below comes from ``make plots`` on the extracted core, with its
-drawn SA and SB, and the schematic start-up and sink. At each corner the code is the procedure's
+drawn SA and SB, and the schematic start-up and tree. At each corner the code is the procedure's
 choice from that corner's mid-code reading at 27 C and 1.8 V.
 
 .. image:: drift.png

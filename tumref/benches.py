@@ -24,7 +24,6 @@ from tumref.deck import (CODES, MID_CODE, OUTPUT_COLUMNS, ROOT, SAVE, TEST_TEMP,
 from tumref.lod import lod_bench
 from tumref.model_bench import model_bench
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SINKS = ("isnk1", "isnk2", "isnk3")
 
 # Tree compliance
@@ -206,18 +205,10 @@ def deck_lines(name):
 
 def printed_figures(log, names):
     """The named figures that a deck printed as 'name = number'."""
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"garbled figure line: {line.strip()}")
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BenchError(f"the run printed no {', '.join(missing)}")
-    return figures
+    try:
+        return measure.printed_figures(log, names)
+    except measure.MeasurementError as error:
+        raise BenchError(str(error))
 
 
 def guarded_figures(log, names):

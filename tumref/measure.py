@@ -85,6 +85,28 @@ def read_vectors(path, names):
     return scale, vectors
 
 
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def printed_figures(text, names):
+    """The named figures of a log's 'name = number' lines, each finite; a later line wins."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"garbled figure line: {line.strip()}")
+            if not math.isfinite(value):
+                raise MeasurementError(f"figure is not finite: {line.strip()}")
+            figures[match.group(1)] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"the run printed no {', '.join(missing)}")
+    return figures
+
+
 def check_log(text):
     """Fail on a transient fallback of the operating point or an ngspice error."""
     if re.search(r"transient op", text, re.IGNORECASE):

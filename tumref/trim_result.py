@@ -10,17 +10,15 @@ from the locked limits file.
     python3 -m tumref.trim_result COMMAND.LOG
 """
 
-import math
 import os
-import re
 import sys
 import tomllib
+
+from tumref import measure, trim
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "tumref.limits.toml")
 ROW = "iref_trimmed"
-BITS = 5
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 NEEDED = ("code", "reading_na", "iref_na", "flagged")
 
 
@@ -46,29 +44,20 @@ def row_limits(path=LIMITS, row=ROW):
 
 def read_figures(text, names):
     """{name: value} of the 'name = number' lines; every one of names must be there."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ResultError(f"garbled figure: {line.strip()}")
-        if not math.isfinite(value):
-            raise ResultError(f"figure is not finite: {line.strip()}")
-        figures[match.group(1)] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ResultError(f"the run printed no {', '.join(missing)}")
-    return figures
+    try:
+        return measure.printed_figures(text, names)
+    except measure.MeasurementError as error:
+        raise ResultError(str(error))
 
 
 def pins(code):
     """TRIM4 down to TRIM0 as a string of levels."""
-    if code != int(code) or not 0 <= code < 2 ** BITS:
-        raise ResultError(f"code {code:g} is no {BITS}-bit code")
-    return format(int(code), f"0{BITS}b")
+    if code != int(code):
+        raise ResultError(f"code {code:g} is no {len(trim.PINS)}-bit code")
+    try:
+        return trim.pin_levels(int(code))
+    except ValueError:
+        raise ResultError(f"code {code:g} is no {len(trim.PINS)}-bit code")
 
 
 def summary(figures, figure, low, high):

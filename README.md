@@ -2,19 +2,22 @@
 
 tumref is a trimmed 100 nA current reference, a hard macro for the always-on
 domain of an application processor on SKY130. It runs from 1.6 V to 2.0 V and
-0 C to 70 C on about 0.7 uA besides its output, and it uses no resistor. Two
+0 C to 70 C on about 0.9 uA besides its outputs, and it uses no resistor. Two
 beta-multiplier loops make currents with opposite temperature coefficients. In
 the PTC loop the gate of the MOS resistor MR1 sits on one bias diode MB1; in
 the NTC loop the gate of MR2 sits on a diode MB2 stacked on a diode MB3
 (nfet_01v8_lvt) in moderate inversion, just below its threshold. Cascoded PMOS
 copies of both loop currents are added in an NMOS sum diode, which drives a
-5-bit binary-weighted trim mirror, and a cascoded NMOS sink delivers I_REF. A
+5-bit binary-weighted trim mirror. The trimmed current feeds a bias tree,
+tumref_tree, whose cascoded PMOS master sources 100 nA at ISRC through a 1:1
+copy and feeds a cascoded NMOS master, whose four 1:1 copies sink 100 nA each
+at IOUT and ISNK1 to ISNK3. A
 ratioed start-up pulls each loop on at power-up and releases it once it
 carries current of its own. After release it draws only leakage, and an off
 NMOS leaker on each detector node re-arms it when a loop stops, for example in
 a supply dip. Today only the core, tumref_core, is drawn. It holds both loops
 and the trim mirror, and its ratioed devices share one diffusion geometry. The
-start-up and the output block are still schematics, whose devices carry the SA
+start-up and the bias tree are still schematics, whose devices carry the SA
 and SB of a contacted strip, and the whole macro with its LEF abstract is not
 drawn yet. Every row is signed off on Magic's extraction of the core with each
 device's drawn SA and SB added, beside the schematics of the other blocks, so
@@ -29,18 +32,22 @@ curves.
 The diagram shows the signal flow between the blocks under macro/.
 
 ```
-VDD ─┬──────────────────┬───────────────────────┬─────────────────────┬──────
-     │                  │ VGP_PTC, VCP_PTC      │ VGP_NTC, VCP_NTC    │
- tumref_startup ◄──── sense copy ───────────── sense copy             │
-     │  pull ──────────►│               pull ──►│                     │
-     │             tumref_ptc              tumref_ntc           tumref_sink
-     │             K = 8, MR1 on MB1       K = 8, MR2 on MB2+MB3  cascode, VCASN
-     │                  │ a I_PTC               │ b I_NTC             │
-     │  pre-charge ────►└────────► ISUM ◄───────┘                     │
+VDD ─┬──────────────────┬───────────────────────┬──────────────────────┬─────
+     │                  │ VGP_PTC, VCP_PTC      │ VGP_NTC, VCP_NTC     │
+ tumref_startup ◄──── sense copy ───────────── sense copy              │
+     │  pull ──────────►│               pull ──►│                      │
+     │             tumref_ptc              tumref_ntc             tumref_tree
+     │             K = 8, MR1 on MB1       K = 8, MR2 on MB2+MB3   VCASN, VCTP
+     │                  │ a I_PTC               │ b I_NTC              │
+     │  pre-charge ────►└────────► ISUM ◄───────┘                      │
      │       tumref_trim: cascoded diode 16 u ─► 32 u + TRIM[4:0] x (16,8,4,2,1) u
-     │                            │ NCAS                              │
-     │                            └──────────────► cascode ─────────► IOUT
-VSS ─┴──────────────────────────────────────────────────────────────────────
+     │                            │ NCAS                               │
+     │                            └─► cascode ─► MP ─┬─► copy ───────────► ISRC
+     │                                               └─► copy ─► MN ─┬───► IOUT
+     │                                                               ├───► ISNK1
+     │                                                               ├───► ISNK2
+     │                                                               └───► ISNK3
+VSS ─┴─────────────────────────────────────────────────────────────────────────
               tumref_core = tumref_ptc + tumref_ntc + tumref_trim
 ```
 
@@ -52,18 +59,31 @@ weighted so that the two slopes cancel in I_SUM.
 
 ## 2. Pins
 
-The macro has eight pins.
+The macro has twelve pins.
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD | supply | always-on supply, 1.6 V to 2.0 V |
 | VSS | ground | substrate and source ground |
-| TRIM4 to TRIM0 | input | static trim code at CMOS levels; mid code 10000 |
-| IOUT | output | sinks I_REF; compliance 0.4 V to 1.4 V |
+| TRIM4 to TRIM0 | input | static trim code at CMOS levels; mid code 10000; must be driven, never left floating |
+| IOUT | output | sinks I_REF; the next stage is a PMOS diode to VDD; compliance 0.4 V to 1.4 V |
+| ISNK1 to ISNK3 | output | sink 100 nA each, like IOUT; compliance 0.4 V to 1.4 V |
+| ISRC | output | sources 100 nA; the next stage is an NMOS diode to VSS; compliance 0.2 V to VDD - 0.4 V |
 
-I_REF = I_SUM (32 + code) / 16, 100 nA at the mid code. The tester reads
-I_REF at 27 C and 1.8 V with the mid code, and `python3 -m tumref.trim
-READING_NA` returns the code.
+I_REF = I_SUM (32 + code) / 16, 100 nA at the mid code, and every output
+copies it 1:1. The tester reads IOUT at 27 C and 1.8 V with the mid code, and
+`python3 -m tumref.trim READING_NA` prints the code, in decimal and as the
+levels of TRIM4 to TRIM0. A reading that no code brings within 3% of 100 nA
+ends with a line that rejects the part and exit status 3, so that a tester
+script cannot bin it as trimmed.
+
+The outputs have no enable, because the consumers in the always-on domain
+never turn off, and a copy switched off would move its channel charge onto
+the shared master gate and upset every other output for about 100 us. An
+output that a chip does not use is tied to its far rail: a sink to VDD,
+ISRC to VSS. ISRC passes through four devices that IOUT does not share (its
+own PMOS copy, the copy that feeds MN, MN and IOUT's copy), so its limit
+after trim is ±4% where the sinks keep ±3%.
 
 ## 3. Results
 
@@ -72,8 +92,8 @@ own, with its worst figure over the three corners (tt 27 C 1.8 V, ss 0 C 1.6
 V, ff 70 C 2.0 V). Every figure comes from one `signoff run
 signoff/tumref.toml --release` at the commit that this README describes, on
 the annotated extraction of the core (Magic, capacitance only, with each
-device's drawn SA and SB) with the schematic start-up and output block. The
-table calls that view "extracted core, schematic start-up and output". signoff
+device's drawn SA and SB) with the schematic start-up and bias tree. The
+table calls that view "extracted core, schematic start-up and tree". signoff
 itself prints such a row as met "on the schematic" (for example "row
 iref_corners, met on the schematic"), because it gives that label to every run
 in which any listed block is a schematic, although the core is its annotated
@@ -85,40 +105,70 @@ typical and maximum of each figure and its conditions.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| iref_typical | 95 nA to 105 nA | 101.01 nA | tt, 27 C, 1.8 V | extracted core, schematic start-up and output |
-| iref_corners | -9% to +9% | +0.97% | tt, 27 C, 1.8 V | extracted core, schematic start-up and output |
-| iref_trimmed | -3% to +3%, 30 samples a corner | +1.66% | ff, sample 16 | extracted core, schematic start-up and output |
-| drift | 4% | 0.34% | ff | extracted core, schematic start-up and output |
-| drift_stretch | 2% | 0.34%, met | ff | extracted core, schematic start-up and output |
-| line | 2% | 0.17% | ff, 0 C | extracted core, schematic start-up and output |
-| supply_current | 1.0 uA | 0.696 uA | tt, 27 C, 1.8 V | extracted core, schematic start-up and output |
-| supply_current_stretch | 0.6 uA | 0.696 uA, missed | tt, 27 C, 1.8 V | extracted core, schematic start-up and output |
-| startup_time | 200 us | 157.4 us | ss, 70 C, 1.6 V | extracted core, schematic start-up and output |
-| startup_loops | at least 5 nA | 60.0 nA | ff, 70 C, 2.0 V | extracted core, schematic start-up and output |
-| compliance | 1% | 0.094% | ss, 0 C, 1.6 V | extracted core, schematic start-up and output |
+| iref_typical | 95 nA to 105 nA | 101.02 nA | tt, 27 C, 1.8 V | extracted core, schematic start-up and tree |
+| iref_corners | -9% to +9% | +0.98% | tt, 27 C, 1.8 V | extracted core, schematic start-up and tree |
+| iref_trimmed | -3% to +3%, 30 samples a corner | +1.12% | ff, sample 1 | extracted core, schematic start-up and tree |
+| drift | 4% | 0.34% | ff | extracted core, schematic start-up and tree |
+| drift_stretch | 2% | 0.34%, met | ff | extracted core, schematic start-up and tree |
+| line | 2% | 0.23% | ff, 0 C | extracted core, schematic start-up and tree |
+| supply_current | 1.0 uA, every output loaded | 0.907 uA | tt, 27 C, 1.8 V | extracted core, schematic start-up and tree |
+| supply_current_stretch | 0.6 uA | 0.907 uA, missed | tt, 27 C, 1.8 V | extracted core, schematic start-up and tree |
+| startup_time | 200 us | 166.3 us | ss, 70 C, 1.6 V | extracted core, schematic start-up and tree |
+| startup_loops | at least 5 nA | 60.0 nA | ff, 70 C, 2.0 V | extracted core, schematic start-up and tree |
+| compliance | 1% | 0.084% | ss, 0 C, 1.6 V | extracted core, schematic start-up and tree |
 | trim_yield | at least 99% of 1000 samples | 100% | every corner | model |
 | model_drift_agreement | 0.5 pp | 0.10 pp | tt, 27 C, 1.8 V | model |
-| startup_idle (own) | 1 nA | 0.33 nA | ff, 70 C, 2.0 V | extracted core, schematic start-up and output |
-| lod_iref_shift (own) | -3% to +3% | -0.12% | ss | extracted core, schematic start-up and output |
-| lod_drift (own) | 1% | 0.34% | ff | extracted core, schematic start-up and output |
-| startup_loops_mismatch (own) | at least 5 nA, 10 samples | 57.2 nA | ff, 70 C, sample 4 | extracted core, schematic start-up and output |
-| startup_time_mismatch (own) | 200 us, 10 samples | 140.8 us | ff, 70 C, sample 8 | extracted core, schematic start-up and output |
-| core_iref (core.toml) | 90 nA to 110 nA | 98.7 nA to 103.6 nA | ss and ff | extracted core, schematic start-up and output |
+| tree_typical (own) | 95 nA to 105 nA, every output | 101.00 nA to 101.02 nA | tt, 27 C, 1.8 V | extracted core, schematic start-up and tree |
+| tree_trimmed_sinks (own) | -3% to +3%, every sink, 30 samples a corner | +2.14% | ISNK1, ff, sample 6 | extracted core, schematic start-up and tree |
+| tree_trimmed_source (own) | -4% to +4%, ISRC, 30 samples a corner | -3.04% | ss, sample 15 | extracted core, schematic start-up and tree |
+| tree_drift (own) | 4%, every output | 0.34% | ISRC, ff | extracted core, schematic start-up and tree |
+| tree_compliance (own) | 1%, every output | 0.084% | every sink, ss | extracted core, schematic start-up and tree |
+| tree_startup (own) | 200 us, every output | 166.3 us | IOUT, ss, 70 C | extracted core, schematic start-up and tree |
+| startup_final (own) | 90 nA to 110 nA | 98.65 nA to 103.76 nA | ss, 0 C and ff, 0 C | extracted core, schematic start-up and tree |
+| startup_idle (own) | 1 nA | 0.33 nA | ff, 70 C, 2.0 V | extracted core, schematic start-up and tree |
+| lod_iref_shift (own) | -3% to +3% | -0.12% | ss | extracted core, schematic start-up and tree |
+| lod_drift (own) | 1% | 0.34% | ff | extracted core, schematic start-up and tree |
+| startup_loops_mismatch (own) | at least 5 nA, 10 samples | 57.2 nA | ff, 70 C, sample 4 | extracted core, schematic start-up and tree |
+| startup_time_mismatch (own) | 200 us, 10 samples | 150.1 us | ff, 70 C, sample 8 | extracted core, schematic start-up and tree |
+| core_iref (core.toml) | 90 nA to 110 nA | 98.7 nA to 103.6 nA | ss and ff | extracted core, schematic start-up and tree |
 
 Both configurations were run with `--release` at the same commit. `signoff
 run signoff/tumref.toml --release` ended with "SIGNOFF PASS tumref: 3
 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals": the
-lock, every row (spec, 16 of 16 items) and both planted circuit faults.
-detector_without_reference was caught by startup_loops: the weaker loop read
-0.32 nA to 1.58 nA 200 us after the ramp at tt and ff, and at ss the loop
-guard gave no figure, because the NTC loop was still below 5 nA (0.16 nA at
-0 C) at the end of the run. trim_units_minimum was caught by trim_yield,
-which fell to 97.1% at tt and 95.8% at ff (99.2% at ss). `signoff run
-signoff/core.toml --release` ended with "SIGNOFF PASS core: 6 passed; not
-applicable: lef, rebuilt, goals": lock, pex, LVS, DRC, core_iref and the
-layout fault bit2_unit_on_bit1, which fails LVS. The stretch row
-supply_current_stretch is printed as missed and gates nothing; it stays in
-signoff/pending with its figure.
+lock, every row (spec, 23 of 23 items) and the three planted circuit faults.
+isnk2_half_width, ISNK2's copy at half the width of its siblings, was caught
+by tree_typical, where ISNK2 read 45.80 nA. detector_without_reference was
+caught by startup_loops: the weaker loop read 0.32 nA to 1.56 nA 200 us
+after the ramp at tt and ff, and at ss the loop guard gave no figure,
+because the NTC loop was still below 5 nA at the end of the run.
+trim_units_minimum was caught by trim_yield, which fell to 97.0% at tt and
+95.8% at ff (99.1% at ss). `signoff run signoff/core.toml --release` ended
+with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals":
+lock, pex, LVS, DRC, core_iref and the layout fault bit2_unit_on_bit1, which
+fails LVS. The stretch row supply_current_stretch is printed as missed and
+gates nothing; it stays in signoff/pending with its figure.
+
+The tree's rows hold every output to the figures that IOUT's rows hold,
+read in the same runs. The table gives each output's worst figure over the
+corners, and for the trimmed error over the 30 mismatch samples of each
+corner (release run, extracted core, schematic start-up and tree). Without
+mismatch the four sinks are alike to four digits.
+
+| Output | Mid code at tt | Error after trim | Drift | Compliance | Settling |
+|---|---|---|---|---|---|
+| IOUT | 101.02 nA | -0.94% to +1.12% (ss sample 8, ff sample 1) | 0.34%, ff | 0.084%, ss | 166.3 us, ss, 70 C |
+| ISNK1 | 101.02 nA | -1.60% to +2.14% (ss sample 8, ff sample 6) | 0.34%, ff | 0.084%, ss | 166.3 us, ss, 70 C |
+| ISNK2 | 101.02 nA | -1.67% to +1.99% (ss sample 8, ff sample 13) | 0.34%, ff | 0.084%, ss | 166.3 us, ss, 70 C |
+| ISNK3 | 101.02 nA | -1.89% to +1.90% (ss sample 8, ff sample 13) | 0.34%, ff | 0.084%, ss | 166.3 us, ss, 70 C |
+| ISRC | 101.00 nA | -3.04% to +2.45% (ss sample 15, ff sample 1) | 0.34%, ff | 0.030%, ff | 163.3 us, ss, 70 C |
+| Limit | 95 nA to 105 nA | ±3%, ISRC ±4% | 4% | 1% | 200 us |
+
+The supply current is judged with every output on its next stage. Only
+ISRC's delivered current passes the macro's VDD pin, so the supply bench
+subtracts it alone, and the macro draws 0.907 uA at tt, 27 C and 1.8 V
+(0.860 uA to 0.955 uA over the corners at 0 C, 27 C and 70 C). The tree's
+masters carry 200 nA of that inside the macro. With each output's load
+removed in turn the figure stays at 0.907 uA (supply bench, same run).
 
 The lod rows compare the annotated extraction with the same netlist stripped
 of its SA and SB. On the drawing of the third release, whose series copies
@@ -131,9 +181,9 @@ The model bench fits the model at each corner to the macro's own curves on
 the annotated extraction and trims 1000 fixed-seed model samples with the
 production procedure. Each parameter is fitted from its own block quantity,
 and the bench checks the fits on the codes of odd parity and on 70 C, which
-they did not see (worst 0.024% and 0.68%, against bounds of 0.5% and 1%).
-Its trim yield is 100% at every corner, and its drift lies 0.09 pp to
-0.12 pp below the transistors'. The datasheet (section 9) sets its
+they did not see (worst 0.022% and 0.68%, against bounds of 0.5% and 1%).
+Its trim yield is 100% at every corner, and its drift lies 0.10 pp to
+0.11 pp below the transistors'. The datasheet (section 9) sets its
 predictions beside the transistors and lists what it leaves out.
 
 The start-up's own supply current after release (startup_idle) is summed in
@@ -144,9 +194,9 @@ shows (startup bench, same run).
 
 | Corner | Peak at 0 C | Peak at 70 C | Settled by, 0 C | Settled by, 70 C |
 |---|---|---|---|---|
-| tt, 1.8 V | 571 nA | 518 nA | 135.8 us | 144.1 us |
-| ss, 1.6 V | 311 nA | 287 nA | 153.7 us | 157.4 us |
-| ff, 2.0 V | 930 nA | 828 nA | 124.0 us | 135.7 us |
+| tt, 1.8 V | 211 nA | 237 nA | 143.8 us | 153.1 us |
+| ss, 1.6 V | 139 nA | 146 nA | 161.8 us | 166.3 us |
+| ff, 2.0 V | 349 nA | 399 nA | 131.4 us | 144.2 us |
 
 One `make corners` run at the same commit recorded the figures that no row
 locks. The crossings (ss at 2.0 V, ff at 1.6 V) meet every row above, with
@@ -169,7 +219,7 @@ leakers that re-arm the detectors carry well under 1 pA at 0 C. Both benches
 run for 600 ms, which holds the slowest recovery.
 
 The curves below come from `make plots`, on the annotated extraction of the
-core with the schematic start-up and sink. The datasheet holds the others (against the
+core with the schematic start-up and bias tree. The datasheet holds the others (against the
 supply, the output voltage and the code, the noise density and the model's
 histogram of the trimmed error).
 
@@ -282,8 +332,12 @@ planted layout fault), runs every row of signoff/tumref.toml on the annotated
 extraction and writes doc/layout.png. `make corners` runs every bench at every
 corner with the supply-dip and dead-start benches, whose recovery times it
 keeps in build/corners/recovery.txt, then the crossings that the ranges allow
-(ss at 2.0 V, ff at 1.6 V) and the fixed-seed mismatch runs of the trim bench
-and of the start-up at ff and 70 C. `make trim CORNER=ss` runs the production
+(ss at 2.0 V, ff at 1.6 V), the fixed-seed mismatch runs of the trim bench
+with the model bench at each corner and of the start-up at ff and 70 C. Last
+it prints, at each corner, the model's untrimmed and trim-unit sigmas beside
+the sigmas of the 30 transistor samples with their 95% intervals, and stops
+with a non-zero status when a model sigma lies outside its interval. `make
+sigma CORNER=tt` makes that comparison at one corner. `make trim CORNER=ss` runs the production
 trim procedure on that corner's extracted core at 27 C and 1.8 V. After
 signoff's own rows it prints the chosen code, its levels on TRIM4 to TRIM0,
 the mid-code reading that it came from, and the trimmed current with its
@@ -298,9 +352,13 @@ model-corners` runs it at the three corners in turn and then predicts the
 mid-code current at ss and ff from the tt fit. `make trim` and `make model`
 take CORNER as tt, ss or ff, and any other value prints the valid corners and
 stops with status 2. `python3 -m tumref.model --corner tt TEMP VDD CODE`
-evaluates I_REF from a corner's saved parameters. `make op` writes
+evaluates I_REF from a corner's saved parameters. It refuses, with a message
+and status 1, a temperature outside 0 C to 70 C, a supply outside 1.6 V to
+2.0 V, a code that is not a whole number from 0 to 31 and any value that is
+not a plain decimal number, and a missing parameter file names the command
+that writes it (`make model CORNER=tt` or `make model-corners`). `make op` writes
 doc/operating_point.rst from the annotated extraction of the core with the
-schematic start-up and output block, and `make plots` writes the datasheet's curves on the annotated extraction (it needs
+schematic start-up and bias tree, and `make plots` writes the datasheet's curves on the annotated extraction (it needs
 matplotlib, and runs the 90 transistor mismatch samples of the trim bench on
 three cores).
 
