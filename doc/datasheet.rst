@@ -375,23 +375,31 @@ enabled after 200 us.
 A loop that stops in a supply dip is restarted by an off NMOS leaker on its
 detector node, with no standing current. The dip bench of ``make corners``
 drops the supply to 0.9 V and to 0.5 V for 1 ms each, and the dead-start
-bench starts with both loops dead and both detectors high. The table gives
-the time until I_REF stays within 1% of its settled value, counted from the
-supply's return or from the start (make corners, extracted).
+bench starts with both loops dead and both detectors high while the supply
+stands at its value from the first instant. The table gives the time until
+I_REF stays within 1% of its settled value, counted from the supply's
+return or from the start (make corners, extracted).
 
 =================  ==========  ==========  ==========
 Corner             From 0.9 V  From 0.5 V  Dead start
 =================  ==========  ==========  ==========
-tt, 27 C, 1.8 V    53.7 us     2.77 ms     38.6 ms
-ss, 0 C, 1.6 V     112 us      21.5 ms     439 ms
-ff, 70 C, 2.0 V    79.8 us     117 us      2.33 ms
+tt, 27 C, 1.8 V    63.1 us     2.78 ms     34.1 ms
+ss, 0 C, 1.6 V     120 us      21.5 ms     382 ms
+ff, 70 C, 2.0 V    84.7 us     128 us      2.19 ms
 =================  ==========  ==========  ==========
 
-Recovery from a deep dip or a dead start is slow when cold, because the
-leakers that re-arm the detectors carry well under 1 pA at 0 C. Both benches
-set ngspice's gmin to 1e-15, below the leakers' current, and every run above
-converged there, so no figure rests on the default gmin of 1 pA/V. Both run
-for 600 ms, which holds the slowest recovery.
+This is the macro's brown-out behaviour as it stands. The dip bench records
+IOUT, which falls while the supply is down (at ff and 70 C to 18 nA in the
+0.9 V dip, with both loops still running, and to 0.05 nA at 0.5 V, where
+they stop) and comes back with the loops. The other outputs are copies of the same two masters, so they are
+expected to follow IOUT, but the bench does not record them. A shallow dip
+(to 0.9 V) is over within about 120 us at every corner. A deep dip stops the
+loops, and they come back only once the leakers have discharged the
+detectors, which takes milliseconds when warm and tens to hundreds of
+milliseconds when cold, because the leakers carry well under 1 pA at 0 C.
+Both benches set ngspice's gmin to 1e-15, below the leakers' current, and
+every run above converged there, so no figure rests on the default gmin of
+1 pA/V. Both run for 600 ms, which holds the slowest recovery.
 
 8. Layout
 =========

@@ -507,7 +507,9 @@ built.
        constants of the two master gates add up to at most 8 us at ss and
        at 70 C.
      - Locked rows startup_time and startup_loops, judged at IOUT; row
-       tree_startup.
+       tree_startup. The two master poles add 6.2 us to 7.0 us at ss and
+       at 70 C (a scratch deck of the two masters), and every output
+       settled by 166.3 us in the release run.
    * - RV28
      - serious
      - ISRC differs from IOUT by four devices, about 0.72% sigma with PMOS
@@ -587,7 +589,8 @@ are entered with them.
      - An initial condition on the supply nodes, with the deck's comment
        and the datasheet corrected.
      - The dead-start bench's initial condition on the supply nodes, run
-       by make corners.
+       by make corners (34.1 ms at tt, 382 ms at ss and 0 C, 2.19 ms at ff
+       and 70 C).
    * - RV37
      - moderate
      - The model's mismatch sigmas are the kit's constants typed into the

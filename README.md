@@ -200,19 +200,21 @@ shows (startup bench, same run).
 
 One `make corners` run at the same commit recorded the figures that no row
 locks. The crossings (ss at 2.0 V, ff at 1.6 V) meet every row above, with
-start-up by 145.6 us, line 0.17% and startup_idle at most 0.29 nA. The dip
-bench drops the supply to 0.9 V and to 0.5 V for 1 ms each, and the
-dead-start bench starts with both loops dead and both detectors high. Both
-run with gmin at 1e-15, which every run reached, so the re-arm through the
-leakers does not rest on ngspice's default gmin of 1 pA/V. The next table
-gives the time until I_REF stays within 1% of its settled value, counted
-from the supply's return or from the start.
+every output settled by 154.1 us, line 0.23% and startup_idle at most
+0.29 nA. The dip bench drops the supply to 0.9 V and to 0.5 V for 1 ms each,
+and the dead-start bench starts with both loops dead and both detectors
+high, with the supply already at its value. Both run with gmin at 1e-15,
+which every run reached, so the re-arm through the leakers does not rest on
+ngspice's default gmin of 1 pA/V. The next table gives the time until I_REF
+stays within 1% of its settled value, counted from the supply's return or
+from the start. This is the macro's behaviour in a brown-out today: the
+start-up re-arms only through its leakers.
 
 | Corner | From 0.9 V | From 0.5 V | Dead start |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 53.7 us | 2.77 ms | 38.6 ms |
-| ss, 0 C, 1.6 V | 112 us | 21.5 ms | 439 ms |
-| ff, 70 C, 2.0 V | 79.8 us | 117 us | 2.33 ms |
+| tt, 27 C, 1.8 V | 63.1 us | 2.78 ms | 34.1 ms |
+| ss, 0 C, 1.6 V | 120 us | 21.5 ms | 382 ms |
+| ff, 70 C, 2.0 V | 84.7 us | 128 us | 2.19 ms |
 
 The recovery from a deep dip or a dead start is slow when cold, because the
 leakers that re-arm the detectors carry well under 1 pA at 0 C. Both benches
