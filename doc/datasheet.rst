@@ -530,6 +530,28 @@ Trim yield within 3% (%)               100      100      100      100      100  
 Samples                                1000     30       1000     30       1000     30
 =====================================  =======  =======  =======  =======  =======  =======
 
+The model's mismatch sigmas come from the kit's coefficients, so ``make
+corners`` checks them against the transistors at each corner. It sets the
+model's untrimmed sigma beside the sigma of the 30 mid-code readings of the
+trim bench's mismatch samples, and the model's trim-unit sigma beside a
+unit sigma estimated from the same samples' five bit weights, each taken
+in units of the sample's own fixed part and pooled over the samples (145
+degrees of freedom). Each sample sigma gets a 95% chi-square interval, and
+the command fails when a model sigma lies outside it. The table gives the
+``make corners`` run of the release commit (annotated extraction, 27 C,
+1.8 V). Every model sigma lies inside its interval.
+
+=========  ===================  ======  =======  ==============
+Corner     Sigma (%)            Model   Samples  95% interval
+=========  ===================  ======  =======  ==============
+tt         untrimmed I_REF      4.365   4.072    3.243 to 5.476
+tt         trim unit            1.673   1.777    1.594 to 2.008
+ss         untrimmed I_REF      4.343   4.053    3.228 to 5.450
+ss         trim unit            1.673   1.777    1.594 to 2.008
+ff         untrimmed I_REF      4.389   4.093    3.259 to 5.504
+ff         trim unit            1.674   1.778    1.594 to 2.009
+=========  ===================  ======  =======  ==============
+
 The model's drift agrees with the transistors' within 0.10 pp at tt
 (model_drift_agreement, limit 0.5 pp), 0.10 pp at ss and 0.11 pp at ff.
 Over the same 1000 samples the drift after trim is 0.33% on average with a

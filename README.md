@@ -183,7 +183,10 @@ production procedure. Each parameter is fitted from its own block quantity,
 and the bench checks the fits on the codes of odd parity and on 70 C, which
 they did not see (worst 0.022% and 0.68%, against bounds of 0.5% and 1%).
 Its trim yield is 100% at every corner, and its drift lies 0.10 pp to
-0.11 pp below the transistors'. The datasheet (section 9) sets its
+0.11 pp below the transistors'. Its mismatch sigmas, taken from the kit's
+coefficients, lie inside the 95% intervals of the 30 transistor samples at
+every corner (make corners): 4.37% untrimmed at tt against 4.07% (3.24% to
+5.48%), and a trim-unit sigma of 1.67% against 1.78% (1.59% to 2.01%). The datasheet (section 9) sets its
 predictions beside the transistors and lists what it leaves out.
 
 The start-up's own supply current after release (startup_idle) is summed in
