@@ -128,8 +128,8 @@ def tree_bench():
     """Every output over its compliance range at the mid code.
 
     The four sinks are forced together from 0.4 V to 1.4 V with ISRC held
-    on its load's level, then ISRC is forced from 0.2 V to VDD - 0.4 V with
-    the sinks held at 1.0 V. The outputs share only gates, so forcing the
+    at 0.6 V, near its load's level, then ISRC is forced from 0.2 V to
+    VDD - 0.4 V with the sinks held at 1.0 V. The outputs share only gates, so forcing the
     sinks together shows each one's own output resistance.
     """
     _, vdd = row_condition()

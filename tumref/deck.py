@@ -30,9 +30,10 @@ LOOP_DEVICE = "XM1"
 OTHER_BLOCKS = ("tumref_startup", "tumref_tree")
 DUT_PATH = "xdut.xcore"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-OUTPUT_COLUMNS = ("isnk1", "isnk2", "isnk3", "isrc")
+OUTPUT_COLUMNS = measure.OUTPUTS
 OUTPUT_METERS = ("vmeter1", "vmeter2", "vmeter3", "vmeters")
-SAVE = "save i(vmeter) " + " ".join(f"i({meter})" for meter in OUTPUT_METERS) + " $ptc_device $ntc_device"
+OUTPUT_VECTORS = " ".join(f"i({meter})" for meter in OUTPUT_METERS)
+SAVE = f"save i(vmeter) {OUTPUT_VECTORS} $ptc_device $ntc_device"
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
@@ -232,7 +233,7 @@ def write_sweep(name):
 
 def write_outputs(name):
     """Control lines that write the last sweep's ISNK1 to ISNK3 and ISRC to NAME.dat."""
-    return [f"wrdata {name}.dat " + " ".join(f"i({meter})" for meter in OUTPUT_METERS)]
+    return [f"wrdata {name}.dat {OUTPUT_VECTORS}"]
 
 
 def read_columns(name, names, points=None):

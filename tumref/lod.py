@@ -68,7 +68,7 @@ def lod_bench():
 
     with netlist(path):
         without = drift.mid_code_reading("tumref lod bench: mid-code reading without SA and SB",
-                                           "without")
+                                         "without")
     reading, choice, loops, _ = drift.drift_curve()
     currents = [loop[0] for loop in loops]
     mean = sum(currents) / len(currents)

@@ -15,8 +15,7 @@ import sys
 from statistics import NormalDist
 from typing import NamedTuple
 
-from tumref import benches, measure, model, samples, trim
-from tumref.deck import BenchError
+from tumref import measure, model, samples, trim
 from tumref.samples import SampleError
 
 CONFIDENCE    = 0.95
@@ -134,13 +133,9 @@ def logged_figures(text, names, where):
     if twice:
         raise SampleError(f"{where} prints {', '.join(twice)} more than once")
     try:
-        figures = benches.printed_figures(text, names)
-    except BenchError as error:
+        return measure.printed_figures(text, names)
+    except measure.MeasurementError as error:
         raise SampleError(f"{where}: {error}") from None
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise SampleError(f"{where} prints {name} = {value}")
-    return figures
 
 
 def read_log(folder):
