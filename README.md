@@ -99,8 +99,8 @@ iref_corners, met on the schematic"), because it gives that label to every run
 in which any listed block is a schematic, although the core is its annotated
 extraction. The label stays until every block is drawn. The model's rows come
 from its bench in the same run, fitted to simulations of that view.
-iref_typical, supply_current and model_drift_agreement are rows of the tt
-corner only. The datasheet (doc/datasheet.rst, section 5) gives the minimum,
+iref_typical, tree_typical, supply_current and model_drift_agreement are
+rows of the tt corner only. The datasheet (doc/datasheet.rst, section 5) gives the minimum,
 typical and maximum of each figure and its conditions.
 
 | Row | Limit | Worst figure | Where | View |
