@@ -12,13 +12,17 @@ JOBS    ?= 2
 corner_name = $(filter $(1)_%,$(CORNERS))
 corner_list = $(foreach corner,$(CORNERS),$(firstword $(subst _, ,$(corner))))
 
+# Model bench at one corner, given by its name and its process, at 27 C and
+# 1.8 V
+model_run = signoff sim $(CONFIG) model --corner $(1) --at temp=27 --at vdd=1.8 \
+	--out build/signoff/model.$(2)
+
 # Fixed-seed mismatch samples of the trim bench and the model bench at one
-# corner, given by its name and its process, in the folders that
-# python3 -m tumref.sigma reads
+# corner, in the folders that python3 -m tumref.sigma reads
 sigma_runs = set -e; \
 	signoff sim -j $(JOBS) $(CONFIG) trim --corner $(1) --samples $(SAMPLES) \
 	  --at temp=27 --at vdd=1.8 --out build/corners/trim.$(1); \
-	signoff sim $(CONFIG) model --corner $(1) --at temp=27 --at vdd=1.8 --out build/signoff/model.$(2)
+	$(call model_run,$(1),$(2))
 
 export PYTHONPATH := $(CURDIR)
 
@@ -93,8 +97,7 @@ trim: corner extracted
 
 # Model fit, trim yield, drift spread and noise at one corner, 27 C, 1.8 V
 model: corner extracted
-	signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER)) --at temp=27 --at vdd=1.8 \
-	  --out build/signoff/model.$(CORNER)
+	$(call model_run,$(call corner_name,$(CORNER)),$(CORNER))
 	@cat build/signoff/model.$(CORNER)/spec/model/*/command.log
 
 # Model bench at each corner in turn, then the tt fit's mid-code prediction
@@ -103,8 +106,7 @@ model: corner extracted
 model-corners: extracted
 	rm -f build/model/*.json
 	@set -e; for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner --at temp=27 --at vdd=1.8 \
-	    --out build/signoff/model.$${corner%%_*}; done
+	  $(call model_run,$$corner,$${corner%%_*}); done
 	python3 -m tumref.model --across tt ss ff
 
 # Operating-point table of every device, the core from its annotated extraction
