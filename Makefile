@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/tumref.toml
-BENCHES := iref trim drift line supply startup compliance tree
+BENCHES := iref trim drift line supply startup compliance tree dip deadstate
 CORNERS := tt_27C_1v80 ss_0C_1v60 ff_70C_2v00
 CORNER  ?= tt
 SAMPLES ?= 30
@@ -62,7 +62,7 @@ corners: extracted
 	@set -e; mkdir -p build/corners; : > build/corners/recovery.txt; \
 	for corner in $(CORNERS); do \
 	  log=build/corners/$$corner.log; \
-	  signoff sim $(CONFIG) $(BENCHES) dip deadstart --corner $$corner --samples 0 > $$log \
+	  signoff sim $(CONFIG) $(BENCHES) deadstart --corner $$corner --samples 0 > $$log \
 	    || { cat $$log; exit 1; }; \
 	  cat $$log; \
 	  grep '^dip ' $$log >> build/corners/recovery.txt; \

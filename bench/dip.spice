@@ -1,16 +1,16 @@
-tumref dip bench: two supply dips of 1 ms, to 0.9 V and to 0.5 V
+tumref dip bench: a 1 ms supply dip to every level from 0.1 V below the supply down to 0 V
 * ----------------------------------------------------------------------------
 * dip.spice    recovery of I_REF after supply dips at the mid code
 * ----------------------------------------------------------------------------
+* One transient a corner. The supply ramps up in 10 us, and 1 ms after the
+* ramp it dips to 0.1 V below its value, then to every level 0.1 V lower
+* down to 0 V. Each dip falls in 10 us, stays 1 ms at its level, returns in
+* 10 us and is followed by 2 ms at the supply. The supply source Vsupply and
+* the run's length dip_stop come from the corner's supply: the bench writes
+* them from the schedule of tumref/measure.py (dip_schedule) ahead of this
+* deck, so that the deck and the figures read one schedule.
 .include bench/harness.spice
 .param b4=1 b3=0 b2=0 b1=0 b0=0 tramp=10u
-
-* The dip times are those of tumref/measure.py (DIPS). The run ends 594 ms
-* after the 0.5 V dip, twice the dead-start bench's re-arm at ss and 0 C,
-* so that a dip that leaves both loops dead still recovers inside it.
-Vsupply  SRC 0   DC {vdd} PWL(0 0 {tramp} {vdd}
-+                 300u {vdd} 310u 0.9 1310u 0.9 1320u {vdd}
-+                 5000u {vdd} 5010u 0.5 6010u 0.5 6020u {vdd})
 .include bench/dut.spice
 .include bench/loads.spice
 .include bench/code.spice
@@ -29,10 +29,12 @@ XLOAD    SUP LOAD bench_load
 
 .control
 save i(vmeter) $ptc_device $ntc_device
-tran 0.2u 600m 0 5u uic
+save v(xdut.xstartup.sense_p) v(xdut.xstartup.sense_n) v(xdut.xstartup.vinj_p) v(xdut.xstartup.vinj_n)
+tran 0.2u $dip_stop 0 5u uic
 let iref = i(vmeter)
 let iptc = $ptc_sign*$ptc_device
 let intc = $ntc_sign*$ntc_device
 wrdata dip.dat iref iptc intc
+wrdata detectors.dat v(xdut.xstartup.sense_p) v(xdut.xstartup.sense_n) v(xdut.xstartup.vinj_p) v(xdut.xstartup.vinj_n)
 .endc
 .end

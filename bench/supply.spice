@@ -23,13 +23,17 @@ XLOAD    SUP LOAD bench_load
 
 .control
 * Start-up devices tied to VDD, PMOS with the source on VDD and PMOS with
-* only the n-well on VDD. No start-up NMOS touches VDD.
+* only the n-well on VDD. The dip reset's diode XHD has its source on VDD
+* and its n-well on the held node, so its source junction carries current
+* from VDD into that node. No start-up NMOS drains VDD: the gates of XFLAG
+* and XCLR draw none.
 set startup_source = ( xpsw_p xpsw_i xpsw_n xps_p xps_n )
 set startup_well   = ( xpsc_p xpsc_n xpl1_p xpl2_p xpl3_p xpl4_p xpl5_p xpli1 xpli2 xpli3 xpli4 xpli5
 +                      xpl1_n xpl2_n xpl3_n xpl4_n xpl5_n )
+set startup_diode  = ( xhd )
 
 save i(vq) i(vmeter) i(vmeters) $ptc_device $ntc_device
-foreach device $startup_source $startup_well
+foreach device $startup_source $startup_well $startup_diode
   save @m.xdut.xstartup.{$device}.msky130_fd_pr__pfet_01v8[id]
   save @m.xdut.xstartup.{$device}.msky130_fd_pr__pfet_01v8[ibd]
   save @m.xdut.xstartup.{$device}.msky130_fd_pr__pfet_01v8[ibs]
@@ -47,6 +51,12 @@ foreach device $startup_source $startup_well
   let istartup = istartup - @m.xdut.xstartup.{$device}.msky130_fd_pr__pfet_01v8[ibd]
   let istartup = istartup - @m.xdut.xstartup.{$device}.msky130_fd_pr__pfet_01v8[ibs]
 end
+foreach device $startup_diode
+  let istartup = istartup + @m.xdut.xstartup.{$device}.msky130_fd_pr__pfet_01v8[id]
+  let istartup = istartup + @m.xdut.xstartup.{$device}.msky130_fd_pr__pfet_01v8[ibs]
+end
+meas tran diode_id avg @m.xdut.xstartup.xhd.msky130_fd_pr__pfet_01v8[id] from=350u to=400u
+meas tran diode_ibs avg @m.xdut.xstartup.xhd.msky130_fd_pr__pfet_01v8[ibs] from=350u to=400u
 
 meas tran iq_avg avg i(vq) from=350u to=400u
 meas tran iref_avg avg i(vmeter) from=350u to=400u

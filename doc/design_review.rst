@@ -649,3 +649,73 @@ are entered with them.
      - No two modules import each other.
      - The package structure, and a test that parses every module of the
        tumref and layout packages and fails on any import cycle.
+
+8. Review of the dip reset's plan
+=================================
+
+The dip reset's plan was worked in short transient and DC runs of the
+start-up block alone. RV35 comes from the review of the fourth release and
+is entered here with the reset that answers it. RV45 belongs to the drawing
+of the seventh release and is entered with it. The table gives what covers
+each finding in the sixth release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV35
+     - serious
+     - The start-up re-armed only through its leakers. At ss and 0 C a
+       1 ms dip recovered in 7.7 ms from 0.3 V and 21.5 ms from 0.5 V, and
+       with both loops stopped and the supply held in 382 ms. A larger
+       leaker would have had to grow about 370 times and would then outpull
+       a live loop's sense copy at ff and 70 C.
+     - A dip reset in the start-up: a held node H, a flag D set from H
+       while VDD lies well below it, and an NMOS from each detector to VSS
+       gated by D. The dip bench sweeps the dip's level.
+     - Row dip_recovery at every corner, and its planted fault
+       dip_flag_unset (the flag device's gate on H).
+   * - RV43
+     - critical
+     - A reset that connects a detector to VDD through a device whose gate
+       can rise above the detector lifts a low detector as a source
+       follower, kills the injection at power-up, in a dead start and after
+       a dip, and makes a released macro with both loops dead a DC solution
+       again.
+     - The reset pulls each detector to VSS only. No device of the start-up
+       connects a detector to VDD.
+     - Rows startup_dead_held and startup_dead_op (the start-up alone with
+       both loops held dead, through the 10 us ramp and at its operating
+       point), with the start-up rows and dip_recovery.
+   * - RV44
+     - serious
+     - A reset that pulls a detector only to the dipped supply cannot
+       re-arm from a dip above about 0.55 V. H lags VDD, so the trigger is
+       deepest soon after the ramp, and a clear gated by a partly risen
+       VINJ fights the flag and drains H.
+     - The trigger is judged by arming, the injection running again after
+       the return, and lies at least 0.1 V above the highest level at
+       which a loop falls to the guard's floor. The flag's clear is gated
+       by VDD through two diodes, so it is in weak inversion in every dip
+       that stops a loop.
+     - Row dip_trigger at every corner and both temperature ends on the
+       dip bench's sweep; a single dip 1 ms after the ramp, and one with H
+       started at VDD, each to 0.1 V above the highest stopping level, run
+       as scratch decks (section 7.4 of the datasheet).
+   * - RV46
+     - serious
+     - The plan numbered the drawing releases three ways, its dip-reset
+       fault patched the netlist alone, and a fault that ties the reset's
+       gate to VDD repeats RV43's follower and fails other rows for
+       another reason.
+     - The planted fault leaves the flag unset by tying its setting
+       device's gate to H. While the start-up is a schematic it patches
+       the netlist alone; once the start-up is drawn it patches the layout
+       script too.
+     - Fault dip_flag_unset on row dip_recovery. The drawn case and the
+       area goal come with the drawing.

@@ -274,3 +274,55 @@ table gives the cause found and the fix that was made.
      - A replica at the cascode's density stands on a triode stack of four
        pfet 1/20 with their gates on VCTP, which holds every PMOS master and
        copy at a V_SD of 0.20 V to 0.23 V over the corners.
+   * - The start-up did not restart the loops after a 1 ms supply dip to
+       0.5 V or 0.6 V within 2 ms at tt, 27 C and at ss, 0 C: row
+       dip_recovery read 2000 us, a lower bound, at both, and 261.4 us at
+       ff, 70 C (dip bench on the fifth release's start-up, signoff sim at
+       each corner). At 0 C and 70 C the worst were 2000 us (tt and ff,
+       0 C), 311.8 us (tt, 70 C) and 930.2 us (ss, 70 C). A loop fell to
+       the guard's floor of 5 nA in every dip to 0.8 V or below at 0 C, to
+       0.7 V or below at tt and ss, 70 C and to 0.6 V or below at ff,
+       70 C, and the injection ran again only after dips to 0.2 V to 0.5 V
+       and below, so row dip_trigger read -0.6 V to -0.1 V.
+     - A dip that stops a loop leaves its detector at 0.6 V to 1.0 V,
+       clamped by the sense copy's drain junction to the dipped supply.
+       XNKILL then holds the injection off, and only the leaker XNRA
+       discharges the detector.
+     - A dip reset pulls both detectors to VSS while VDD lies well below a
+       held node H (RV35), and row dip_recovery guards it with the planted
+       fault dip_flag_unset.
+   * - The dip reset's first cut, with an off NMOS leaker on the flag D and
+       a clear gated by both VINJ, left the flag half set at ff, 0 C: D
+       crept from 0.13 V to 0.37 V at rest within 20 ms and reached 0.53 V
+       in a dip to 1.2 V. Both detectors then sat at 0.95 V to 1.24 V after
+       the supply's return, I_REF rose to 636 nA and the dip was not
+       recovered within 2 ms (dip bench outside signoff, same decks and
+       kit headers).
+     - The flag device's channel and junction currents into D exceed the
+       few femtoamperes of an off leaker at 0 C. A half-set flag pulls the
+       detectors only halfway, so XNKILL still holds the injection off,
+       VINJ never rises and the VINJ-gated clear never runs, while the
+       half-open XPSW_I pre-charges ISUM.
+     - D is cleared by an NMOS gated by VDD with two diodes under it, which
+       holds D near VSS whenever the supply is up and is in weak inversion
+       in every dip that stops a loop. The reset then acts only while the
+       supply is down, and the return is a fresh power-up.
+   * - With a pfet_01v8 flag the reset did not arm after a dip to 0.9 V at
+       ss, 0 C, although loops stop from 0.8 V there.
+     - H lags VDD by 0.42 V 1 ms after the ramp at ss, 0 C, so the flag
+       sees only 0.28 V of VSG in a dip to 0.9 V and carries about 3 pA.
+     - The flag is a pfet_01v8_lvt of 1 um by 1 um, whose off current at
+       rest stays far below the clear's.
+   * - With two pfet_01v8 diodes under the clear, the start-up drew 16.3 nA
+       at rest at ff, 0 C (supply bench outside signoff).
+     - The diodes carry only femtoamperes at rest, so they kept D at two
+       diode drops, 0.46 V, and the detector resets conducted.
+     - The diodes are nfet_01v8_lvt, which leave D within about 0.1 V of
+       VSS. With one diode instead of two the clear fought the flag and
+       the reset armed only down from the level at which loops stop.
+   * - The held node drooped by 0.115 V through a 10 ms dip to 0 V at ff,
+       70 C with 1.06 pF on it (deadstate bench outside signoff).
+     - Setting D takes charge from H for D's own capacitance and for the
+       clear while VDD falls through about 1.5 V.
+     - H carries three MOS capacitors of 8 um by 8 um, 1.6 pF, and droops
+       by 0.079 V.

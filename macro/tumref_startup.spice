@@ -7,12 +7,14 @@
 * its loop's copy carries more than a pull-down copied from the injection
 * reference. A loop that carries nothing but its injection stays below that
 * pull-down, so the injection alone can never release it. After release the
-* block draws only leakage. An off NMOS on each detector node leaks more than
-* a dead loop's copy, so a loop that stops later, for example in a supply
-* dip, lets its detector fall and is started again. The re-arm is slow. From
-* both loops dead with VGP and VCP at VDD and the supply held at its value,
-* I_REF was back within 1% after 2.2 ms at ff, 70 C, 34 ms at tt, 27 C and
-* 382 ms at ss, 0 C (dead-start bench, gmin 1e-15).
+* block draws only leakage. A dip reset pulls both detectors low while the
+* supply lies well below its value before the dip, so that a loop stopped
+* by the dip starts again when the supply returns. An off NMOS on each
+* detector node leaks more than a dead loop's copy, so a loop that stops
+* with the supply held starts again too, but slowly. From both loops dead
+* with VGP and VCP at VDD and the supply held at its value, I_REF was back
+* within 1% after 2.2 ms at ff, 70 C, 34 ms at tt, 27 C and 382 ms at ss,
+* 0 C (dead-start bench, gmin 1e-15).
 *
 * Every device carries the SA and SB of a contacted strip in the core's
 * style (0.36 um), because the kit's stress term moves a pfet 8/4 by about
@@ -145,6 +147,40 @@ XNRA_N   SENSE_N  VSS      VSS      VSS sky130_fd_pr__nfet_01v8_lvt  w=16    l=1
 XCS_N    VSS      SENSE_N  VSS      VSS sky130_fd_pr__nfet_01v8      w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58   sa=0.36 sb=0.36
 
 * ----------------------------------------------------------------------------
+* Dip reset
+* ----------------------------------------------------------------------------
+* A dip that stops a loop leaves its detector high, and the injection then
+* stays off until XNRA has discharged it. While VDD lies well below the
+* held node H, the flag D pulls both detectors to VSS, so that the supply's
+* return is a fresh power-up. No device here connects a detector to VDD.
+
+* held node H, 1.6 pF: follows VDD upward, holds when it falls. The n-well
+* on H keeps the diode's junctions off while VDD lies below H. The charge
+* that D and the clear take as D is set sizes the capacitor: H must hold
+* within 0.1 V through a 10 ms dip at 70 C.
+XHD      H        H        VDD      H   sky130_fd_pr__pfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   sa=0.36 sb=0.36
+XHC1     VSS      H        VSS      VSS sky130_fd_pr__nfet_01v8      w=8     l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  sa=0.36 sb=0.36
+XHC2     VSS      H        VSS      VSS sky130_fd_pr__nfet_01v8      w=8     l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  sa=0.36 sb=0.36
+XHC3     VSS      H        VSS      VSS sky130_fd_pr__nfet_01v8      w=8     l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  sa=0.36 sb=0.36
+
+* flag D, set from H. H lags VDD by 0.42 V 1 ms after the ramp at ss, 0 C,
+* so an lvt device is needed to set D in a dip to 0.9 V. Its off current,
+* 2 nA at ff, 70 C with VSG = 0, is far below the clear's at rest.
+XFLAG    D        VDD      H        H   sky130_fd_pr__pfet_01v8_lvt  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   sa=0.36 sb=0.36
+
+* clear: holds D near VSS while VDD is up. The two diodes under it leave it
+* in weak inversion once VDD falls below about 1.2 V, so the flag wins every
+* dip that stops a loop. Being lvt, they let D fall to within 0.1 V of VSS
+* at rest.
+XCLR     D        VDD      NCL1     VSS sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XCLD1    NCL1     NCL1     NCL2     VSS sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XCLD2    NCL2     NCL2     VSS      VSS sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+
+* detector resets, small gates so that setting D takes little of H's charge
+XRST_P   SENSE_P  D        VSS      VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XRST_N   SENSE_N  D        VSS      VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
@@ -170,6 +206,10 @@ Cw_nk5_n    NK5_N    VSS 1f
 Cw_vinj_n   VINJ_N   VSS 5f
 Cw_sense_n  SENSE_N  VSS 5f
 Cw_nsc_n    NSC_N    VSS 1f
+Cw_h        H        VSS 2f
+Cw_d        D        VSS 1f
+Cw_ncl1     NCL1     VSS 1f
+Cw_ncl2     NCL2     VSS 1f
 
 * ports
 Cw_vgp_ptc  VGP_PTC  VSS 5f

@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from tumref import benches, deck
+from tumref import benches, deck, measure
 from tumref.deck import BenchError
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -321,6 +321,47 @@ def test_deadstart_prints_its_gmin(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "recover_ms = 26.4\n" in out
     assert "gmin = 1e-14\n" in out
+
+
+# ----------------------------------------------------------------------------
+# Dip deck
+# ----------------------------------------------------------------------------
+
+def test_dip_lines_put_the_schedule_after_the_title():
+    assert benches.dip_lines(["tumref dip bench", ".include bench/harness.spice", ".end"], 0.2) == [
+        "tumref dip bench",
+        "Vsupply SRC 0 DC 0.2 PWL(",
+        "+ 0 0", "+ 1e-05 0.2",
+        "+ 0.00101 0.2", "+ 0.00102 0.1", "+ 0.00202 0.1", "+ 0.00203 0.2",
+        "+ 0.00403 0.2", "+ 0.00404 0", "+ 0.00504 0", "+ 0.00505 0.2",
+        "+ 0.00705 0.2",
+        "+ )",
+        ".control", "set dip_stop = 0.00705", ".endc",
+        ".include bench/harness.spice", ".end",
+    ]
+
+
+def test_dip_lines_run_to_the_end_of_the_last_dip():
+    source = measure.dip_source(1.6, measure.dip_schedule(1.6))
+    assert benches.dip_lines(list(GMIN_DECK), 1.6) == (
+        GMIN_DECK[:1] + source + [".control", "set dip_stop = 0.04933", ".endc"] + GMIN_DECK[1:])
+
+
+@pytest.mark.parametrize("vdd", [0.05, float("nan"), True])
+def test_dip_lines_refuse_a_bad_supply(vdd):
+    with pytest.raises(BenchError):
+        benches.dip_lines(list(GMIN_DECK), vdd)
+
+
+def test_dip_deck_runs_the_schedule_of_its_corner(monkeypatch):
+    decks = []
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.2")
+    monkeypatch.setattr(benches, "deck_lines", lambda name: list(GMIN_DECK))
+    monkeypatch.setattr(benches, "run_lowest_gmin", lambda lines, name: decks.append(lines) or 1e-15)
+    monkeypatch.setattr(measure, "post_figures", lambda name, folder: ({"recovery_us": 12.0}, None))
+    assert benches.deck_bench("dip") == ({"recovery_us": 12.0, "gmin": 1e-15}, None)
+    assert decks == [benches.dip_lines(list(GMIN_DECK), 0.2)]
 
 
 # ----------------------------------------------------------------------------

@@ -274,25 +274,45 @@ def test_nonconvergence():
 # Supply dips
 # ----------------------------------------------------------------------------
 
-SHORT_DIPS = (("dip09", 300e-6, 1320e-6, 2000e-6), ("dip05", 2500e-6, 3520e-6, 5000e-6))
-
-
-def _dip_rows(recover_us, dips=SHORT_DIPS, final=100e-9, ntc=60e-9):
-    # 100 nA, 40 nA while the supply is down, back within 1% recover_us later
-    rows = []
-    for k in range(0, round(dips[-1][3] * 1e6) + 1):
-        t = k * 1e-6
-        value = final
-        for _, down, back, _ in dips:
-            if down < t <= back + recover_us * 1e-6:
-                value = 40e-9
-        rows.append(f"{t:e} {value:e} {t:e} 7e-08 {t:e} {ntc:e}")
-    return "\n".join(rows) + "\n"
+Dip = measure.Dip
+SHORT_DIPS = (Dip(0.9, 100e-6, 200e-6, 400e-6), Dip(0.4, 400e-6, 500e-6, 700e-6))
 
 
 def _write_case(folder, name, text):
     (folder / name).write_text(text)
     (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+
+
+def _dip_case(folder, recover_us, least_loop=(20e-9, 3e-9), loops_back_us=0, ntc=60e-9):
+    """dip.dat and detectors.dat of a run on a 1 us grid.
+
+    I_REF drops from 100 nA to 40 nA at each fall and is back recover_us
+    after the return. The NTC loop sits at least_loop from the fall until
+    loops_back_us after the return. SENSE_P ramps at 1 V/ms and VINJ_P
+    spikes 5 us after each fall (0.95 V) and each return (0.8 V).
+    """
+    edges = [(round(dip.down * 1e6), round(dip.back * 1e6)) for dip in SHORT_DIPS]
+    currents, detectors = [], []
+    for k in range(round(SHORT_DIPS[-1].until * 1e6) + 1):
+        t = k * 1e-6
+        iref, intc, vinj = 100e-9, ntc, 0.1
+        for index, (down, back) in enumerate(edges):
+            if down < k < back + recover_us[index]:
+                iref = 40e-9
+            if down < k < back + loops_back_us:
+                intc = least_loop[index]
+            vinj = {down + 5: 0.95, back + 5: 0.8}.get(k, vinj)
+        currents.append(f"{t:e} {iref:e} {t:e} 7e-08 {t:e} {intc:e}")
+        detectors.append(f"{t:e} {k * 1e-3:g} {t:e} {1 - k * 1e-3:g} {t:e} {vinj:g} {t:e} 0.6")
+    _write_case(folder, "dip.dat", "\n".join(currents) + "\n")
+    (folder / "detectors.dat").write_text("\n".join(detectors) + "\n")
+    return str(folder)
+
+
+def _dip_record(level, recovery_us, least_loop, dip=None, vinj=(0.45, 0.40)):
+    return {"dip": dip or Dip(level, 0.0, 1e-3, 3e-3), "reference": 100e-9, "note": None,
+            "least_loop": least_loop, "sense": (0.0, 0.0), "vinj": vinj,
+            "recovery": None if recovery_us is None else recovery_us * 1e-6}
 
 
 def test_recovery_known_answer():
@@ -307,72 +327,231 @@ def test_recovery_never_fails():
         measure.recovery_time(time, [50.0] * 101, 100.0, 10e-6, 100e-6)
 
 
-def test_dip_case(tmp_path):
-    _write_case(tmp_path, "dip.dat", _dip_rows(25))
-    figures, failure = measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
+# Schedule and supply source
+
+def test_dip_schedule_at_1v6():
+    dips = measure.dip_schedule(1.6)
+    assert len(dips) == 16
+    assert [dip.level for dip in dips] == pytest.approx([1.5 - 0.1 * index for index in range(16)])
+    assert dips[-1].level == 0.0
+    assert dips[0] == pytest.approx((1.5, 1.01e-3, 2.03e-3, 4.03e-3))
+    assert dips[-1] == pytest.approx((0.0, 46.31e-3, 47.33e-3, 49.33e-3))
+
+
+def test_dip_schedule_between_steps_ends_on_0v():
+    dips = measure.dip_schedule(1.65)
+    assert len(dips) == 17
+    assert [dip.level for dip in dips[-3:]] == pytest.approx([0.15, 0.05, 0.0])
+    assert dips[-1] == pytest.approx((0.0, 49.33e-3, 50.35e-3, 52.35e-3))
+
+
+@pytest.mark.parametrize("vdd", [0.05, 0.1, -1.8, math.nan, math.inf, True, "1.8", None])
+def test_dip_schedule_refuses_a_bad_supply(vdd):
+    with pytest.raises(MeasurementError):
+        measure.dip_schedule(vdd)
+
+
+def test_dip_source_points():
+    assert measure.dip_source(1.8, SHORT_DIPS[:1]) == [
+        "Vsupply SRC 0 DC 1.8 PWL(",
+        "+ 0 0", "+ 1e-05 1.8",
+        "+ 0.0001 1.8", "+ 0.00011 0.9", "+ 0.00019 0.9", "+ 0.0002 1.8",
+        "+ 0.0004 1.8",
+        "+ )",
+    ]
+
+
+def test_least_and_peak_keep_to_their_window():
+    time, values = [0.0, 1.0, 2.0, 3.0], [5.0, 1.0, 4.0, 0.0]
+    assert measure.least(time, values, 0.5, 2.5) == 1.0
+    assert measure.peak(time, values, 1.5, 3.0) == 4.0
+    with pytest.raises(MeasurementError):
+        measure.least(time, values, 3.5, 4.0)
+
+
+# Worst recovery and stop level
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dip_summary_takes_the_worst_in_either_order(order):
+    records = [_dip_record(1.5, 30, 4e-9), _dip_record(0.5, 70, 5e-9), _dip_record(1.0, 20, 40e-9)]
+    figures, notes = measure.dip_summary(records[::order])
+    assert figures == {"recovery_us": pytest.approx(70.0), "recovery_level_v": 0.5,
+                       "stop_level_v": 1.5, "arm_level_v": 1.5, "arm_margin_v": 0.0}
+    assert notes == []
+
+
+def test_dip_stop_counts_a_loop_at_the_floor():
+    figures, _ = measure.dip_summary([_dip_record(0.3, 20, 5e-9)])
+    assert figures["stop_level_v"] == 0.3
+    figures, notes = measure.dip_summary([_dip_record(0.3, 20, 5.01e-9)])
+    assert "stop_level_v" not in figures
+    assert notes == ["no dip took a loop below the floor"]
+
+
+def test_dip_not_recovered_counts_its_window_as_a_lower_bound():
+    dips = measure.dip_schedule(0.2)
+    records = [_dip_record(0.1, None, 1e-9, dips[0]), _dip_record(0.0, 900, 0.0, dips[1])]
+    figures, notes = measure.dip_summary(records)
+    assert figures["recovery_us"] == pytest.approx(2000.0)
+    assert figures["recovery_level_v"] == 0.1
+    assert len(notes) == 1 and "2000 us is a lower bound" in notes[0]
+
+
+def test_dip_summary_without_dips_fails():
+    with pytest.raises(MeasurementError):
+        measure.dip_summary([])
+
+
+# Arming
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_arm_level_stops_at_the_first_dip_without_injection(order):
+    # 0.0 V and 0.3 V arm, 0.6 V does not (VINJ_N below half of 0.40 V), 0.9 V arms again
+    records = [_dip_record(0.0, 50, 0.0), _dip_record(0.3, 50, 1e-9),
+               _dip_record(0.6, 50, 2e-9, vinj=(0.45, 0.19)), _dip_record(0.9, 50, 40e-9)]
+    figures, notes = measure.dip_summary(records[::order])
+    assert figures["arm_level_v"] == 0.3
+    assert figures["stop_level_v"] == 0.6
+    assert figures["arm_margin_v"] == pytest.approx(-0.3)
+    assert notes == []
+
+
+def test_arm_level_edge_at_half_the_deepest_dips_injection():
+    records = [_dip_record(0.0, 50, 0.0), _dip_record(0.1, 50, 1e-9, vinj=(0.225, 0.2))]
+    assert measure.dip_summary(records)[0]["arm_margin_v"] == pytest.approx(0.0)
+    records[1]["vinj"] = (0.224, 0.2)
+    assert measure.dip_summary(records)[0]["arm_margin_v"] == pytest.approx(-0.1)
+
+
+def test_no_injection_after_the_deepest_dip_gives_no_arm_level():
+    records = [_dip_record(0.0, 50, 0.0, vinj=(0.0, 0.4)), _dip_record(0.1, 50, 1e-9)]
+    figures, notes = measure.dip_summary(records)
+    assert "arm_level_v" not in figures and "arm_margin_v" not in figures
+    assert notes == ["the injection did not run again after the deepest dip"]
+
+
+# Whole runs
+
+@pytest.mark.parametrize("recover_us", [(30, 70), (70, 30)])
+def test_dip_case(tmp_path, recover_us):
+    figures, failure, table = measure.dip_figures(_dip_case(tmp_path, recover_us), SHORT_DIPS)
     assert failure is None
-    assert figures["dip09_recover_us"] == pytest.approx(26.0, abs=1e-6)
-    assert figures["dip05_recover_us"] == pytest.approx(26.0, abs=1e-6)
-    assert figures["iref_na"] == pytest.approx(100.0)
-    assert figures["intc_na"] == pytest.approx(60.0)
+    assert figures == pytest.approx({
+        "recovery_us": 70.0, "recovery_level_v": 0.4 if recover_us[1] == 70 else 0.9,
+        "stop_level_v": 0.4, "arm_level_v": 0.9, "arm_margin_v": 0.5, "iref_na": 100.0,
+        "iptc_na": 70.0, "intc_na": 60.0})
+    assert [line.split()[1] for line in table[1:]] == [f"{taken:.1f}" for taken in recover_us]
 
 
-def test_dip_beyond_its_window_prints_no_recovery(tmp_path):
-    # Back 1000 us after the supply: past dip09's window of 680 us but
-    # before dip05, and inside dip05's window of 1480 us
-    _write_case(tmp_path, "dip.dat", _dip_rows(1000))
-    figures, failure = measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
-    assert figures["dip09_beyond_us"] == pytest.approx(680.0)
-    assert "dip09_recover_us" not in figures
-    assert figures["dip05_recover_us"] == pytest.approx(1001.0, abs=1e-6)
-    assert "dip09 not recovered" in str(failure)
+def test_dip_table_reads_the_detectors_at_the_return(tmp_path):
+    _, _, table = measure.dip_figures(_dip_case(tmp_path, (30, 70)), SHORT_DIPS)
+    assert table[0].split()[0] == "level_v"
+    assert table[1].split() == ["0.9", "30.0", "20", "0.200", "0.800", "0.800", "0.600"]
+    assert table[2].split() == ["0.4", "70.0", "3", "0.500", "0.500", "0.800", "0.600"]
 
 
-def test_dip_after_an_unrecovered_one_prints_nothing(tmp_path):
-    # dip09 still low when dip05 starts, so dip05 has no settled reference
-    _write_case(tmp_path, "dip.dat", _dip_rows(1600))
-    figures, failure = measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
-    assert figures["dip09_beyond_us"] == pytest.approx(680.0)
-    assert not [name for name in figures if name.startswith("dip05")]
-    assert "dip05 starts from 40 nA" in str(failure)
+def test_dip_after_an_unrecovered_one_is_judged_against_the_first(tmp_path):
+    # The 0.9 V dip is still low at the next fall, 250 us after its return
+    figures, failure, table = measure.dip_figures(_dip_case(tmp_path, (250, 30)), SHORT_DIPS)
+    assert figures["recovery_us"] == pytest.approx(200.0)
+    assert figures["recovery_level_v"] == 0.9
+    assert "200 us is a lower bound" in str(failure)
+    assert "judged against 100 nA" in str(failure)
+    assert [line.split()[1] for line in table[1:]] == [">200", "30.0"]
 
 
-def test_dip_recovery_needs_both_loops(tmp_path):
-    # I_REF back in its band while the NTC loop is at 4 nA is no recovery
-    rows = _dip_rows(25).splitlines()
-    rows = [row if float(row.split()[0]) < 3000e-6 else " ".join(row.split()[:5] + ["4e-09"])
-            for row in rows]
-    _write_case(tmp_path, "dip.dat", "\n".join(rows) + "\n")
-    figures, _ = measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
-    assert figures["dip09_recover_us"] == pytest.approx(26.0, abs=1e-6)
-    assert "dip05_recover_us" not in figures
-    assert figures["dip05_beyond_us"] == pytest.approx(1480.0)
+@pytest.mark.parametrize("loop_ntc, loops_back_us, shown", [
+    (4e-9, 60, "60.0"), (5e-9, 60, "60.0"), (4e-9, 250, ">200")])
+def test_dip_recovery_needs_both_loops(tmp_path, loop_ntc, loops_back_us, shown):
+    # I_REF is back after 30 us while the NTC loop is still at or below 5 nA
+    folder = _dip_case(tmp_path, (30, 30), (loop_ntc, 20e-9), loops_back_us)
+    figures, _, table = measure.dip_figures(folder, SHORT_DIPS)
+    assert table[1].split()[1] == shown
+    assert figures["recovery_level_v"] == 0.9
+    assert figures["stop_level_v"] == 0.9
 
 
 @pytest.mark.parametrize("ntc", [5e-9, 0.2e-9])
-def test_dip_dead_loop_before_the_dip_gives_no_figure(tmp_path, monkeypatch, capsys, ntc):
-    _write_case(tmp_path, "dip.dat", _dip_rows(25, ntc=ntc))
+def test_dip_dead_loop_before_the_first_dip_gives_no_figure(tmp_path, monkeypatch, ntc):
+    folder = _dip_case(tmp_path, (30, 70), ntc=ntc)
     with pytest.raises(measure.DeadLoop):
-        measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
-    monkeypatch.setattr(measure, "DIPS", SHORT_DIPS)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure", "dip"]) == 0
-    captured = capsys.readouterr()
-    assert "recover" not in captured.out
-    assert "not both above 5 nA" in captured.err
+        measure.dip_figures(folder, SHORT_DIPS)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(measure, "dip_schedule", lambda vdd: SHORT_DIPS)
+    figures, failure = measure.post_figures("dip", folder)
+    assert figures == {}
+    assert isinstance(failure, measure.DeadLoop)
 
 
-def test_dip_short_run_fails(tmp_path):
-    rows = _dip_rows(25).splitlines()[:4000]
-    _write_case(tmp_path, "dip.dat", "\n".join(rows) + "\n")
-    with pytest.raises(MeasurementError):
-        measure.dip_figures(str(tmp_path), dips=SHORT_DIPS)
+def test_dip_post_figures_use_the_corner_supply(tmp_path, monkeypatch, capsys):
+    supplies = []
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(measure, "dip_schedule", lambda vdd: supplies.append(vdd) or SHORT_DIPS)
+    figures, failure = measure.post_figures("dip", _dip_case(tmp_path, (30, 70)))
+    assert supplies == [1.8]
+    assert failure is None
+    assert figures["recovery_us"] == pytest.approx(70.0)
+    assert len(capsys.readouterr().err.splitlines()) == 3
 
 
-def test_dip_garbled_data_fails(tmp_path):
-    _write_case(tmp_path, "dip.dat", "0 1e-7 0 7e-8 0 six\n")
-    with pytest.raises(MeasurementError, match="not numeric"):
-        measure.dip_figures(str(tmp_path))
+@pytest.mark.parametrize("vdd", [None, "", "high"])
+def test_dip_post_figures_need_the_supply(tmp_path, monkeypatch, vdd):
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(MeasurementError, match="SIGNOFF_VDD"):
+        measure.post_figures("dip", _dip_case(tmp_path, (30, 70)))
+
+
+def _rewrite(path, change):
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+
+
+def _set_field(path, row, column, text):
+    def change(lines):
+        fields = lines[row].split()
+        fields[column] = text
+        return lines[:row] + [" ".join(fields)] + lines[row + 1:]
+    _rewrite(path, change)
+
+
+def _spoil(folder, how):
+    currents, detectors = folder / "dip.dat", folder / "detectors.dat"
+    if how == "ends early":
+        _rewrite(currents, lambda lines: lines[:600])
+        _rewrite(detectors, lambda lines: lines[:600])
+    elif how == "shifted detectors":
+        _set_field(detectors, 10, 0, "1.05e-05")
+    elif how == "short detectors":
+        _rewrite(detectors, lambda lines: lines[:-1])
+    elif how == "three detectors":
+        _rewrite(detectors, lambda lines: [" ".join(line.split()[:6]) for line in lines])
+    elif how == "no detectors":
+        detectors.unlink()
+    elif how == "no currents":
+        currents.unlink()
+    elif how == "garbled current":
+        _set_field(currents, 10, 5, "six")
+    elif how == "nan current":
+        _set_field(currents, 10, 1, "nan")
+
+
+@pytest.mark.parametrize("how, message", [
+    ("ends early", "ends at"),
+    ("shifted detectors", "different time points"),
+    ("short detectors", "different time points"),
+    ("three detectors", "columns"),
+    ("no detectors", "missing"),
+    ("no currents", "missing"),
+    ("garbled current", "not numeric"),
+    ("nan current", "not finite"),
+])
+def test_dip_spoiled_run_fails(tmp_path, how, message):
+    _dip_case(tmp_path, (30, 70))
+    _spoil(tmp_path, how)
+    with pytest.raises(MeasurementError, match=message):
+        measure.dip_figures(str(tmp_path), SHORT_DIPS)
 
 
 # ----------------------------------------------------------------------------

@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_plots.py    tests of the mismatch sample reader
+# test_plots.py    tests of the sample reader and the dip points
 # ----------------------------------------------------------------------------
 
 import pytest
 
-from tumref import samples
+from tumref import plots, samples
 from tumref.samples import SampleError
 
 CORNER = "ss_0C_1v60"
@@ -34,3 +34,46 @@ def test_missing_or_garbled_sample_raises(lines):
     text = HEADER + "".join(sample_line(sample, value) for sample, value in lines)
     with pytest.raises(SampleError):
         samples.trim_errors(text, CORNER, 3)
+
+
+# ----------------------------------------------------------------------------
+# Dip points
+# ----------------------------------------------------------------------------
+
+LEVELS     = [1.7, 0.9, 0.5, 0.0]
+RECOVERIES = [47e-6, 66.6e-6, None, 134e-6]
+STOPPED    = [False, False, True, True]
+
+
+def test_dip_points_known_answer():
+    recovered, unrecovered, stop = plots.dip_points(LEVELS, RECOVERIES, STOPPED)
+    assert [level for level, _ in recovered] == [0.0, 0.9, 1.7]
+    assert [us for _, us in recovered] == pytest.approx([134, 66.6, 47])
+    assert unrecovered == [0.5]
+    assert stop == 0.5
+
+
+def test_dip_points_in_either_order():
+    forward = plots.dip_points(LEVELS, RECOVERIES, STOPPED)
+    backward = plots.dip_points(LEVELS[::-1], RECOVERIES[::-1], STOPPED[::-1])
+    assert forward == backward
+
+
+def test_dip_points_without_a_stop():
+    assert plots.dip_points([1.7, 0.9], [47e-6, None], [False, False])[2] is None
+
+
+@pytest.mark.parametrize("levels, recoveries, stopped", [
+    ([1.7, None, 0.0], [47e-6, 66.6e-6, 134e-6], [False, False, True]),
+    ([1.7, -0.1, 0.0], [47e-6, 66.6e-6, 134e-6], [False, False, True]),
+    ([1.7, 0.9, 0.0], [47e-6, -66.6e-6, 134e-6], [False, False, True]),
+    ([1.7, 0.9, 0.0], [47e-6, float("nan"), 134e-6], [False, False, True]),
+    ([1.7, 0.9, 0.0], [47e-6, "66.6e-6", 134e-6], [False, False, True]),
+    ([1.7, 0.9, 0.9], [47e-6, 66.6e-6, 134e-6], [False, False, True]),
+    ([1.7, 0.9, 0.0], [47e-6, 66.6e-6], [False, False, True]),
+    ([1.7, 0.9, 0.0], [47e-6, 66.6e-6, 134e-6], [False, 0, True]),
+    ([], [], []),
+])
+def test_garbled_dips_raise(levels, recoveries, stopped):
+    with pytest.raises(ValueError):
+        plots.dip_points(levels, recoveries, stopped)

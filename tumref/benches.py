@@ -21,6 +21,7 @@ from tumref.deck import (CODES, MID_CODE, OUTPUT_COLUMNS, ROOT, SAVE, TEST_TEMP,
                          BenchError, deck_head, netlist_head, print_point, read_columns,
                          read_points, read_sweep, row_condition, run_ngspice, set_code,
                          set_condition, write_outputs, write_sweep)
+from tumref.deadstate import deadstate_bench
 from tumref.lod import lod_bench
 from tumref.model_bench import model_bench
 
@@ -277,9 +278,21 @@ def unloaded_supply(lines):
     return currents
 
 
+def dip_lines(lines, vdd):
+    """The dip deck with its supply and run length from the schedule at the corner's supply."""
+    try:
+        dips = measure.dip_schedule(vdd)
+    except measure.MeasurementError as error:
+        raise BenchError(str(error))
+    return (lines[:1] + measure.dip_source(vdd, dips)
+            + [".control", f"set dip_stop = {dips[-1].until:.9g}", ".endc"] + lines[1:])
+
+
 def deck_bench(name):
     """Runs bench/NAME.spice; returns its figures and a failure that leaves them standing."""
     lines = deck_lines(name)
+    if name == "dip":
+        lines = dip_lines(lines, row_condition()[1])
     if name in PRINTED:
         figures, failure = guarded_figures(run_ngspice(lines, "run"), PRINTED[name])
         if figures and name == "iref":
@@ -314,7 +327,7 @@ def unloaded_condition():
 
 def main(argv):
     commands = {"trim": trim_bench, "drift": drift_bench, "model": model_bench, "lod": lod_bench,
-                "tree": tree_bench}
+                "tree": tree_bench, "deadstate": deadstate_bench}
     names = sorted(commands) + sorted(set(PRINTED) | set(measure.POSTS))
     if len(argv) != 2 or argv[1] not in names:
         print(f"usage: python3 -m tumref.benches {'|'.join(names)}", file=sys.stderr)

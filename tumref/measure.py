@@ -9,6 +9,7 @@ and a transient figure only when both exceed it at the run's settled point,
 so that a zero-current or one-loop state fails instead of passing.
 """
 
+import collections
 import math
 import numbers
 import os
@@ -22,12 +23,15 @@ SETTLE_BAND = 0.01         # share of the final value
 FINAL_WINDOW = 50e-6       # s, averaged for the final value
 FINAL_DRIFT = 0.002        # share, largest move allowed inside that window
 LOOP_CHECK_TIME = 200e-6   # s, weaker loop read here
-DIPS = (                   # s, supply down, supply back, next event (bench/dip.spice)
-    ("dip09", 300e-6, 1320e-6, 5000e-6),
-    ("dip05", 5000e-6, 6020e-6, 600e-3),
-)
 TRIM_BITS = range(5)       # bits of the trim code
+RAMP = 10e-6               # s, the benches' supply ramp
+DIP_START = 1e-3           # s after the ramp, the first dip
+DIP_STEP = 0.1             # V between the levels of successive dips
+DIP_EDGE = 10e-6           # s, each edge of a dip
+DIP_HOLD = 1e-3            # s at a dip's level
+DIP_AFTER = 2e-3           # s at the supply after each dip
 PRE_WINDOW = 50e-6         # s, averaged before a dip
+ARM_SHARE = 0.5            # of VINJ after the deepest dip, counted as the injection running
 DEADSTART_END = 600e-3     # s, end of bench/deadstart.spice
 DEADSTART_WINDOW = 2e-3    # s, averaged for its settled value
 NO_CONVERGENCE = re.compile(r"timestep too small|stepping failed|singular matrix|iteration limit"
@@ -285,53 +289,195 @@ def recovery(time, vectors, reference, start, end):
     A recovery keeps I_REF inside the band of reference and both loops
     above the floor from then until end.
     """
+    # Samples with either loop at or below the floor count as out of band.
+    # A loop that returns later than I_REF then sets the recovery.
+    live = [value if min(ptc, ntc) > LOOP_FLOOR else math.inf
+            for value, ptc, ntc in zip(vectors["iref"], vectors["iptc"], vectors["intc"])]
     try:
-        taken = recovery_time(time, vectors["iref"], reference, start, end)
-        settled_loops(time, vectors, start + taken, end)
-    except (NotSettled, DeadLoop):
+        return recovery_time(time, live, reference, start, end)
+    except NotSettled:
         return None
-    return taken
 
 
-def dip_figures(folder, data="dip.dat", dips=None):
-    """Recovery after each supply dip against the current before it, and a failure note.
+Dip = collections.namedtuple("Dip", "level down back until")
+Dip.__doc__ = "One dip: its level in V, the start of its fall, the end of its return and the next dip, in s."
 
-    The loop guard holds before every dip, where the reference is taken.
-    A dip that is not recovered by the next event prints the time that it
-    exceeded, never a recovery time. A later dip that starts away from the
-    first one's reference prints nothing.
+DETECTORS = ("sense_p", "sense_n", "vinj_p", "vinj_n")
+
+
+def dip_schedule(vdd):
+    """Every dip of the dip bench at a supply, from 0.1 V below it down to 0 V.
+
+    The first dip falls 1 ms after the ramp, and each is followed by 2 ms at
+    the supply. A supply that is no whole number of steps ends on 0 V too.
     """
-    dips = dips or DIPS
+    if isinstance(vdd, bool) or not isinstance(vdd, numbers.Real) or not math.isfinite(vdd) \
+            or vdd <= DIP_STEP:
+        raise MeasurementError(f"supply {vdd!r} V leaves no dip")
+    levels = []
+    while vdd - (len(levels) + 1) * DIP_STEP > 1e-6:
+        levels.append(round(vdd - (len(levels) + 1) * DIP_STEP, 6))
+    levels.append(0.0)
+    period = 2 * DIP_EDGE + DIP_HOLD + DIP_AFTER
+    dips = []
+    for index, level in enumerate(levels):
+        down = RAMP + DIP_START + index * period
+        back = down + 2 * DIP_EDGE + DIP_HOLD
+        dips.append(Dip(level, down, back, back + DIP_AFTER))
+    return tuple(dips)
+
+
+def dip_source(vdd, dips):
+    """SPICE lines of the dip bench's supply: the ramp, then every dip of the schedule."""
+    points = [(0.0, 0.0), (RAMP, vdd)]
+    for dip in dips:
+        points += [(dip.down, vdd), (dip.down + DIP_EDGE, dip.level),
+                   (dip.back - DIP_EDGE, dip.level), (dip.back, vdd)]
+    points.append((dips[-1].until, vdd))
+    lines = [f"Vsupply SRC 0 DC {vdd:.9g} PWL("]
+    lines += [f"+ {t:.9g} {v:.9g}" for t, v in points]
+    lines.append("+ )")
+    return lines
+
+
+def least(time, values, start, end):
+    """The least value from start to end."""
+    inside = [value for t, value in zip(time, values) if start <= t <= end]
+    if not inside:
+        raise MeasurementError(f"the run holds no samples from {start} s to {end} s")
+    return min(inside)
+
+
+def peak(time, values, start, end):
+    """The largest value from start to end."""
+    return -least(time, [-value for value in values], start, end)
+
+
+def dip_records(time, vectors, nodes, dips):
+    """One record a dip: its reference, recovery, least loop current and the start-up's nodes.
+
+    The reference is I_REF before the dip. After a dip that was not
+    recovered, that current is no reference, and the settled current before
+    the first dip stands in, with a note. A recovery of None is a dip not
+    recovered within its window.
+    """
+    first = None
+    records = []
+    for dip in dips:
+        before = [value for t, value in zip(time, vectors["iref"])
+                  if dip.down - PRE_WINDOW <= t <= dip.down]
+        if len(before) < 2:
+            raise MeasurementError(f"the run holds no samples before the dip at {dip.down:g} s")
+        reference = sum(before) / len(before)
+        note = None
+        if first is None:
+            # The power-up must have settled with both loops on
+            settled_loops(time, vectors, dip.down - PRE_WINDOW, dip.down)
+            if reference <= 0:
+                raise MeasurementError("the current before the first dip is not positive")
+            first = reference
+        elif abs(reference - first) > SETTLE_BAND * first:
+            note = (f"the dip to {dip.level:.1f} V starts from {reference * 1e9:.4g} nA and is "
+                    f"judged against {first * 1e9:.4g} nA, the current before the first dip")
+            reference = first
+        loops = min(least(time, vectors["iptc"], dip.down, dip.until),
+                    least(time, vectors["intc"], dip.down, dip.until))
+        records.append({
+            "dip": dip, "reference": reference, "note": note, "least_loop": loops,
+            "recovery": recovery(time, vectors, reference, dip.back, dip.until),
+            "sense": tuple(interpolate(time, nodes[name], dip.back) for name in DETECTORS[:2]),
+            "vinj": tuple(peak(time, nodes[name], dip.back, dip.until) for name in DETECTORS[2:]),
+        })
+    return records
+
+
+def dip_summary(records):
+    """Worst recovery in us and its level, the highest level that stopped a loop, and notes.
+
+    A dip not recovered within its window counts as its window, a lower
+    bound, so that the worst is never taken from an unfinished dip's
+    absence. The first of equal recoveries in the schedule's order is named.
+    """
+    if not records:
+        raise MeasurementError("no dips")
+    figures = {}
+    notes = [record["note"] for record in records if record["note"]]
+    worst = None
+    for record in records:
+        dip = record["dip"]
+        taken = record["recovery"]
+        if taken is None:
+            taken = round(dip.until - dip.back, 9)
+            notes.append(f"the dip to {dip.level:.1f} V is not recovered {taken * 1e6:g} us after "
+                         f"the supply's return; {taken * 1e6:g} us is a lower bound")
+        if worst is None or taken > worst[0]:
+            worst = (taken, dip.level)
+    figures["recovery_us"] = worst[0] * 1e6
+    figures["recovery_level_v"] = worst[1]
+    stopped = [record["dip"].level for record in records if record["least_loop"] <= LOOP_FLOOR]
+    if stopped:
+        figures["stop_level_v"] = max(stopped)
+    else:
+        notes.append("no dip took a loop below the floor")
+    armed = arm_level(records)
+    if armed is None:
+        notes.append("the injection did not run again after the deepest dip")
+    else:
+        figures["arm_level_v"] = armed
+        if stopped:
+            figures["arm_margin_v"] = round(armed - max(stopped), 6)
+    return figures, notes
+
+
+def arm_level(records):
+    """The highest level at and below which every dip started the injection again, or None.
+
+    A dip arms when both VINJ rise after the return to at least ARM_SHARE of
+    their peaks after the deepest dip, which always starts the injection.
+    """
+    ordered = sorted(records, key=lambda record: record["dip"].level)
+    full = ordered[0]["vinj"]
+    if not all(math.isfinite(value) and value > 0 for value in full):
+        return None
+    level = None
+    for record in ordered:
+        if not all(value >= ARM_SHARE * peak for value, peak in zip(record["vinj"], full)):
+            break
+        level = record["dip"].level
+    return level
+
+
+def dip_table(records):
+    """The log's lines, one a dip: recovery, least loop, detectors at the return, VINJ after it."""
+    lines = ["level_v  recovery_us  least_loop_na  sense_p_v  sense_n_v  vinj_p_peak_v  vinj_n_peak_v"]
+    for record in records:
+        taken = record["recovery"]
+        shown = f"{taken * 1e6:11.1f}" if taken is not None else f"{'>' + format((record['dip'].until - record['dip'].back) * 1e6, 'g'):>11}"
+        lines.append(f"{record['dip'].level:7.1f}  {shown}  {record['least_loop'] * 1e9:13.3g}  "
+                     f"{record['sense'][0]:9.3f}  {record['sense'][1]:9.3f}  "
+                     f"{record['vinj'][0]:13.3f}  {record['vinj'][1]:13.3f}")
+    return lines
+
+
+def dip_figures(folder, dips, data="dip.dat", detectors="detectors.dat"):
+    """Recovery after every dip of the schedule, with a failure note, and the log's table.
+
+    Nothing is returned unless both loops conduct before the first dip.
+    """
     check_log(_log_text(folder))
     time, vectors = read_vectors(os.path.join(folder, data), ("iref", "iptc", "intc"))
-    if time[-1] < dips[-1][3] * (1 - 1e-6):
-        raise MeasurementError(f"the run ends at {time[-1]:g} s, before {dips[-1][3]:g} s")
-    figures = {}
-    notes = []
-    first = None
-    for name, down, back, until in dips:
-        before = [value for t, value in zip(time, vectors["iref"]) if down - PRE_WINDOW <= t <= down]
-        if len(before) < 2:
-            raise MeasurementError(f"the run holds no samples before the dip at {down} s")
-        settled_loops(time, vectors, down - PRE_WINDOW, down)
-        reference = sum(before) / len(before)
-        if reference <= 0:
-            raise MeasurementError(f"the current before the dip at {down} s is not positive")
-        if first is None:
-            first = reference
-            figures["iref_na"] = reference * 1e9
-        elif abs(reference - first) > SETTLE_BAND * first:
-            notes.append(f"{name} starts from {reference * 1e9:.4g} nA, not from the settled current")
-            continue
-        taken = recovery(time, vectors, reference, back, until)
-        if taken is None:
-            figures[f"{name}_beyond_us"] = (until - back) * 1e6
-            notes.append(f"{name} not recovered {(until - back) * 1e6:g} us after the supply's return")
-        else:
-            figures[f"{name}_recover_us"] = taken * 1e6
-    figures["iptc_na"] = vectors["iptc"][-1] * 1e9
-    figures["intc_na"] = vectors["intc"][-1] * 1e9
-    return figures, (MeasurementError("; ".join(notes)) if notes else None)
+    node_time, nodes = read_vectors(os.path.join(folder, detectors), DETECTORS)
+    if len(node_time) != len(time) or any(abs(a - b) > 1e-12 for a, b in zip(node_time, time)):
+        raise MeasurementError(f"{detectors} and {data} hold different time points")
+    if time[-1] < dips[-1].until * (1 - 1e-6):
+        raise MeasurementError(f"the run ends at {time[-1]:g} s, before {dips[-1].until:g} s")
+    records = dip_records(time, vectors, nodes, dips)
+    figures, notes = dip_summary(records)
+    down = dips[0].down
+    figures["iref_na"] = records[0]["reference"] * 1e9
+    figures["iptc_na"] = interpolate(time, vectors["iptc"], down) * 1e9
+    figures["intc_na"] = interpolate(time, vectors["intc"], down) * 1e9
+    return figures, (MeasurementError("; ".join(notes)) if notes else None), dip_table(records)
 
 
 def deadstart_figures(folder, data="deadstart.dat", end=None, window=DEADSTART_WINDOW):
@@ -373,6 +519,15 @@ def output_settling(folder, data="outputs.dat"):
 
 
 POSTS = ("line", "compliance", "startup", "dip", "deadstart")
+
+
+def bench_supply():
+    """The corner's supply in V that signoff hands to a bench."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasurementError("SIGNOFF_VDD must be set to the corner's supply")
+    return vdd
 OUTPUTS = ("isnk1", "isnk2", "isnk3", "isrc")
 
 
@@ -394,7 +549,10 @@ def post_figures(kind, folder):
                     failure = error
             return figures, failure
         if kind == "dip":
-            return dip_figures(folder)
+            figures, failure, table = dip_figures(folder, dip_schedule(bench_supply()))
+            # The log: each dip's return, one line a dip
+            print("\n".join(table), file=sys.stderr)
+            return figures, failure
         if kind == "deadstart":
             return deadstart_figures(folder)
     except DeadLoop as error:

@@ -9,7 +9,8 @@ make extracted) and the schematics of the start-up and the sink. At each
 corner the code is the procedure's choice from that corner's mid-code reading
 at 27 C and 1.8 V. The trim errors of the mismatch samples come from signoff sim of the trim
 bench, on the same views, and the model's samples, the output noise and the
-supply rejection from the model bench run here at each corner.
+supply rejection from the model bench run here at each corner. The dip bench
+runs at the mid code, at each corner's own temperature and supply.
 """
 
 import concurrent.futures
@@ -22,7 +23,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib.ticker import MaxNLocator  # noqa: E402
+from matplotlib.ticker import MaxNLocator, NullFormatter, ScalarFormatter  # noqa: E402
 
 from tumref import benches, deck, drift, measure, model, model_bench, samples, trim  # noqa: E402
 
@@ -48,6 +49,12 @@ COMPLIANCE   = (0.4, 1.4)
 ERROR_LIMIT = 3.0
 ERROR_BIN   = 0.25
 
+# Dip recovery plot (us)
+RECOVERY_LIMIT = 1000.0
+RECOVERY_TICKS = (20, 50, 100, 200, 500, 1000, 2000)
+DIP_WINDOW     = measure.DIP_AFTER * 1e6
+DIP_MARKERS    = {"tt": "o", "ss": "s", "ff": "^"}
+
 
 def sweep_points(start, stop, step):
     return [round(start + index * step, 6) for index in range(round((stop - start) / step) + 1)]
@@ -70,9 +77,10 @@ def write_inputs(folder, corner, temp, vdd):
 # ----------------------------------------------------------------------------
 
 def use_inputs(folder, corner, temp, vdd):
-    """Point the command benches' deck head and runner at this folder."""
+    """Point the command benches' deck head, runner and row condition at this folder."""
     header, netlist = write_inputs(folder, corner, temp, vdd)
-    os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
+    os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder,
+                      SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_PROCESS=corner)
 
 
 def drift_run(corner):
@@ -90,6 +98,25 @@ def startup_run(temp):
         time, vectors = measure.read_vectors(os.path.join(folder, "startup.dat"),
                                              ("iref", "iptc", "intc"))
     return time, vectors
+
+
+def dip_run(corner):
+    """The dip bench at the corner's condition: every dip's level, recovery and loop stop."""
+    temp, vdd = CONDITIONS[corner]
+    dips = measure.dip_schedule(vdd)
+    with tempfile.TemporaryDirectory() as folder:
+        use_inputs(folder, corner, temp, vdd)
+        gmin = benches.run_lowest_gmin(benches.dip_lines(benches.deck_lines("dip"), vdd), "dip")
+
+        # The bench's own figures check the run before the records are read
+        figures, _, _ = measure.dip_figures(folder, dips)
+        time, vectors = measure.read_vectors(os.path.join(folder, "dip.dat"), ("iref", "iptc", "intc"))
+        _, nodes = measure.read_vectors(os.path.join(folder, "detectors.dat"), measure.DETECTORS)
+    records = measure.dip_records(time, vectors, nodes, dips)
+    return {"levels": [record["dip"].level for record in records],
+            "recoveries": [record["recovery"] for record in records],
+            "stopped": [record["least_loop"] <= measure.LOOP_FLOOR for record in records],
+            "figures": figures, "gmin": gmin}
 
 
 def code_sweep():
@@ -300,6 +327,74 @@ def plot_trim_histogram(model_errors, transistor_errors, path):
     plt.close(figure)
 
 
+def dip_points(levels, recoveries, stopped):
+    """Recovered dips as (level, us), the levels of the others, and the highest stop level.
+
+    Both lists are in level order. A recovery is in s, or None for a dip not
+    recovered within its window. The stop level is the highest level at which
+    a dip took a loop to the floor, or None when none did.
+    """
+    levels, recoveries, stopped = list(levels), list(recoveries), list(stopped)
+    if not levels or not len(levels) == len(recoveries) == len(stopped):
+        raise ValueError(f"{len(levels)} dip levels for {len(recoveries)} recoveries "
+                         f"and {len(stopped)} loop states")
+    for level, stop in zip(levels, stopped):
+        if isinstance(level, bool) or not isinstance(level, (int, float)) \
+                or not math.isfinite(level) or level < 0:
+            raise ValueError(f"dip level {level!r} is not a supply level in V")
+        if not isinstance(stop, bool):
+            raise ValueError(f"the dip to {level:g} V has loop state {stop!r}, not True or False")
+    if len(set(levels)) != len(levels):
+        raise ValueError("a dip level appears twice")
+
+    recovered, unrecovered = [], []
+    for level, taken in sorted(zip(levels, recoveries), key=lambda pair: pair[0]):
+        if taken is None:
+            unrecovered.append(level)
+        elif isinstance(taken, bool) or not isinstance(taken, (int, float)) \
+                or not math.isfinite(taken) or taken < 0:
+            raise ValueError(f"the dip to {level:g} V reads {taken!r}, not a recovery time in s")
+        else:
+            recovered.append((level, taken * 1e6))
+    stops = [level for level, stop in zip(levels, stopped) if stop]
+    return recovered, unrecovered, max(stops) if stops else None
+
+
+def plot_dip(runs, path):
+    figure, axes = plt.subplots(**FIGURE)
+    axes.axhline(RECOVERY_LIMIT, color="black", linestyle="--", linewidth=1,
+                 label=f"{RECOVERY_LIMIT:g} us limit")
+    bounds = False
+    for corner, run in runs.items():
+        temp, vdd = CONDITIONS[corner]
+        recovered, unrecovered, stop = dip_points(run["levels"], run["recoveries"], run["stopped"])
+        bounds = bounds or bool(unrecovered)
+        label = f"{corner}, {temp} C, {vdd:g} V"
+        if stop is not None:
+            label += f", loops stop from {stop:.1f} V"
+        shown = dict(recovered)
+        levels = sorted([*shown, *unrecovered])
+
+        # A dip that was not recovered breaks the line rather than joining it
+        line, = axes.plot(levels, [shown.get(level, math.nan) for level in levels],
+                          marker=DIP_MARKERS[corner], markersize=4, label=label)
+        axes.plot(unrecovered, [DIP_WINDOW] * len(unrecovered), linestyle="none",
+                  marker=DIP_MARKERS[corner], markersize=7, fillstyle="none", color=line.get_color())
+    if bounds:
+        axes.plot([], [], linestyle="none", marker="o", markersize=7, fillstyle="none", color="0.3",
+                  label=f"open: not recovered in {DIP_WINDOW / 1000:g} ms, lower bound")
+    axes.set_yscale("log")
+    axes.set_yticks(RECOVERY_TICKS)
+    axes.set_ylim(top=DIP_WINDOW * 1.6)
+    axes.yaxis.set_major_formatter(ScalarFormatter())
+    axes.yaxis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel("Dip level (V)")
+    axes.set_ylabel("Recovery to 1% of I_REF (us)")
+    axes.set_title("Recovery of I_REF after a 1 ms supply dip, mid code, extracted core",
+                   fontsize=9)
+    finish(figure, axes, path)
+
+
 def model_run(corner):
     """The model bench at one corner: trimmed errors of its samples, noise density and PSRR."""
     with tempfile.TemporaryDirectory() as folder:
@@ -358,12 +453,14 @@ def main(argv):
             drift_jobs = {corner: pool.submit(drift_run, corner) for corner in CORNERS}
             startup_jobs = {temp: pool.submit(startup_run, temp) for temp in STARTUP_TEMPS}
             corner_jobs = {corner: pool.submit(corner_run, corner) for corner in CORNERS}
+            dip_jobs = {corner: pool.submit(dip_run, corner) for corner in CORNERS}
             model_jobs = {corner: pool.submit(model_run, corner) for corner in CORNERS}
             trim_jobs = {corner: pool.submit(samples.trim_samples, SIGNOFF_CORNERS[corner])
                          for corner in CORNERS}
             curves = {corner: job.result() for corner, job in drift_jobs.items()}
             runs = {temp: job.result() for temp, job in startup_jobs.items()}
             corners = {corner: job.result() for corner, job in corner_jobs.items()}
+            dips = {corner: job.result() for corner, job in dip_jobs.items()}
             models = {corner: job.result() for corner, job in model_jobs.items()}
             errors = {SIGNOFF_CORNERS[corner]: job.result() for corner, job in trim_jobs.items()}
         except BaseException:
@@ -375,6 +472,7 @@ def main(argv):
     plot_supply(corners, os.path.join(folder, "iref_vdd.png"))
     plot_output(corners, os.path.join(folder, "iref_output.png"))
     plot_code(corners, os.path.join(folder, "iref_code.png"))
+    plot_dip(dips, os.path.join(folder, "dip.png"))
 
     plot_trim_histogram({SIGNOFF_CORNERS[corner]: run[0] for corner, run in models.items()}, errors,
                         os.path.join(folder, "trim_error.png"))
@@ -387,6 +485,14 @@ def main(argv):
               f"supply {min(run['supply']):.2f} to {max(run['supply']):.2f} nA, "
               f"output {min(run['output']):.2f} to {max(run['output']):.2f} nA, "
               f"codes {min(run['codes']):.2f} to {max(run['codes']):.2f} nA")
+    for corner, run in dips.items():
+        level = run["figures"]["recovery_level_v"]
+        missed = [f"{value:.1f}" for value, taken in zip(run["levels"], run["recoveries"]) if taken is None]
+        line = (f"{corner}: dip recovery at worst {'over ' if missed else ''}"
+                f"{run['figures']['recovery_us']:.1f} us ({level:.1f} V)")
+        if missed:
+            line += f", not recovered in {DIP_WINDOW / 1000:g} ms at {', '.join(missed)} V"
+        print(f"{line}, gmin {run['gmin']:g}")
     for corner, values in errors.items():
         print(f"{corner}: trim error {min(values):+.3f}% to {max(values):+.3f}% "
               f"over {len(values)} samples")
