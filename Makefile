@@ -9,6 +9,9 @@ CORNER  ?= tt
 SAMPLES ?= 30
 JOBS    ?= 2
 
+empty       :=
+space       := $(empty) $(empty)
+comma       := ,
 corner_name = $(filter $(1)_%,$(CORNERS))
 corner_list = $(foreach corner,$(CORNERS),$(firstword $(subst _, ,$(corner))))
 
@@ -52,9 +55,10 @@ layout: extracted
 typical: extracted
 	signoff sim $(CONFIG) $(BENCHES) --corner tt_27C_1v80 --samples 0
 
-# Every corner with the supply dips and the dead start, whose recovery times
-# are kept in build/corners/recovery.txt, the crossings that the ranges allow
-# (ss at 2.0 V, ff at 1.6 V), the fixed-seed mismatch runs of the trim bench
+# Every corner with the supply dips, the dead start and the dip reset's
+# trigger at 0 C and 70 C, whose figures are kept in
+# build/corners/recovery.txt, the crossings that the ranges allow (ss at
+# 2.0 V, ff at 1.6 V), the fixed-seed mismatch runs of the trim bench
 # with the model bench at each corner, and of the start-up at ff and 70 C,
 # where its release margin is least. Last, the model's mismatch sigmas are
 # judged against the trim samples' own.
@@ -67,6 +71,11 @@ corners: extracted
 	  cat $$log; \
 	  grep '^dip ' $$log >> build/corners/recovery.txt; \
 	  grep '^deadstart ' $$log >> build/corners/recovery.txt; done; \
+	log=build/corners/trigger.log; \
+	signoff sim $(CONFIG) trigger --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+	  --at temp=0,70 --out build/signoff/trigger > $$log || { cat $$log; exit 1; }; \
+	cat $$log; \
+	grep '^trigger ' $$log >> build/corners/recovery.txt; \
 	echo "--- recovery times"; cat build/corners/recovery.txt
 	signoff sim $(CONFIG) $(BENCHES) --corner ss_0C_1v60 --samples 0 --at vdd=2.0
 	signoff sim $(CONFIG) $(BENCHES) --corner ff_70C_2v00 --samples 0 --at vdd=1.6

@@ -15,8 +15,9 @@ loops with opposite temperature coefficients, trims their sum with a 5-bit
 binary-weighted mirror and hands it to a bias tree, which sinks 100 nA at
 each of four outputs (IOUT and ISNK1 to ISNK3) and sources 100 nA at a fifth
 (ISRC). It uses no resistor and needs no enable, because the always-on
-domain never turns it off. A ratioed start-up pulls both loops on at power-up and then draws only
-leakage.
+domain never turns it off. A ratioed start-up pulls both loops on at
+power-up and then draws only leakage, and its dip reset starts them again
+as at power-up after any supply dip that stops them.
 
 Features:
 
@@ -28,7 +29,8 @@ Features:
   delivered current excluded (about 1.6 uW)
 - 1.6 V to 2.0 V supply, 0.4 V to 1.4 V compliance at each sink and 0.2 V
   to VDD - 0.4 V at ISRC
-- every output settled within 1% by 167 us after a 10 us supply ramp
+- every output settled within 1% by 168 us after a 10 us supply ramp, and
+  I_REF back within 1% by 151 us after a 1 ms dip to any level
 - no resistor, no clock, no enable
 - drawn core of 166.2 um by 346.2 um
 
@@ -372,34 +374,107 @@ enabled after 200 us.
 7.4 Supply dips
 ---------------
 
-A loop that stops in a supply dip is restarted by an off NMOS leaker on its
-detector node, with no standing current. The dip bench of ``make corners``
-drops the supply to 0.9 V and to 0.5 V for 1 ms each, and the dead-start
-bench starts with both loops dead and both detectors high while the supply
-stands at its value from the first instant. The table gives the time until
-I_REF stays within 1% of its settled value, counted from the supply's
-return or from the start (make corners, extracted).
+A dip that stops a loop leaves its detector node high, because the node
+holds its charge, clamped by the sense copy's drain junction to about 0.5 V
+above the dipped supply. The start-up therefore carries a dip reset. A held
+node H follows VDD upward through a PMOS diode and holds on 1.6 pF when VDD
+falls. While VDD lies well below H, an lvt PMOS from H sets a flag D, and D
+pulls both detectors to VSS through an NMOS each. A clear, an NMOS gated by
+VDD with two lvt diodes under it, holds D near VSS whenever the supply is
+up, so the reset acts only while the supply is down and the supply's return
+is a fresh power-up. No device connects a detector to VDD. At rest the
+reset draws only leakage, which the start-up's own current counts.
 
-=================  ==========  ==========  ==========
-Corner             From 0.9 V  From 0.5 V  Dead start
-=================  ==========  ==========  ==========
-tt, 27 C, 1.8 V    63.1 us     2.78 ms     34.1 ms
-ss, 0 C, 1.6 V     120 us      21.5 ms     382 ms
-ff, 70 C, 2.0 V    84.7 us     128 us      2.19 ms
-=================  ==========  ==========  ==========
+The dip bench ramps the supply, and 1 ms after the ramp dips it for 1 ms to
+0.1 V below its value, then to every level 0.1 V lower down to 0 V, each
+with 10 us edges and followed by 2 ms at the supply. The table gives the
+worst time after the supply's return until I_REF stays within 1% of its
+value before the dip with both loops above 5 nA, the highest level at which
+a loop fell to 5 nA, the highest level from which every dip started the
+injection again, and the margin between the two (release run, extracted
+core, schematic start-up and tree).
 
-This is the macro's brown-out behaviour as it stands. The dip bench records
-IOUT, which falls while the supply is down (at ff and 70 C to 18 nA in the
-0.9 V dip, with both loops still running, and to 0.05 nA at 0.5 V, where
-they stop) and comes back with the loops. The other outputs are copies of the same two masters, so they are
-expected to follow IOUT, but the bench does not record them. A shallow dip
-(to 0.9 V) is over within about 120 us at every corner. A deep dip stops the
-loops, and they come back only once the leakers have discharged the
-detectors, which takes milliseconds when warm and tens to hundreds of
-milliseconds when cold, because the leakers carry well under 1 pA at 0 C.
-Both benches set ngspice's gmin to 1e-15, below the leakers' current, and
-every run above converged there, so no figure rests on the default gmin of
-1 pA/V. Both run for 600 ms, which holds the slowest recovery.
+=================  ==============  ================  =================  ==========
+Corner             Worst recovery  Loops stop from   Reset arms from    Margin
+=================  ==============  ================  =================  ==========
+tt, 0 C, 1.8 V     133.1 us        0.8 V             1.3 V              0.5 V
+tt, 27 C, 1.8 V    135.3 us        0.7 V             1.3 V              0.6 V
+tt, 70 C, 1.8 V    140.1 us        0.7 V             1.0 V              0.3 V
+ss, 0 C, 1.6 V     150.2 us        0.8 V             1.0 V              0.2 V
+ss, 70 C, 1.6 V    148.6 us        0.7 V             1.0 V              0.3 V
+ff, 0 C, 2.0 V     122.3 us        0.8 V             1.6 V              0.8 V
+ff, 70 C, 2.0 V    134.2 us        0.6 V             0.9 V              0.3 V
+Limit              1000 us                                              0.1 V
+=================  ==============  ================  =================  ==========
+
+.. image:: dip.png
+
+The curve (make plots, extracted core) gives the recovery against the dip's
+level at the three corners. Dips above the reset's level are ridden through
+by the loops and are over within 42 us to 113 us, the longest just above
+that level, where the reset pulls one detector down and not the other.
+Every dip from which the reset arms takes 109 us to 150 us, about as long
+as a power-up. Before the
+reset was added, dips to 0.5 V or 0.6 V were not recovered within 2 ms at
+tt, 27 C and at ss, 0 C (doc/failures.rst).
+
+H lags VDD by about 0.4 V 1 ms after the ramp at ss, 0 C and rises toward
+VDD as it settles, and the dips that stop a loop come 22 ms to 40 ms after
+the ramp in the sweep. The trigger bench of ``make corners`` therefore gives
+every level its own power-up and one dip 1 ms after the ramp, once with H as
+it is then and once with H started at VDD, its limit, from 0.1 V below the
+supply down to the first level that stops a loop, and 0 V. The table gives
+the margins that it found.
+
+=================  ================  =================  =================
+Corner             Loops stop from   Margin, H early    Margin, H at VDD
+=================  ================  =================  =================
+tt, 0 C, 1.8 V     0.8 V             0.5 V              0.7 V
+tt, 70 C, 1.8 V    0.7 V             0.3 V              0.3 V
+ss, 0 C, 1.6 V     0.8 V             0.2 V              0.6 V
+ss, 70 C, 1.6 V    0.7 V             0.3 V              0.3 V
+ff, 0 C, 2.0 V     0.8 V             0.8 V              0.8 V
+ff, 70 C, 2.0 V    0.6 V             0.3 V              0.3 V
+=================  ================  =================  =================
+
+The levels between 0 V and the highest stopping level are not run one by
+one there, because a deeper dip only sets the flag harder. Every 0 V dip
+armed the reset.
+
+The held node must carry D through a long dip. Through a 10 ms dip to 0 V
+at 70 C it drooped by 0.023 V at ss, 0.031 V at tt and 0.079 V at ff
+(deadstate bench, row dip_hold, limit 0.1 V).
+
+While the supply is down, I_REF falls with it: to 7 nA to 57 nA in a dip
+to 1.0 V, and to zero once the loops stop. On each falling edge the bench's
+meter reads up to 140 nA flowing the other way, which is the next stage's
+own gate charge following its supply, not the macro's. After a dip that
+arms the reset, I_REF overshoots as at power-up, and more when the loops
+were still running at the dip's level, because the injection then adds to
+their own current: the peak after the return reached 452 nA at ss, 0 C,
+639 nA at tt, 27 C, 783 nA at ff, 70 C and 1.11 uA at ff, 0 C, after dips
+to 0.9 V to 1.1 V. The other outputs are copies of the same masters, and
+the bench records IOUT. A consumer that must not see the overshoot can
+hold off for 200 us after its own supply monitor reports the supply back.
+
+A loop that stops with the supply held is not a dip, and the reset does not
+act on it. The dead-start bench starts with both loops dead and both
+detectors high while the supply stands at its value from the first instant,
+and only the off leakers re-arm the start-up (make corners, extracted).
+
+=================  ==========
+Corner             Dead start
+=================  ==========
+tt, 27 C, 1.8 V    33.6 ms
+ss, 0 C, 1.6 V     375 ms
+ff, 70 C, 2.0 V    1.88 ms
+=================  ==========
+
+The leakers carry well under 1 pA at 0 C, so this re-arm is slow when cold.
+The bench runs for 600 ms, which holds the slowest case.
+
+Both dip benches and the dead-start bench set ngspice's gmin to 1e-15,
+below the leakers' current, and every run above converged there.
 
 8. Layout
 =========

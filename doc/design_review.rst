@@ -704,9 +704,9 @@ each finding in the sixth release.
        by VDD through two diodes, so it is in weak inversion in every dip
        that stops a loop.
      - Row dip_trigger at every corner and both temperature ends on the
-       dip bench's sweep; a single dip 1 ms after the ramp, and one with H
-       started at VDD, each to 0.1 V above the highest stopping level, run
-       as scratch decks (section 7.4 of the datasheet).
+       dip bench's sweep, and the trigger bench of make corners, which
+       gives every level its own power-up and one dip 1 ms after the ramp,
+       with H as it then is and with H started at VDD.
    * - RV46
      - serious
      - The plan numbered the drawing releases three ways, its dip-reset

@@ -418,3 +418,58 @@ def test_without_load_drops_one_instance(tmp_path, monkeypatch):
                                                     "XLOADS LOADS 0 bench_source_load", ".end"]
     with pytest.raises(BenchError):
         benches.without_load(lines, "XLOAD9")
+
+
+# ----------------------------------------------------------------------------
+# Dip trigger search
+# ----------------------------------------------------------------------------
+
+def _trigger_record(level, least_loop, vinj=(0.45, 0.40)):
+    return {"dip": measure.Dip(level, 0.0, 1e-3, 3e-3), "reference": 100e-9, "note": None,
+            "least_loop": least_loop, "sense": (0.0, 0.0), "vinj": vinj, "recovery": 120e-6}
+
+
+def test_trigger_search_stops_at_the_first_stopped_level_and_adds_0v(monkeypatch):
+    # Loops stop from 1.3 V down at a 1.6 V supply; 1.4 V and 1.5 V do not stop them
+    seen = []
+
+    def fake(vdd, level, settled):
+        seen.append(level)
+        return _trigger_record(level, 1e-9 if level <= 1.3 else 40e-9)
+
+    monkeypatch.setattr(benches, "single_dip", fake)
+    records = benches.trigger_search(1.6, False)
+    assert seen == [1.5, 1.4, 1.3, 0.0]
+    assert [record["dip"].level for record in records] == [1.5, 1.4, 1.3, 0.0]
+
+
+def test_trigger_search_without_a_stop_ends_at_0v_once(monkeypatch):
+    seen = []
+    monkeypatch.setattr(benches, "single_dip",
+                        lambda vdd, level, settled: seen.append(level) or _trigger_record(level, 40e-9))
+    benches.trigger_search(0.3, True)
+    assert seen == [0.2, 0.1, 0.0]
+
+
+def test_trigger_bench_known_answer(monkeypatch, capsys):
+    # Early: 1.3 V does not arm (VINJ_N below half), so the arm level is 1.2 V
+    def fake(vdd, level, settled):
+        vinj = (0.45, 0.15) if level == 1.3 and not settled else (0.45, 0.40)
+        return _trigger_record(level, 1e-9 if level <= 1.1 else 40e-9, vinj)
+
+    monkeypatch.setattr(benches, "single_dip", fake)
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.6")
+    figures = benches.trigger_bench()
+    assert figures["early_stop_level_v"] == 1.1
+    assert figures["early_arm_level_v"] == 1.2
+    assert figures["early_arm_margin_v"] == pytest.approx(0.1)
+    assert figures["settled_arm_level_v"] == 1.5
+    assert figures["settled_arm_margin_v"] == pytest.approx(0.4)
+    assert "early:" in capsys.readouterr().err
+
+
+def test_trigger_bench_needs_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(BenchError):
+        benches.trigger_bench()

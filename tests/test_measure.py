@@ -385,7 +385,7 @@ def test_dip_stop_counts_a_loop_at_the_floor():
     assert figures["stop_level_v"] == 0.3
     figures, notes = measure.dip_summary([_dip_record(0.3, 20, 5.01e-9)])
     assert "stop_level_v" not in figures
-    assert notes == ["no dip took a loop below the floor"]
+    assert notes == ["no dip took a loop to the floor"]
 
 
 def test_dip_not_recovered_counts_its_window_as_a_lower_bound():

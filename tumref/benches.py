@@ -278,14 +278,68 @@ def unloaded_supply(lines):
     return currents
 
 
-def dip_lines(lines, vdd):
-    """The dip deck with its supply and run length from the schedule at the corner's supply."""
+def dip_lines(lines, vdd, dips=None, extra=()):
+    """The dip deck with its supply and run length from a schedule, the corner's by default."""
     try:
-        dips = measure.dip_schedule(vdd)
+        dips = dips or measure.dip_schedule(vdd)
     except measure.MeasurementError as error:
         raise BenchError(str(error))
-    return (lines[:1] + measure.dip_source(vdd, dips)
+    return (lines[:1] + measure.dip_source(vdd, dips) + list(extra)
             + [".control", f"set dip_stop = {dips[-1].until:.9g}", ".endc"] + lines[1:])
+
+
+# ----------------------------------------------------------------------------
+# Dip trigger with the held node early and settled
+# ----------------------------------------------------------------------------
+# The sweep of the dip bench reaches the levels at which loops stop 15 ms to
+# 40 ms after the ramp, when H has risen further. Here each level gets a
+# power-up of its own and one dip 1 ms after the ramp, once with H as it
+# then is and once with H started at VDD, the limit that it settles toward.
+
+def single_dip(vdd, level, settled):
+    """One dip to level 1 ms after the ramp; its record and the run's figures."""
+    down = measure.RAMP + measure.DIP_START
+    back = down + 2 * measure.DIP_EDGE + measure.DIP_HOLD
+    dips = (measure.Dip(level, down, back, back + measure.DIP_AFTER),)
+    extra = [f".ic v(xdut.xstartup.h)={vdd:g}"] if settled else []
+    run_lowest_gmin(dip_lines(deck_lines("dip"), vdd, dips, extra), "dip")
+    folder = os.environ.get("SIGNOFF_DIR") or "."
+    try:
+        measure.dip_figures(folder, dips)
+        time, vectors = measure.read_vectors(os.path.join(folder, "dip.dat"), ("iref", "iptc", "intc"))
+        _, nodes = measure.read_vectors(os.path.join(folder, "detectors.dat"), measure.DETECTORS)
+        return measure.dip_records(time, vectors, nodes, dips)[0]
+    except measure.MeasurementError as error:
+        raise BenchError(f"the dip to {level:.1f} V: {error}")
+
+
+def trigger_search(vdd, settled):
+    """Records of single dips from 0.1 V below the supply down to the first that stops a loop, and 0 V."""
+    records = []
+    for dip in measure.dip_schedule(vdd):
+        records.append(single_dip(vdd, dip.level, settled))
+        if records[-1]["least_loop"] <= measure.LOOP_FLOOR:
+            break
+    if records[-1]["dip"].level > 0:
+        records.append(single_dip(vdd, 0.0, settled))
+    return records
+
+
+def trigger_bench():
+    """Stop level, arm level and margin with H 1 ms after the ramp and with H at VDD."""
+    _, vdd = row_condition()
+    figures = {}
+    for mode, settled in (("early", False), ("settled", True)):
+        records = trigger_search(vdd, settled)
+        summary, notes = measure.dip_summary(records)
+        print(f"{mode}:", file=sys.stderr)
+        print("\n".join(measure.dip_table(records)), file=sys.stderr)
+        for note in notes:
+            print(f"{mode}: {note}", file=sys.stderr)
+        for name in ("stop_level_v", "arm_level_v", "arm_margin_v"):
+            if name in summary:
+                figures[f"{mode}_{name}"] = summary[name]
+    return figures
 
 
 def deck_bench(name):
@@ -327,7 +381,7 @@ def unloaded_condition():
 
 def main(argv):
     commands = {"trim": trim_bench, "drift": drift_bench, "model": model_bench, "lod": lod_bench,
-                "tree": tree_bench, "deadstate": deadstate_bench}
+                "tree": tree_bench, "deadstate": deadstate_bench, "trigger": trigger_bench}
     names = sorted(commands) + sorted(set(PRINTED) | set(measure.POSTS))
     if len(argv) != 2 or argv[1] not in names:
         print(f"usage: python3 -m tumref.benches {'|'.join(names)}", file=sys.stderr)

@@ -418,7 +418,7 @@ def dip_summary(records):
     if stopped:
         figures["stop_level_v"] = max(stopped)
     else:
-        notes.append("no dip took a loop below the floor")
+        notes.append("no dip took a loop to the floor")
     armed = arm_level(records)
     if armed is None:
         notes.append("the injection did not run again after the deepest dip")
@@ -452,7 +452,8 @@ def dip_table(records):
     lines = ["level_v  recovery_us  least_loop_na  sense_p_v  sense_n_v  vinj_p_peak_v  vinj_n_peak_v"]
     for record in records:
         taken = record["recovery"]
-        shown = f"{taken * 1e6:11.1f}" if taken is not None else f"{'>' + format((record['dip'].until - record['dip'].back) * 1e6, 'g'):>11}"
+        window = round(record["dip"].until - record["dip"].back, 9) * 1e6
+        shown = f"{taken * 1e6:11.1f}" if taken is not None else f"{'>' + format(window, 'g'):>11}"
         lines.append(f"{record['dip'].level:7.1f}  {shown}  {record['least_loop'] * 1e9:13.3g}  "
                      f"{record['sense'][0]:9.3f}  {record['sense'][1]:9.3f}  "
                      f"{record['vinj'][0]:13.3f}  {record['vinj'][1]:13.3f}")
@@ -528,6 +529,8 @@ def bench_supply():
     except (KeyError, ValueError):
         raise MeasurementError("SIGNOFF_VDD must be set to the corner's supply")
     return vdd
+
+
 OUTPUTS = ("isnk1", "isnk2", "isnk3", "isrc")
 
 

@@ -13,9 +13,11 @@ tumref_tree, whose cascoded PMOS master sources 100 nA at ISRC through a 1:1
 copy and feeds a cascoded NMOS master, whose four 1:1 copies sink 100 nA each
 at IOUT and ISNK1 to ISNK3. A
 ratioed start-up pulls each loop on at power-up and releases it once it
-carries current of its own. After release it draws only leakage, and an off
-NMOS leaker on each detector node re-arms it when a loop stops, for example in
-a supply dip. Today only the core, tumref_core, is drawn. It holds both loops
+carries current of its own. After release it draws only leakage. A dip reset
+pulls both detectors low while the supply lies well below its value before a
+dip, so that loops stopped by the dip start again as at power-up when the
+supply returns, and an off NMOS leaker on each detector node re-arms a loop
+that stops with the supply held. Today only the core, tumref_core, is drawn. It holds both loops
 and the trim mirror, and its ratioed devices share one diffusion geometry. The
 start-up and the bias tree are still schematics, whose devices carry the SA
 and SB of a contacted strip, and the whole macro with its LEF abstract is not
@@ -335,8 +337,9 @@ which is the netlist that every row signs off on. `make layout` runs `signoff
 run signoff/core.toml` (DRC in both decks, LVS, extraction, core_iref and the
 planted layout fault), runs every row of signoff/tumref.toml on the annotated
 extraction and writes doc/layout.png. `make corners` runs every bench at every
-corner with the supply-dip and dead-start benches, whose recovery times it
-keeps in build/corners/recovery.txt, then the crossings that the ranges allow
+corner with the dead-start bench, then the trigger bench at every corner at
+0 C and 70 C, and keeps the figures of the dip, dead-start and trigger
+benches in build/corners/recovery.txt. Then it runs the crossings that the ranges allow
 (ss at 2.0 V, ff at 1.6 V), the fixed-seed mismatch runs of the trim bench
 with the model bench at each corner and of the start-up at ff and 70 C. Last
 it prints, at each corner, the model's untrimmed and trim-unit sigmas beside
