@@ -163,22 +163,24 @@ XHC1     VSS      H        VSS      VSS sky130_fd_pr__nfet_01v8      w=8     l=8
 XHC2     VSS      H        VSS      VSS sky130_fd_pr__nfet_01v8      w=8     l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  sa=0.36 sb=0.36
 XHC3     VSS      H        VSS      VSS sky130_fd_pr__nfet_01v8      w=8     l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  sa=0.36 sb=0.36
 
-* flag D, set from H. H lags VDD by 0.42 V 1 ms after the ramp at ss, 0 C,
-* so an lvt device is needed to set D in a dip to 0.9 V. Its off current,
-* 2 nA at ff, 70 C with VSG = 0, is far below the clear's at rest.
+* flag D, set from H. H lags VDD by about 0.4 V 1 ms after the ramp at ss,
+* 0 C, so an lvt device is needed to set D in a dip to 0.9 V. At rest H
+* lies below VDD, so the flag is held off with its VSG negative.
 XFLAG    D        VDD      H        H   sky130_fd_pr__pfet_01v8_lvt  w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   sa=0.36 sb=0.36
 
-* clear: holds D near VSS while VDD is up. The two diodes under it leave it
-* in weak inversion once VDD falls below about 1.2 V, so the flag wins every
-* dip that stops a loop. Being lvt, they let D fall to within 0.1 V of VSS
-* at rest.
+* clear: holds D low while VDD is up. The two diodes under it leave it in
+* weak inversion once VDD falls below about 1.2 V, so the flag wins every
+* dip that stops a loop. They are lvt so that D rests no higher than about
+* 0.4 V (ss, 0 C).
 XCLR     D        VDD      NCL1     VSS sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
 XCLD1    NCL1     NCL1     NCL2     VSS sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
 XCLD2    NCL2     NCL2     VSS      VSS sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
 
-* detector resets, small gates so that setting D takes little of H's charge
-XRST_P   SENSE_P  D        VSS      VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
-XRST_N   SENSE_N  D        VSS      VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+* detector resets, small gates so that setting D takes little of H's charge.
+* At the kit's shortest length their threshold sits highest, so they stay
+* off while D rests near 0.4 V, where the clear leaves it at ss, 0 C.
+XRST_P   SENSE_P  D        VSS      VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
+XRST_N   SENSE_N  D        VSS      VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   sa=0.36 sb=0.36
 
 * ----------------------------------------------------------------------------
 * Wire loads
