@@ -29,8 +29,8 @@ Features:
   delivered current excluded (about 1.6 uW)
 - 1.6 V to 2.0 V supply, 0.4 V to 1.4 V compliance at each sink and 0.2 V
   to VDD - 0.4 V at ISRC
-- every output settled within 1% by 168 us after a 10 us supply ramp, and
-  I_REF back within 1% by 151 us after a 1 ms dip to any level
+- every output settled within 1% by 167 us after a 10 us supply ramp, and
+  I_REF back within 1% by 148 us after a 1 ms dip to any level
 - no resistor, no clock, no enable
 - drawn core of 166.2 um by 346.2 um
 
@@ -155,13 +155,13 @@ I_REF at the mid code, untrimmed         27 C, 1.8 V             98.55   100.98 
 I_REF at the mid code, untrimmed         own temp. and supply    98.68   101.02  103.63  nA          iref_typical,
                                                                                                      core_iref
 Every output at the mid code, untrimmed  tt, 27 C, 1.8 V                 101.00  101.02  nA          tree_typical
-Untrimmed spread, 1 sigma                27 C, 1.8 V, 30         4.05    4.07    4.09    % of mean   trim bench
+Untrimmed spread, 1 sigma                27 C, 1.8 V, 30         4.30    4.32    4.34    % of mean   trim bench
                                          samples a corner
-Error after trim, IOUT                   27 C, 1.8 V, 30         -0.94           +1.12   %           trim bench
+Error after trim, IOUT                   27 C, 1.8 V, 30         -1.07           +1.19   %           trim bench
                                          samples a corner
-Error after trim, every sink             27 C, 1.8 V, 30         -1.89           +2.14   %           trim bench
+Error after trim, every sink             27 C, 1.8 V, 30         -2.11           +2.43   %           trim bench
                                          samples a corner
-Error after trim, ISRC                   27 C, 1.8 V, 30         -3.04           +2.45   %           trim bench
+Error after trim, ISRC                   27 C, 1.8 V, 30         -3.26           +3.40   %           trim bench
                                          samples a corner
 Error after trim, no mismatch            own temp. and supply    -0.69           +0.98   %           trim bench
 Drift after trim, peak to peak           0 C to 70 C, 1.8 V      0.23    0.28    0.34    % of mean   drift bench
@@ -177,12 +177,16 @@ Compliance, every sink                   0.4 V to 1.4 V          0.065   0.077  
 Compliance, ISRC                         0.2 V to VDD - 0.4 V    0.027   0.029   0.030   %           tree bench
 Supply current, every output loaded,     0 C, 27 C and 70 C      0.860   0.907   0.955   uA          supply bench
 ISRC's delivered current excluded
-Start-up's own current after release     0 C and 70 C            0.03            0.33    nA          supply bench
-Settling to 1% after a 10 us ramp,       0 C and 70 C            128.9           166.3   us          startup
+Start-up's own current after release     0 C and 70 C            0.19            0.56    nA          supply bench
+Settling to 1% after a 10 us ramp,       0 C and 70 C            129.0           166.4   us          startup
 every output
 I_REF at the end of the power-up run     0 C and 70 C            98.65           103.76  nA          startup_final
-Peak I_REF at power-up                   0 C and 70 C            139             399     nA          startup
+Peak I_REF at power-up                   0 C and 70 C            139             404     nA          startup
 Weaker loop 200 us after the ramp        0 C and 70 C            60.0            76.3    nA          startup
+Recovery after a 1 ms supply dip to any  own temp. and supply    134.5   134.9   143.6   us          dip_recovery
+level from VDD - 0.1 V to 0 V
+Dip reset's margin over the highest      0 C and 70 C            0.2             0.8     V           dip_trigger
+level that stops a loop
 Trim step                                27 C, 1.8 V             2.074   2.074   2.074   % of mid    model bench
 Output noise density at 1 Hz             27 C, 1.8 V             16.5    16.7    16.7    pA/rtHz     model bench
 Output noise density at 10 Hz            27 C, 1.8 V             5.57    5.67    5.67    pA/rtHz     model bench
@@ -237,16 +241,16 @@ alike to four digits, so their drift, compliance and settling are equal.
 =======  ===================  ====================  ==============  ==================  =================
 Output   Mid code, tt (nA)    Error after trim (%)  Drift (%)       Compliance (%)      Settling (us)
 =======  ===================  ====================  ==============  ==================  =================
-IOUT     101.02               -0.94 to +1.12,       0.34, ff        0.084, ss           166.3, ss, 70 C
-                              ss 8 and ff 1
-ISNK1    101.02               -1.60 to +2.14,       0.34, ff        0.084, ss           166.3, ss, 70 C
-                              ss 8 and ff 6
-ISNK2    101.02               -1.67 to +1.99,       0.34, ff        0.084, ss           166.3, ss, 70 C
-                              ss 8 and ff 13
-ISNK3    101.02               -1.89 to +1.90,       0.34, ff        0.084, ss           166.3, ss, 70 C
-                              ss 8 and ff 13
-ISRC     101.00               -3.04 to +2.45,       0.34, ff        0.030, ff           163.3, ss, 70 C
-                              ss 15 and ff 1
+IOUT     101.02               -1.07 to +1.19,       0.34, ff        0.084, ss           166.4, ss, 70 C
+                              ff 3 and ss 24
+ISNK1    101.02               -1.54 to +1.72,       0.34, ff        0.084, ss           166.4, ss, 70 C
+                              ss 22 and ff 13
+ISNK2    101.02               -1.81 to +2.43,       0.34, ff        0.084, ss           166.4, ss, 70 C
+                              ff 3 and tt 8
+ISNK3    101.02               -2.11 to +2.17,       0.34, ff        0.084, ss           166.4, ss, 70 C
+                              ff 3 and tt 8
+ISRC     101.00               -3.26 to +3.40,       0.34, ff        0.030, ff           163.4, ss, 70 C
+                              ff 3 and tt 8
 Limit    95 to 105            ±3, ISRC ±4           4               1                   200
 =======  ===================  ====================  ==============  ==================  =================
 
@@ -302,9 +306,9 @@ ff         103.34        14    99.04
 =========  ============  ====  ===============
 
 Every one of the 90 mismatch samples of the release run (30 a corner) was
-trimmed to within -0.94% and +1.12% of 100 nA at IOUT, and none was
-flagged. The same samples put every sink within -1.89% and +2.14% and ISRC
-within -3.04% and +2.45%.
+trimmed to within -1.07% and +1.19% of 100 nA at IOUT, and none was
+flagged. The same samples put every sink within -2.11% and +2.43% and ISRC
+within -3.26% and +3.40%.
 
 7. Integration notes
 ====================
@@ -359,9 +363,9 @@ value (startup bench, release run, extracted).
 ================  =========  ==========  ============  =============
 Corner            Peak, 0 C  Peak, 70 C  Settled, 0 C  Settled, 70 C
 ================  =========  ==========  ============  =============
-tt, 1.8 V         211 nA     237 nA      143.8 us      153.1 us
-ss, 1.6 V         139 nA     146 nA      161.8 us      166.3 us
-ff, 2.0 V         349 nA     399 nA      131.4 us      144.2 us
+tt, 1.8 V         217 nA     238 nA      143.8 us      153.2 us
+ss, 1.6 V         139 nA     146 nA      162.0 us      166.4 us
+ff, 2.0 V         376 nA     404 nA      131.5 us      144.2 us
 ================  =========  ==========  ============  =============
 
 The tree's two masters filter the core's overshoot, which reached 571 nA
@@ -397,13 +401,13 @@ core, schematic start-up and tree).
 =================  ==============  ================  =================  ==========
 Corner             Worst recovery  Loops stop from   Reset arms from    Margin
 =================  ==============  ================  =================  ==========
-tt, 0 C, 1.8 V     133.1 us        0.8 V             1.3 V              0.5 V
-tt, 27 C, 1.8 V    135.3 us        0.7 V             1.3 V              0.6 V
-tt, 70 C, 1.8 V    140.1 us        0.7 V             1.0 V              0.3 V
-ss, 0 C, 1.6 V     150.2 us        0.8 V             1.0 V              0.2 V
-ss, 70 C, 1.6 V    148.6 us        0.7 V             1.0 V              0.3 V
-ff, 0 C, 2.0 V     122.3 us        0.8 V             1.6 V              0.8 V
-ff, 70 C, 2.0 V    134.2 us        0.6 V             0.9 V              0.3 V
+tt, 0 C, 1.8 V     131.7 us        0.8 V             1.3 V              0.5 V
+tt, 27 C, 1.8 V    134.9 us        0.7 V             1.3 V              0.6 V
+tt, 70 C, 1.8 V    138.7 us        0.7 V             0.9 V              0.2 V
+ss, 0 C, 1.6 V     143.6 us        0.8 V             1.0 V              0.2 V
+ss, 70 C, 1.6 V    147.4 us        0.7 V             0.9 V              0.2 V
+ff, 0 C, 2.0 V     118.5 us        0.8 V             1.6 V              0.8 V
+ff, 70 C, 2.0 V    134.5 us        0.6 V             1.1 V              0.5 V
 Limit              1000 us                                              0.1 V
 =================  ==============  ================  =================  ==========
 
@@ -411,12 +415,11 @@ Limit              1000 us                                              0.1 V
 
 The curve (make plots, extracted core) gives the recovery against the dip's
 level at the three corners. Dips above the reset's level are ridden through
-by the loops and are over within 42 us to 113 us, the longest just above
-that level, where the reset pulls one detector down and not the other.
-Every dip from which the reset arms takes 109 us to 150 us, about as long
-as a power-up. Before the
-reset was added, dips to 0.5 V or 0.6 V were not recovered within 2 ms at
-tt, 27 C and at ss, 0 C (doc/failures.rst).
+by the loops and are over within 42 us to 111 us, the longest just above
+that level, where the reset pulls a detector only partly down. Every dip
+from which the reset arms takes 90 us to 147 us, about as long as a
+power-up. Before the reset was added, dips to 0.5 V or 0.6 V were not
+recovered within 2 ms at tt, 27 C and at ss, 0 C (doc/failures.rst).
 
 H lags VDD by about 0.4 V 1 ms after the ramp at ss, 0 C and rises toward
 VDD as it settles, and the dips that stop a loop come 22 ms to 40 ms after
@@ -430,11 +433,11 @@ the margins that it found.
 Corner             Loops stop from   Margin, H early    Margin, H at VDD
 =================  ================  =================  =================
 tt, 0 C, 1.8 V     0.8 V             0.5 V              0.7 V
-tt, 70 C, 1.8 V    0.7 V             0.3 V              0.3 V
-ss, 0 C, 1.6 V     0.8 V             0.2 V              0.6 V
-ss, 70 C, 1.6 V    0.7 V             0.3 V              0.3 V
-ff, 0 C, 2.0 V     0.8 V             0.8 V              0.8 V
-ff, 70 C, 2.0 V    0.6 V             0.3 V              0.3 V
+tt, 70 C, 1.8 V    0.7 V             0.2 V              0.3 V
+ss, 0 C, 1.6 V     0.8 V             0.2 V              0.4 V
+ss, 70 C, 1.6 V    0.7 V             0.2 V              0.3 V
+ff, 0 C, 2.0 V     0.8 V             0.8 V              0.9 V
+ff, 70 C, 2.0 V    0.6 V             0.5 V              0.5 V
 =================  ================  =================  =================
 
 The levels between 0 V and the highest stopping level are not run one by
@@ -442,20 +445,21 @@ one there, because a deeper dip only sets the flag harder. Every 0 V dip
 armed the reset.
 
 The held node must carry D through a long dip. Through a 10 ms dip to 0 V
-at 70 C it drooped by 0.023 V at ss, 0.031 V at tt and 0.079 V at ff
-(deadstate bench, row dip_hold, limit 0.1 V).
+at 70 C it drooped by 0.022 V at ss, 0.030 V at tt and 0.078 V at ff
+(deadstate bench, release run, row dip_hold, limit 0.1 V).
 
-While the supply is down, I_REF falls with it: to 7 nA to 57 nA in a dip
+While the supply is down, I_REF falls with it: to 7 nA to 58 nA in a dip
 to 1.0 V, and to zero once the loops stop. On each falling edge the bench's
 meter reads up to 140 nA flowing the other way, which is the next stage's
 own gate charge following its supply, not the macro's. After a dip that
 arms the reset, I_REF overshoots as at power-up, and more when the loops
 were still running at the dip's level, because the injection then adds to
-their own current: the peak after the return reached 452 nA at ss, 0 C,
-639 nA at tt, 27 C, 783 nA at ff, 70 C and 1.11 uA at ff, 0 C, after dips
-to 0.9 V to 1.1 V. The other outputs are copies of the same masters, and
-the bench records IOUT. A consumer that must not see the overshoot can
-hold off for 200 us after its own supply monitor reports the supply back.
+their own current: the peak after the return reached 356 nA at ss, 0 C,
+573 nA at tt, 27 C, 755 nA at ff, 70 C and 1.05 uA at ff, 0 C, after dips
+to 0.9 V to 1.1 V (dip bench, release run). The other outputs are copies
+of the same masters, and the bench records IOUT. A consumer that must not
+see the overshoot can hold off for 200 us after its own supply monitor
+reports the supply back.
 
 A loop that stops with the supply held is not a dip, and the reset does not
 act on it. The dead-start bench starts with both loops dead and both
@@ -465,16 +469,16 @@ and only the off leakers re-arm the start-up (make corners, extracted).
 =================  ==========
 Corner             Dead start
 =================  ==========
-tt, 27 C, 1.8 V    33.6 ms
-ss, 0 C, 1.6 V     375 ms
-ff, 70 C, 2.0 V    1.88 ms
+tt, 27 C, 1.8 V    34.0 ms
+ss, 0 C, 1.6 V     382 ms
+ff, 70 C, 2.0 V    1.84 ms
 =================  ==========
 
 The leakers carry well under 1 pA at 0 C, so this re-arm is slow when cold.
 The bench runs for 600 ms, which holds the slowest case.
 
-Both dip benches and the dead-start bench set ngspice's gmin to 1e-15,
-below the leakers' current, and every run above converged there.
+The dip, trigger and dead-start benches set ngspice's gmin to 1e-15, below
+the leakers' current, and every run above converged there.
 
 8. Layout
 =========
@@ -599,8 +603,8 @@ Figure                                 tt       tt       ss       ss       ff   
 =====================================  =======  =======  =======  =======  =======  =======
 I_REF at the mid code, 27 C (nA)       101.01   100.98   98.57    98.55    103.38   103.34
 Drift after trim at the same code (%)  0.18     0.28     0.14     0.23     0.23     0.34
-Untrimmed spread, 1 sigma (%)          4.37     4.07     4.34     4.05     4.39     4.09
-Worst error after trim (%)             -1.38    +0.99    -1.54    +1.02    +1.44    +1.12
+Untrimmed spread, 1 sigma (%)          4.37     4.32     4.34     4.30     4.39     4.34
+Worst error after trim (%)             -1.38    +0.95    -1.54    +1.19    +1.44    +1.15
 Trim yield within 3% (%)               100      100      100      100      100      100
 Samples                                1000     30       1000     30       1000     30
 =====================================  =======  =======  =======  =======  =======  =======
@@ -619,12 +623,12 @@ the command fails when a model sigma lies outside it. The table gives the
 =========  ===================  ======  =======  ==============
 Corner     Sigma (%)            Model   Samples  95% interval
 =========  ===================  ======  =======  ==============
-tt         untrimmed I_REF      4.365   4.072    3.243 to 5.476
-tt         trim unit            1.673   1.777    1.594 to 2.008
-ss         untrimmed I_REF      4.343   4.053    3.228 to 5.450
-ss         trim unit            1.673   1.777    1.594 to 2.008
-ff         untrimmed I_REF      4.389   4.093    3.259 to 5.504
-ff         trim unit            1.674   1.778    1.594 to 2.009
+tt         untrimmed I_REF      4.365   4.316    3.437 to 5.805
+tt         trim unit            1.673   1.819    1.631 to 2.055
+ss         untrimmed I_REF      4.343   4.299    3.424 to 5.782
+ss         trim unit            1.673   1.817    1.630 to 2.053
+ff         untrimmed I_REF      4.389   4.335    3.453 to 5.830
+ff         trim unit            1.674   1.820    1.633 to 2.057
 =========  ===================  ======  =======  ==============
 
 The model's drift agrees with the transistors' within 0.10 pp at tt

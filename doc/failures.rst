@@ -323,16 +323,16 @@ table gives the cause found and the fix that was made.
        which loops stop.
    * - With the detector resets 0.5 um long, the start-up drew 0.76 nA at
        rest at ss, 0 C, 1.6 V and 0.90 nA at 2.0 V, against 0.03 nA before
-       the reset (release-candidate CI run and make corners); at 2 um it
-       drew 1.87 nA.
+       the reset (a CI run and make corners of that cut); at 2 um it drew
+       1.87 nA (supply bench outside signoff).
      - D rests at about 0.4 V at ss, 0 C, and the kit's nfet_01v8 has its
        highest threshold at its shortest length, so the longer resets
        conducted more. An lvt diode under the resets kept them off at rest
        but left the detectors at 0.3 V to 0.8 V after a dip, and the reset
        no longer armed 0.1 V above the stopping level.
-     - The resets are 0.15 um long. The start-up then draws 0.16 nA to
-       0.56 nA at rest over the corners and both temperature ends (supply
-       bench outside signoff).
+     - The resets are 0.15 um long. The start-up then draws 0.19 nA to
+       0.56 nA at rest over the corners and both temperature ends (release
+       run, row startup_idle).
    * - The held node drooped by 0.115 V through a 10 ms dip to 0 V at ff,
        70 C with 1.06 pF on it (deadstate bench outside signoff).
      - Setting D takes charge from H for D's own capacitance and for the

@@ -13,7 +13,7 @@
 * detector node leaks more than a dead loop's copy, so a loop that stops
 * with the supply held starts again too, but slowly. From both loops dead
 * with VGP and VCP at VDD and the supply held at its value, I_REF was back
-* within 1% after 1.9 ms at ff, 70 C, 34 ms at tt, 27 C and 375 ms at ss,
+* within 1% after 1.8 ms at ff, 70 C, 34 ms at tt, 27 C and 382 ms at ss,
 * 0 C (dead-start bench, gmin 1e-15).
 *
 * Every device carries the SA and SB of a contacted strip in the core's

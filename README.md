@@ -109,42 +109,52 @@ typical and maximum of each figure and its conditions.
 |---|---|---|---|---|
 | iref_typical | 95 nA to 105 nA | 101.02 nA | tt, 27 C, 1.8 V | extracted core, schematic start-up and tree |
 | iref_corners | -9% to +9% | +0.98% | tt, 27 C, 1.8 V | extracted core, schematic start-up and tree |
-| iref_trimmed | -3% to +3%, 30 samples a corner | +1.12% | ff, sample 1 | extracted core, schematic start-up and tree |
+| iref_trimmed | -3% to +3%, 30 samples a corner | +1.19% | ss, sample 24 | extracted core, schematic start-up and tree |
 | drift | 4% | 0.34% | ff | extracted core, schematic start-up and tree |
 | drift_stretch | 2% | 0.34%, met | ff | extracted core, schematic start-up and tree |
 | line | 2% | 0.23% | ff, 0 C | extracted core, schematic start-up and tree |
 | supply_current | 1.0 uA, every output loaded | 0.907 uA | tt, 27 C, 1.8 V | extracted core, schematic start-up and tree |
 | supply_current_stretch | 0.6 uA | 0.907 uA, missed | tt, 27 C, 1.8 V | extracted core, schematic start-up and tree |
-| startup_time | 200 us | 166.3 us | ss, 70 C, 1.6 V | extracted core, schematic start-up and tree |
+| startup_time | 200 us | 166.4 us | ss, 70 C, 1.6 V | extracted core, schematic start-up and tree |
 | startup_loops | at least 5 nA | 60.0 nA | ff, 70 C, 2.0 V | extracted core, schematic start-up and tree |
 | compliance | 1% | 0.084% | ss, 0 C, 1.6 V | extracted core, schematic start-up and tree |
 | trim_yield | at least 99% of 1000 samples | 100% | every corner | model |
 | model_drift_agreement | 0.5 pp | 0.10 pp | tt, 27 C, 1.8 V | model |
 | tree_typical (own) | 95 nA to 105 nA, every output | 101.00 nA to 101.02 nA | tt, 27 C, 1.8 V | extracted core, schematic start-up and tree |
-| tree_trimmed_sinks (own) | -3% to +3%, every sink, 30 samples a corner | +2.14% | ISNK1, ff, sample 6 | extracted core, schematic start-up and tree |
-| tree_trimmed_source (own) | -4% to +4%, ISRC, 30 samples a corner | -3.04% | ss, sample 15 | extracted core, schematic start-up and tree |
+| tree_trimmed_sinks (own) | -3% to +3%, every sink, 30 samples a corner | +2.43% | ISNK2, tt, sample 8 | extracted core, schematic start-up and tree |
+| tree_trimmed_source (own) | -4% to +4%, ISRC, 30 samples a corner | +3.40% | tt, sample 8 | extracted core, schematic start-up and tree |
 | tree_drift (own) | 4%, every output | 0.34% | ISRC, ff | extracted core, schematic start-up and tree |
 | tree_compliance (own) | 1%, every output | 0.084% | every sink, ss | extracted core, schematic start-up and tree |
-| tree_startup (own) | 200 us, every output | 166.3 us | IOUT, ss, 70 C | extracted core, schematic start-up and tree |
+| tree_startup (own) | 200 us, every output | 166.4 us | IOUT, ss, 70 C | extracted core, schematic start-up and tree |
 | startup_final (own) | 90 nA to 110 nA | 98.65 nA to 103.76 nA | ss, 0 C and ff, 0 C | extracted core, schematic start-up and tree |
-| startup_idle (own) | 1 nA | 0.33 nA | ff, 70 C, 2.0 V | extracted core, schematic start-up and tree |
+| startup_idle (own) | 1 nA | 0.56 nA | ff, 70 C, 2.0 V | extracted core, schematic start-up and tree |
 | lod_iref_shift (own) | -3% to +3% | -0.12% | ss | extracted core, schematic start-up and tree |
 | lod_drift (own) | 1% | 0.34% | ff | extracted core, schematic start-up and tree |
 | startup_loops_mismatch (own) | at least 5 nA, 10 samples | 57.2 nA | ff, 70 C, sample 4 | extracted core, schematic start-up and tree |
 | startup_time_mismatch (own) | 200 us, 10 samples | 150.1 us | ff, 70 C, sample 8 | extracted core, schematic start-up and tree |
+| startup_dead_held (own) | at least 5 nA | 65.0 nA | ss, 70 C | schematic start-up alone |
+| startup_dead_op (own) | at least 5 nA | 65.0 nA | ss, 70 C | schematic start-up alone |
+| dip_recovery (own) | 1000 us | 143.6 us | ss, 0 C, 1.6 V | extracted core, schematic start-up and tree |
+| dip_trigger (own) | at least 0.1 V | 0.2 V | ss, 0 C; ss, 70 C; tt, 70 C | extracted core, schematic start-up and tree |
+| dip_hold (own) | 0.1 V | 0.078 V | ff, 70 C, 2.0 V | schematic start-up alone |
 | core_iref (core.toml) | 90 nA to 110 nA | 98.7 nA to 103.6 nA | ss and ff | extracted core, schematic start-up and tree |
 
 Both configurations were run with `--release` at the same commit. `signoff
 run signoff/tumref.toml --release` ended with "SIGNOFF PASS tumref: 3
 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals": the
-lock, every row (spec, 23 of 23 items) and the three planted circuit faults.
+lock, every row (spec, 28 of 28 items) and the four planted circuit faults.
 isnk2_half_width, ISNK2's copy at half the width of its siblings, was caught
 by tree_typical, where ISNK2 read 45.80 nA. detector_without_reference was
-caught by startup_loops: the weaker loop read 0.32 nA to 1.56 nA 200 us
-after the ramp at tt and ff, and at ss the loop guard gave no figure,
-because the NTC loop was still below 5 nA at the end of the run.
-trim_units_minimum was caught by trim_yield, which fell to 97.0% at tt and
-95.8% at ff (99.1% at ss). `signoff run signoff/core.toml --release` ended
+caught by startup_loops: the weaker loop read 0.85 nA to 1.71 nA 200 us
+after the ramp at tt and at ss, 70 C, and at ss, 0 C the loop guard gave no
+figure, because the NTC loop was still below 5 nA at the end of the run (at
+ff it read 5.5 nA and 76.1 nA). trim_units_minimum was caught by trim_yield,
+which fell to 97.0% at tt and 95.8% at ff (99.1% at ss). dip_flag_unset,
+the dip reset's flag device with its gate on the held node, was caught by
+dip_recovery at ss, 0 C, where the dip to 0.6 V was not recovered within
+2 ms. At tt, 27 C the flag device's own leakage still set the flag in each
+dip (133.7 us), and at ff, 70 C it held the reset on, so that I_REF read
+1.11 uA before the first dip and the row read 34.9 us against that value. `signoff run signoff/core.toml --release` ended
 with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals":
 lock, pex, LVS, DRC, core_iref and the layout fault bit2_unit_on_bit1, which
 fails LVS. The stretch row supply_current_stretch is printed as missed and
@@ -158,11 +168,11 @@ mismatch the four sinks are alike to four digits.
 
 | Output | Mid code at tt | Error after trim | Drift | Compliance | Settling |
 |---|---|---|---|---|---|
-| IOUT | 101.02 nA | -0.94% to +1.12% (ss sample 8, ff sample 1) | 0.34%, ff | 0.084%, ss | 166.3 us, ss, 70 C |
-| ISNK1 | 101.02 nA | -1.60% to +2.14% (ss sample 8, ff sample 6) | 0.34%, ff | 0.084%, ss | 166.3 us, ss, 70 C |
-| ISNK2 | 101.02 nA | -1.67% to +1.99% (ss sample 8, ff sample 13) | 0.34%, ff | 0.084%, ss | 166.3 us, ss, 70 C |
-| ISNK3 | 101.02 nA | -1.89% to +1.90% (ss sample 8, ff sample 13) | 0.34%, ff | 0.084%, ss | 166.3 us, ss, 70 C |
-| ISRC | 101.00 nA | -3.04% to +2.45% (ss sample 15, ff sample 1) | 0.34%, ff | 0.030%, ff | 163.3 us, ss, 70 C |
+| IOUT | 101.02 nA | -1.07% to +1.19% (ff sample 3, ss sample 24) | 0.34%, ff | 0.084%, ss | 166.4 us, ss, 70 C |
+| ISNK1 | 101.02 nA | -1.54% to +1.72% (ss sample 22, ff sample 13) | 0.34%, ff | 0.084%, ss | 166.4 us, ss, 70 C |
+| ISNK2 | 101.02 nA | -1.81% to +2.43% (ff sample 3, tt sample 8) | 0.34%, ff | 0.084%, ss | 166.4 us, ss, 70 C |
+| ISNK3 | 101.02 nA | -2.11% to +2.17% (ff sample 3, tt sample 8) | 0.34%, ff | 0.084%, ss | 166.4 us, ss, 70 C |
+| ISRC | 101.00 nA | -3.26% to +3.40% (ff sample 3, tt sample 8) | 0.34%, ff | 0.030%, ff | 163.4 us, ss, 70 C |
 | Limit | 95 nA to 105 nA | ±3%, ISRC ±4% | 4% | 1% | 200 us |
 
 The supply current is judged with every output on its next stage. Only
@@ -187,43 +197,50 @@ they did not see (worst 0.022% and 0.68%, against bounds of 0.5% and 1%).
 Its trim yield is 100% at every corner, and its drift lies 0.10 pp to
 0.11 pp below the transistors'. Its mismatch sigmas, taken from the kit's
 coefficients, lie inside the 95% intervals of the 30 transistor samples at
-every corner (make corners): 4.37% untrimmed at tt against 4.07% (3.24% to
-5.48%), and a trim-unit sigma of 1.67% against 1.78% (1.59% to 2.01%). The datasheet (section 9) sets its
+every corner (make corners): 4.37% untrimmed at tt against 4.32% (3.44% to
+5.81%), and a trim-unit sigma of 1.67% against 1.82% (1.63% to 2.06%). The
+core is unchanged since the fifth release, but its 30 fixed-seed samples
+drew other values once the start-up gained the dip reset's devices, so the
+sample sigmas and trimmed errors differ from that release's. The datasheet (section 9) sets its
 predictions beside the transistors and lists what it leaves out.
 
 The start-up's own supply current after release (startup_idle) is summed in
 the supply bench over the channel and junction currents of every start-up
-device tied to VDD. It lies between 0.03 nA at 0 C and 0.33 nA at ff and
-70 C. At power-up I_REF overshoots before it settles, as the next table
+device tied to VDD, the dip reset's diode included. It lies between
+0.19 nA at ss, 0 C and 0.56 nA at ff, 70 C (0.03 nA to 0.33 nA before the
+dip reset). At power-up I_REF overshoots before it settles, as the next table
 shows (startup bench, same run).
 
 | Corner | Peak at 0 C | Peak at 70 C | Settled by, 0 C | Settled by, 70 C |
 |---|---|---|---|---|
-| tt, 1.8 V | 211 nA | 237 nA | 143.8 us | 153.1 us |
-| ss, 1.6 V | 139 nA | 146 nA | 161.8 us | 166.3 us |
-| ff, 2.0 V | 349 nA | 399 nA | 131.4 us | 144.2 us |
+| tt, 1.8 V | 217 nA | 238 nA | 143.8 us | 153.2 us |
+| ss, 1.6 V | 139 nA | 146 nA | 162.0 us | 166.4 us |
+| ff, 2.0 V | 376 nA | 404 nA | 131.5 us | 144.2 us |
 
 One `make corners` run at the same commit recorded the figures that no row
 locks. The crossings (ss at 2.0 V, ff at 1.6 V) meet every row above, with
-every output settled by 154.1 us, line 0.23% and startup_idle at most
-0.29 nA. The dip bench drops the supply to 0.9 V and to 0.5 V for 1 ms each,
-and the dead-start bench starts with both loops dead and both detectors
-high, with the supply already at its value. Both run with gmin at 1e-15,
-which every run reached, so the re-arm through the leakers does not rest on
-ngspice's default gmin of 1 pA/V. The next table gives the time until I_REF
-stays within 1% of its settled value, counted from the supply's return or
-from the start. This is the macro's behaviour in a brown-out today: the
-start-up re-arms only through its leakers.
+every output settled by 154.6 us, line 0.23%, startup_idle at most 0.50 nA,
+dip_recovery at most 137.6 us and dip_trigger at least 0.2 V.
 
-| Corner | From 0.9 V | From 0.5 V | Dead start |
-|---|---|---|---|
-| tt, 27 C, 1.8 V | 63.1 us | 2.78 ms | 34.1 ms |
-| ss, 0 C, 1.6 V | 120 us | 21.5 ms | 382 ms |
-| ff, 70 C, 2.0 V | 84.7 us | 128 us | 2.19 ms |
+The start-up's dip reset pulls both detectors low while the supply lies
+well below a node that holds the supply's level before the dip, so that the
+supply's return is a fresh power-up. The dip bench dips the supply for 1 ms
+to every level from 0.1 V below its value down to 0 V, and I_REF was back
+within 1% by 118.5 us to 147.4 us after the worst dip at every corner and
+both temperature ends (release run). The reset started the injection again
+from every dip at or below 0.9 V to 1.6 V, 0.2 V to 0.8 V above the highest
+level at which a loop stopped (rows dip_recovery and dip_trigger). The
+trigger bench of make corners repeats the trigger with each dip 1 ms after
+its own power-up, where the held node lags most, and found margins of
+0.2 V to 0.8 V. Before the reset, dips to 0.5 V or 0.6 V were not recovered
+within 2 ms at tt and at ss, 0 C. A loop that stops with the supply held is
+not a dip, and only the leakers re-arm it: the dead-start bench, which
+starts with both loops dead and the supply at its value, read 34.0 ms at
+tt, 382 ms at ss, 0 C and 1.84 ms at ff, 70 C (make corners, gmin 1e-15).
+The datasheet (section 7.4) gives the sweep's curve, the reset's trigger
+and what a consumer sees during and after a dip.
 
-The recovery from a deep dip or a dead start is slow when cold, because the
-leakers that re-arm the detectors carry well under 1 pA at 0 C. Both benches
-run for 600 ms, which holds the slowest recovery.
+![Recovery after a 1 ms supply dip](doc/dip.png)
 
 The curves below come from `make plots`, on the annotated extraction of the
 core with the schematic start-up and bias tree. The datasheet holds the others (against the
