@@ -291,24 +291,20 @@ def dip_lines(lines, vdd, dips=None, extra=()):
 # ----------------------------------------------------------------------------
 # Dip trigger with the held node early and settled
 # ----------------------------------------------------------------------------
-# The sweep of the dip bench reaches the levels at which loops stop 15 ms to
+# The sweep of the dip bench reaches the levels at which loops stop 22 ms to
 # 40 ms after the ramp, when H has risen further. Here each level gets a
 # power-up of its own and one dip 1 ms after the ramp, once with H as it
 # then is and once with H started at VDD, the limit that it settles toward.
 
 def single_dip(vdd, level, settled):
-    """One dip to level 1 ms after the ramp; its record and the run's figures."""
+    """The record of one dip to level 1 ms after the ramp."""
     down = measure.RAMP + measure.DIP_START
     back = down + 2 * measure.DIP_EDGE + measure.DIP_HOLD
     dips = (measure.Dip(level, down, back, back + measure.DIP_AFTER),)
     extra = [f".ic v(xdut.xstartup.h)={vdd:g}"] if settled else []
     run_lowest_gmin(dip_lines(deck_lines("dip"), vdd, dips, extra), "dip")
-    folder = os.environ.get("SIGNOFF_DIR") or "."
     try:
-        measure.dip_figures(folder, dips)
-        time, vectors = measure.read_vectors(os.path.join(folder, "dip.dat"), ("iref", "iptc", "intc"))
-        _, nodes = measure.read_vectors(os.path.join(folder, "detectors.dat"), measure.DETECTORS)
-        return measure.dip_records(time, vectors, nodes, dips)[0]
+        return measure.read_dip_run(os.environ.get("SIGNOFF_DIR") or ".", dips)[2][0]
     except measure.MeasurementError as error:
         raise BenchError(f"the dip to {level:.1f} V: {error}")
 

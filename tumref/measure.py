@@ -460,8 +460,8 @@ def dip_table(records):
     return lines
 
 
-def dip_figures(folder, dips, data="dip.dat", detectors="detectors.dat"):
-    """Recovery after every dip of the schedule, with a failure note, and the log's table.
+def read_dip_run(folder, dips, data="dip.dat", detectors="detectors.dat"):
+    """Time, currents and one record a dip of a dip run's folder, its log and files checked.
 
     Nothing is returned unless both loops conduct before the first dip.
     """
@@ -472,7 +472,12 @@ def dip_figures(folder, dips, data="dip.dat", detectors="detectors.dat"):
         raise MeasurementError(f"{detectors} and {data} hold different time points")
     if time[-1] < dips[-1].until * (1 - 1e-6):
         raise MeasurementError(f"the run ends at {time[-1]:g} s, before {dips[-1].until:g} s")
-    records = dip_records(time, vectors, nodes, dips)
+    return time, vectors, dip_records(time, vectors, nodes, dips)
+
+
+def dip_figures(folder, dips, data="dip.dat", detectors="detectors.dat"):
+    """Recovery after every dip of the schedule, with a failure note, and the log's table."""
+    time, vectors, records = read_dip_run(folder, dips, data, detectors)
     figures, notes = dip_summary(records)
     down = dips[0].down
     figures["iref_na"] = records[0]["reference"] * 1e9

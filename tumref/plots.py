@@ -107,12 +107,8 @@ def dip_run(corner):
     with tempfile.TemporaryDirectory() as folder:
         use_inputs(folder, corner, temp, vdd)
         gmin = benches.run_lowest_gmin(benches.dip_lines(benches.deck_lines("dip"), vdd), "dip")
-
-        # The bench's own figures check the run before the records are read
-        figures, _, _ = measure.dip_figures(folder, dips)
-        time, vectors = measure.read_vectors(os.path.join(folder, "dip.dat"), ("iref", "iptc", "intc"))
-        _, nodes = measure.read_vectors(os.path.join(folder, "detectors.dat"), measure.DETECTORS)
-    records = measure.dip_records(time, vectors, nodes, dips)
+        _, _, records = measure.read_dip_run(folder, dips)
+    figures, _ = measure.dip_summary(records)
     return {"levels": [record["dip"].level for record in records],
             "recoveries": [record["recovery"] for record in records],
             "stopped": [record["least_loop"] <= measure.LOOP_FLOOR for record in records],
