@@ -397,13 +397,13 @@ The project needs `signoff`, its sign-off command, on the PATH. Its last line
 is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which
 `make check` prints. CI runs `.ci/run`, which installs what is missing and
-calls `make check`. A whole CI run on a clean clone took 691 s of wall time
+calls `make check`. A whole CI run on a clean clone took 763 s of wall time
 on the 8-core machine of this workplace, as `.ci/run` printed it at the
-commit whose code the release runs used (the commit after it changes only
-this sentence), with both configurations at SIGNOFF PASS and pytest at 460
-passed. Most of it goes to the 93 runs of the trim bench (90 of them
-mismatch samples, which also give the tree's trimmed rows), the model bench
-(about 70 s at each corner) and the reruns of the three planted circuit
+commit before the one that records this figure, with both configurations at
+SIGNOFF PASS and pytest at 537 passed. Most of it goes to the 93 runs of the
+trim bench (90 of them mismatch samples, which also give the tree's trimmed
+rows), the model bench (about 70 s at each corner), the dip bench's nine
+sweeps (about 45 s to 75 s each) and the reruns of the four planted circuit
 faults' rows.
 
 ## 6. Documents
