@@ -55,8 +55,6 @@ foreach device $startup_diode
   let istartup = istartup + @m.xdut.xstartup.{$device}.msky130_fd_pr__pfet_01v8[id]
   let istartup = istartup + @m.xdut.xstartup.{$device}.msky130_fd_pr__pfet_01v8[ibs]
 end
-meas tran diode_id avg @m.xdut.xstartup.xhd.msky130_fd_pr__pfet_01v8[id] from=350u to=400u
-meas tran diode_ibs avg @m.xdut.xstartup.xhd.msky130_fd_pr__pfet_01v8[ibs] from=350u to=400u
 
 meas tran iq_avg avg i(vq) from=350u to=400u
 meas tran iref_avg avg i(vmeter) from=350u to=400u

@@ -23,7 +23,7 @@ import os
 from tumref import measure
 from tumref.deck import ROOT, BenchError, row_condition, run_ngspice
 
-RAMP = 10e-6                            # s, the benches' supply ramp
+RAMP = measure.RAMP                     # s, the benches' supply ramp
 HELD_START = 3 * RAMP                   # s, injection judged from here
 HELD_END = 1e-3                         # s, end of the power-up run
 HELD_STEP = 1e-6                        # s, largest time step
