@@ -397,7 +397,7 @@ The project needs `signoff`, its sign-off command, on the PATH. Its last line
 is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which
 `make check` prints. CI runs `.ci/run`, which installs what is missing and
-calls `make check`. A whole CI run on a clean clone took 763 s of wall time
+calls `make check`. A whole CI run on a clean clone took 794 s of wall time
 on the 8-core machine of this workplace, as `.ci/run` printed it at the
 commit before the one that records this figure, with both configurations at
 SIGNOFF PASS and pytest at 537 passed. Most of it goes to the 93 runs of the
