@@ -255,12 +255,12 @@ Limit    95 to 105            ±3, ISRC ±4           4               1         
 =======  ===================  ====================  ==============  ==================  =================
 
 ISRC has a wider limit than the sinks. A sink differs from IOUT only by its
-own NMOS copy against IOUT's, about 0.34% sigma for copies of 160 um2. ISRC
-passes through four devices that IOUT does not share (its PMOS copy, the
-PMOS copy that feeds MN, MN and IOUT's copy), about 0.7% sigma with PMOS
-devices of 476 um2. Added to IOUT's own trimmed error, that fails ±3% in
-some samples, and holding ISRC to ±3% would need about 3,200 um2 a PMOS
-device, whose gate would slow the tree's start-up past its budget.
+own NMOS copy against IOUT's. ISRC passes through four devices that IOUT
+does not share (its PMOS copy, the PMOS copy that feeds MN, MN and IOUT's
+copy), about 0.7% sigma with PMOS devices of 476 um2. Added to IOUT's own
+trimmed error, that fails ±3% in some samples, and holding ISRC to ±3% would
+need about 3,200 um2 a PMOS device, whose gate would slow the tree's start-up
+past its budget.
 
 6. Trim procedure
 =================

@@ -93,7 +93,7 @@ XMFC      NN      VCTP    DF      VDD sky130_fd_pr__pfet_01v8 w=14  l=2   ad=4.0
 
 * MN is a wide-swing diode under a cascode at the trim output cascode's
 * density, so its drain sits on NCAS's level from VCASN. Each device is two
-* 4/20 strips in series, 160 um2, for 0.34% sigma between two copies.
+* 4/20 strips in series, 160 um2.
 XMN_1     MNM     NN      VSS     VSS sky130_fd_pr__nfet_01v8 w=4   l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58   sa=0.36 sb=0.36  $ 4/40 in all, IC about 2
 XMN_2     DN      NN      MNM     VSS sky130_fd_pr__nfet_01v8 w=4   l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58   sa=0.36 sb=0.36
 XMNC      NN      VCASN   DN      VSS sky130_fd_pr__nfet_01v8 w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58  sa=0.36 sb=0.36
