@@ -340,8 +340,8 @@ The picture shows the drawn core (`make layout` writes it).
 ## 5. Set-up and use
 
 A fresh machine with the SKY130 PDK under PDK_ROOT, ngspice, KLayout's Python
-module, Magic, netgen and the sign-off command needs two commands, and every
-command in this README runs from the project's root:
+module, pytest, matplotlib, Magic, netgen and the sign-off command needs two
+commands, and every command in this README runs from the project's root:
 
     make typical     # the main job: the drawn core, then every bench at tt, 1.8 V, 27 C
     make check       # passes the tests: unit tests, the drawn core, signoff run on every configuration, pending list
